@@ -1,0 +1,150 @@
+"""Strips of MOS fingers on the n- and p-device bands, and poly contact pads."""
+
+from dataclasses import dataclass, field
+
+from .frame import SLICE, check_band
+
+
+@dataclass(frozen=True)
+class Gate:
+    device: str
+    net: str
+    length: int
+
+
+@dataclass(frozen=True)
+class Diffusion:
+    net: str
+    contacts: str = "full"   # full, ends, top, bottom or none
+
+
+@dataclass
+class Placed:
+    kind: str
+    y0: int
+    y1: int
+    x1: int = 0
+    gates: list = field(default_factory=list)        # (Gate, x0, x1)
+    diffusions: list = field(default_factory=list)   # (Diffusion, x0, x1, contact boxes)
+
+    def gate(self, device):
+        for gate, x0, x1 in self.gates:
+            if gate.device == device:
+                return x0, x1
+        raise KeyError(device)
+
+    def diffusion(self, index):
+        return self.diffusions[index]
+
+
+def contact_rows(kit, y0, y1, where):
+    size = kit.rule("Cnt_a")
+    enclosure = kit.rule("Cnt_c")
+    if where == "none":
+        return []
+    if where == "top":
+        return [(y1 - enclosure - size, y1 - enclosure)]
+    if where == "bottom":
+        return [(y0 + enclosure, y0 + enclosure + size)]
+    if where == "ends":
+        rows = [(y0 + enclosure, y0 + enclosure + size), (y1 - enclosure - size, y1 - enclosure)]
+        if rows[1][0] - rows[0][1] < kit.rule("Cnt_b"):
+            raise ValueError(f"finger width {y1 - y0} nm is too narrow for contacts at both ends")
+        return rows
+    pitch = size + kit.rule("Cnt_b")
+    count = max(1, (y1 - y0 - 2 * enclosure + kit.rule("Cnt_b")) // pitch)
+    span = count * pitch - kit.rule("Cnt_b")
+    grid = kit.rule("grid")
+    start = y0 + ((y1 - y0 - span) // 2) // grid * grid
+    return [(start + k * pitch, start + k * pitch + size) for k in range(count)]
+
+
+def strip(cell, kind, x0, width, items, align="bottom"):
+    """Draw diffusion and gate items left to right from Activ's left edge x0."""
+    kit = cell.kit
+    if kind not in ("n", "p"):
+        raise ValueError(f"device kind {kind!r} is neither n nor p")
+    if len(items) < 3 or len(items) % 2 == 0:
+        raise ValueError(f"{cell.name}: a strip runs diffusion, gate, ..., diffusion")
+    for index, item in enumerate(items):
+        expected = Diffusion if index % 2 == 0 else Gate
+        if not isinstance(item, expected):
+            raise ValueError(f"{cell.name}: item {index} of a strip must be a {expected.__name__}")
+    band = SLICE["n_band" if kind == "n" else "p_band"]
+    y0 = band[0] if align == "bottom" else band[1] - width
+    y1 = y0 + width
+    check_band(kind, y0, y1)
+    if width < kit.rule("Act_a"):
+        raise ValueError(f"{cell.name}: finger width {width} nm is under Act_a")
+    if width < kit.rule("Cnt_a") + 2 * kit.rule("Cnt_c"):
+        raise ValueError(f"{cell.name}: finger width {width} nm is too narrow for a contact "
+                         "enclosed by Cnt_c")
+
+    size = kit.rule("Cnt_a")
+    to_gate = kit.rule("Cnt_f")
+    end = kit.rule("Cnt_c")
+    placed = Placed(kind, y0, y1)
+    x = x0
+    for index, item in enumerate(items):
+        if isinstance(item, Gate):
+            if item.length < kit.rule("Gat_a"):
+                raise ValueError(f"{cell.name}: {item.device} is shorter than Gat_a")
+            cell.rect("GatPoly.drawing", x, y0 - kit.rule("Gat_c"), x + item.length,
+                      y1 + kit.rule("Gat_c"), net=item.net)
+            placed.gates.append((item, x, x + item.length))
+            x += item.length
+            continue
+        first, last = index == 0, index == len(items) - 1
+        if item.contacts == "none":
+            if first or last:
+                raise ValueError(f"{cell.name}: a strip must end in a contacted diffusion")
+            length = kit.rule("Gat_b")
+            boxes = []
+            left = x
+        else:
+            left = x + (end if first else to_gate)
+            length = (end if first else to_gate) + size + (end if last else to_gate)
+            boxes = [(left, low, left + size, high)
+                     for low, high in contact_rows(kit, y0, y1, item.contacts)]
+            for box in boxes:
+                cell.rect("Cont.drawing", *box, net=item.net)
+        placed.diffusions.append((item, x, x + length, boxes))
+        x += length
+    cell.rect("Activ.drawing", x0, y0, x, y1)
+    placed.x1 = x
+    return placed
+
+
+def column(cell, net, boxes):
+    """Metal1 over a column of contacts, with the end cap above and below."""
+    cap = cell.kit.rule("M1_c1")
+    x0 = min(box[0] for box in boxes)
+    x1 = max(box[2] for box in boxes)
+    y0 = min(box[1] for box in boxes) - cap
+    y1 = max(box[3] for box in boxes) + cap
+    return cell.rect("Metal1.drawing", x0, y0, x1, y1, net=net)
+
+
+def poly_pad(cell, net, x_center, y0, metal_width=None, metal_height=None, metal=True):
+    """A contact on GatPoly with its Metal1 pad; the poly pad's lower edge is y0."""
+    kit = cell.kit
+    size = kit.rule("Cnt_a")
+    around = kit.rule("Cnt_d")
+    half = (size + 2 * around) // 2
+    poly = cell.rect("GatPoly.drawing", x_center - half, y0, x_center + half, y0 + 2 * half, net=net)
+    cy = y0 + around
+    contact = cell.rect("Cont.drawing", x_center - size // 2, cy, x_center + size // 2, cy + size, net=net)
+    if not metal:
+        return poly, contact, None
+    cap = kit.rule("M1_c1")
+    if metal_width is None:
+        metal_width = size + 2 * cap
+    if metal_height is None:
+        metal_height = size
+    grid = kit.rule("grid")
+    metal_width = -(-metal_width // (2 * grid)) * 2 * grid
+    metal_height = -(-metal_height // (2 * grid)) * 2 * grid
+    middle = cy + size // 2
+    metal = cell.rect("Metal1.drawing", x_center - metal_width // 2, middle - metal_height // 2,
+                      x_center + metal_width // 2, middle + metal_height // 2, net=net)
+    return poly, contact, metal

@@ -1,0 +1,178 @@
+Design review
+=============
+
+The plan was given, with the requirements, to three reviewers who had no part
+in it. Each of them hunted one kind of failure across the whole design and
+worked concrete cases with schematic-level ngspice decks on the kit's lv models,
+using their own device sizes and no extraction. The plan was changed wherever a
+fix is given below. We keep every finding here with the test or run that is to
+check it, and with the part of the work (as named in the order of work of *ARDOM
+architecture*) in which that test will be built.
+
+The first part of the work is built: the frame and the footed OR16 through
+layout, extraction and the drawn checks in CI, with the locked limits and the
+pending list in place. None of the tests below has run yet, so every finding is
+open except DR9, which is accepted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 7 25 23 13
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test
+     - Status
+   * - DR1
+     - The low-swing gate as read never runs its D, F, E, X sequence. With A0
+       rising 200 ps after CLK at tt, F peaked at 0.19 to 0.44 V over 13
+       sizings and E never fell below 0.46 V. A 1 µm ``MF`` discharged D fully
+       and left X at 1.03 V with 88 µA of fight. A 0.15 µm ``MF`` stopped D at
+       0.40 V but took 414 ps.
+     - serious
+     - The low-swing gate starts as a schematic feasibility study at tt, ss and
+       ff_hot before any layout. Our reading is resized first, and a pull-up
+       from a fully swinging node is tried next. Departures from the paper are
+       stated, and unmet rows stay pending with their figures.
+     - A feasibility bench that prints the lowest E, the lowest D and tpd at
+       each corner, against E below 10% of VDD, D within 30 to 70% and tpd
+       within the delay rows.
+     - Open. The low-swing gate and the keeper bias cell.
+   * - DR2
+     - The read port changed its select on the falling edge, so a selected 1
+       held its input high through precharge. D then sat at 0.69 to 0.84 V and
+       VDD supplied 108 to 130 µA, about 156 fJ per 1 ns of precharge against
+       the 80 fJ row. With 16 inputs high X rose to 0.48 V.
+     - serious
+     - Every input of every style stays low for the whole precharge. The read
+       port ANDs its selects with CLK, the Liberty has no CLK-to-X rise arc,
+       and signoff is given the input rule (``legal`` or ``vectors``).
+     - signoff's logic check on ``ardom_or16_lowswing_1`` with the input rule,
+       and a structural check that every low-swing input in the block is
+       qualified by CLK.
+     - Open. The low-swing gate and the keeper bias cell (logic check), then
+       the routed read port (structural check).
+   * - DR3
+     - In settled standby ``MK1`` carries exactly what the network leaks. With
+       ``MK1`` at 2, 5 and 20 times ``MPR`` the keeper ratio was 0.93 to 1.04
+       at every corner, always under the row's 2, so the ``MK1``-cut fault
+       could never fail the row.
+     - serious
+     - The keeper current is measured with D held 0.3 V below VDD and CLK
+       high, over the network's standby leakage with D at VDD. For ``MK1`` at
+       5 times ``MPR`` this gives 4.3 at tt and 4.35 at ff_hot.
+     - The bias bench prints the ratio on the extracted gate, and the
+       ``MK1``-cut fault must drop it to near zero.
+     - Open. The low-swing gate and the keeper bias cell.
+   * - DR4
+     - The plan's 27 nW at ff_hot came from an operating point in the
+       discharged state (20 nW). Entered from a precharge, the footed OR16
+       leaks 152 nW against the 80 nW row. The loop's two variables barely
+       move it (0.0% over a 1 to 4 µm footer, 2.6% over the keeper range).
+     - serious
+     - Standby leakage is the larger of the two stopped-clock states, each
+       entered from a precharge. The limits are now 150 nW at ff_hot and
+       160 ps at tt and 260 ps at ss. The loop adds the network width as a
+       third variable, with ss delay and ff_hot leakage as constraints.
+     - The ff_hot leakage bench with and without a precharge (152 nW against
+       20 nW), where the bench must refuse the second, and the sizing log
+       showing leakage against each variable.
+     - Open. The benches and measurements, then the sizing loop.
+   * - DR5
+     - A 10 µm² n-device capacitor from KBIAS to VSS leaks 1.5 nA at tt and
+       21 nA at ff_hot, against a replica current of about 0.15 nA. The keeper
+       ratio rose from 4.3 to 37 at tt (row maximum 20).
+     - serious
+     - KBIAS is decoupled with p-devices to VDD (0.2 V across the oxide,
+       0.8 pA). Devices on KBIAS together leak under 5% of the replica at tt.
+       ``MNR`` is drawn as 16 fingers, because one 8 µm device read 2.2 times
+       high.
+     - The bias bench at tt, where the currents of ``MPR`` and ``MNR`` must
+       agree within 10%.
+     - Open. The low-swing gate and the keeper bias cell.
+   * - DR6
+     - Characterisation was planned at 0.1 s a point. A footed gate took 2.4 s
+       a point at a 1 ps step, 0.57 s at 5 ps and 0.35 s at 10 ps, and a 20 ps
+       step put a slew 4.4 ps off. The 2,700 points took 8 to 54 minutes on two
+       cores against 10 planned, before setups.
+     - serious
+     - A 10 ps maximum step, short transients and scalar setups. At least A0,
+       A15 and CLK get full tables, and other pins share the nearest table
+       where two probe points agree within 1%. The budget uses 0.35 s a point.
+     - CI prints the seconds per point on the extracted footed cell, and the
+       two-core characterisation step must stay under 12 minutes.
+     - Open. The diode-footed gate and the models.
+   * - DR7
+     - A footed OR16 with a 1 µm footer solved with ``.op`` at CLK high landed
+       in the discharged state (D at 0.12 V, X at 1.2 V, 0.20 nW), while a
+       0.5 µm footer found the precharged state (0.29 nW).
+     - minor
+     - Every bench starts with a precharge and checks that D is above 90% and
+       X below 10% of VDD before it measures.
+     - The 1 µm footer case through ARDOM's standby routine must report the
+       precharged state.
+     - Open. The benches and measurements, then the sizing loop.
+   * - DR8
+     - With no static bias, VREF was 90% of VDD with one idle gate, 84% with
+       16 idle gates and 49% at a 25 µA load. The row asked for 55 to 85% at
+       16 busy gates, and a source in a 30 µm² cell reached only 46%.
+     - minor
+     - Two figures replace the row. VREF with one idle gate is at most 95%,
+       and its lowest level with 16 busy gates is at least 45%. Low-swing
+       benches run at both levels and print VREF. The source is sized for 20
+       to 40 µA, and the bias cell may take 32 sites (60 µm²).
+     - The VREF bench at ss with 16 extracted low-swing gates, and the VREF
+       line of every low-swing bench.
+     - Open. The low-swing gate and the keeper bias cell.
+   * - DR9
+     - The pending list holds the 128-input slice and the corner sweeps of the
+       next release, and no release is cut while any row stands.
+     - minor
+     - None. The pending list holds every unbuilt part, so the tag waits for
+       an empty list. When the 16-input rows are clear, release one's scope is
+       reported as done.
+     - None.
+     - Closed, accepted.
+
+Second review
+-------------
+
+A later reading of the plan found three more cases. Nothing was simulated in
+that reading, so each case and its fix is a suggestion until the part named
+below runs it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 38 22
+
+   * - Case
+     - Failing case
+     - Suggested fix
+     - Status
+   * - 1
+     - The diode-footed gate can read a false 1, because nothing discharges
+       node S in precharge. At ff_hot with A0 high while CLK is low, S charges
+       to about 0.95 V through ``MN0``. After A0 falls and CLK rises with every
+       input low, ``MMIR`` discharges D by about 0.65 V until ``MDIODE`` drains
+       S.
+     - An n-device from S to VSS gated by the inverted clock. The gate no
+       longer claims to tolerate a high input in precharge. A bench runs an
+       all-low evaluation straight after a read whose input falls late.
+     - Open. The diode-footed gate.
+   * - 2
+     - The read port breaks the input rule at every read of a 1. A wordline
+       (select AND CLK) falls after CLK, so the low-swing gate sees its input
+       high while ``MPRE`` and ``MD1`` are on, about 16 fJ per read at 130 µA
+       for 100 ps.
+     - The domino gates are clocked from CLK ORed with a delayed CLK, so that
+       their clock rises before every wordline rises and falls after every
+       wordline falls. Both margins are checked in the block's timing.
+     - Open. The routed read port.
+   * - 3
+     - The Verilog model drops X when an input falls early while CLK is high,
+       but the circuit holds X high until CLK falls.
+     - The pin table says that X, once high, stays high until CLK falls, and
+       the Verilog model holds X the same way. A test drives an input that
+       falls early.
+     - Open. The models (Liberty and Verilog).

@@ -1,0 +1,2 @@
+[footed
+network_width = 0.64

@@ -1,0 +1,27 @@
+import os
+import shutil
+from pathlib import Path
+
+import pytest
+
+from ardom import kit as kit_module
+from ardom.kit import Kit
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+@pytest.fixture(scope="session")
+def kit():
+    return Kit()
+
+
+@pytest.fixture
+def kit_copy(tmp_path):
+    """A kit folder holding copies of the files the generator reads, for damaging."""
+    source = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+    target = tmp_path / "ihp-sg13g2"
+    for name in (kit_module.RULE_TABLE, kit_module.LAYER_MAP, kit_module.TECH_LEF, kit_module.CELL_LEF):
+        (target / name).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(source / name, target / name)
+    return target

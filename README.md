@@ -1,0 +1,73 @@
+# ARDOM
+
+ARDOM sizes, draws and signs off wide dynamic OR gates for register-file read paths on
+IHP SG13G2. From a small sizing table per cell it writes the schematic, the layout and the
+LEF abstract, and every figure we publish is measured on the netlist that the sign-off
+command extracts from that layout. Three styles are planned side by side at 1.2 V with the
+kit's `sg13_lv_nmos` and `sg13_lv_pmos` devices: a footed domino gate, a diode-footed domino
+gate and a low-swing gate with a leakage-replica keeper.
+
+The cells are row cells on the kit's `CoreSite` (0.48 by 3.78 µm). They share the kit's
+rails, ties, well and implant edges, so they abut each other and the kit's own cells.
+
+## Cells
+
+| cell | state | what it is |
+|---|---|---|
+| `ardom_or16_footed_1` | drawn, drawn checks pass | footed domino OR16 with a feedback keeper |
+| `ardom_or16_diode_1` | planned | diode-footed domino OR16 |
+| `ardom_or16_lowswing_1` | planned | low-swing OR16 with a mirrored keeper |
+| `ardom_keeper_bias` | planned | shared leakage-replica mirror and VREF source |
+
+| pin | direction | description |
+|---|---|---|
+| `A0` to `A15` | input | data, low for the whole precharge, rising at most once while `CLK` is high |
+| `CLK` | input | low precharges, high evaluates |
+| `X` | output | `CLK & (A0 \| ... \| A15)`, low during precharge; once high it stays high until `CLK` falls |
+| `VDD`, `VSS` | supply | 1.2 V rails on Metal1 at the cell's top and bottom edges |
+
+The diode-footed gate will discharge its node S while `CLK` is low, and no gate is
+specified for an input that is high during precharge. A read port must therefore keep each
+wordline low for the whole precharge of the gates it drives.
+
+Every input pin is a Metal1 pad that a Metal2 track of its own reaches, so the router needs
+no Metal1 inside the cell. The footed gate measures 14.40 by 3.78 µm (54.4 µm², 30 sites, from `make views`).
+
+## Commands
+
+    make          set up .venv, build every view into build/
+    make test     build everything from source, run pytest, then `signoff run` whole, and print the pending list
+
+Other targets: `make views` writes schematics, GDS and LEF into `build/`, `make extract`
+writes the extracted netlists into `build/extracted/`, and `make update` copies the fresh
+LEF and schematics over the committed ones in `lef/` and `cells/` (commit them after a
+change of the sizing or the layout code). `.ci/run` is what CI runs: it makes a fresh
+`.venv` and calls `make test`, printing the time of each step.
+
+## What it needs
+
+- The IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`). Rule values are read from the
+  kit's DRC rule table and layer numbers from its KLayout layer properties, at run time.
+- Python 3.11 with `gdstk` and `pytest`, which `make` installs into `.venv`.
+- `signoff`, the sign-off command. It judges what the project builds: the kit's DRC, LVS
+  against the schematic, extraction, the LEF, abutment with the kit's cells, and the
+  specification's limits. Only its last line `SIGNOFF PASS` means that a library is signed
+  off. While items stand in `signoff/pending` it ends with `SIGNOFF OPEN`, which is not a
+  sign-off.
+- Magic, netgen, KLayout and ngspice, which `signoff` calls.
+
+## Layout
+
+| path | contents |
+|---|---|
+| `ardom/` | the Python package and its command line (`python -m ardom views`) |
+| `ardom/layout/` | shape list, frame, MOS strips, pins, LEF writer, one floorplan per style |
+| `sizing/or16.toml` | the sizing table of the 16-input gates |
+| `cells/`, `lef/` | the committed schematics and LEF, generated |
+| `signoff/` | `ardom.toml`, the locked `ardom.limits.toml`, and `pending` |
+| `tests/` | pytest, with `cases/` for inputs we wrote and `faults/` for planted bugs |
+| `doc/` | `design_review.rst` |
+| `runs/` | short CSV records of runs |
+
+`signoff/pending` is the one list of what is not met or not built. No release is cut while
+it holds a row.
