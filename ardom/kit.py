@@ -34,6 +34,13 @@ def _nm(value):
     return int(round(value * 1000))
 
 
+def _text(path, what):
+    try:
+        return path.read_text()
+    except OSError as error:
+        raise KitError(f"{what} {path} can't be read: {error.strerror}") from None
+
+
 class Kit:
     def __init__(self, name="ihp-sg13g2", root=None):
         if name not in KITS:
@@ -54,10 +61,7 @@ class Kit:
     # rule table
     @staticmethod
     def _read_rules(path):
-        try:
-            text = path.read_text()
-        except OSError as error:
-            raise KitError(f"rule table {path} can't be read: {error.strerror}") from None
+        text = _text(path, "rule table")
         try:
             table = json.loads(text)
         except json.JSONDecodeError as error:
@@ -111,10 +115,7 @@ class Kit:
     # routing grid
     @staticmethod
     def _read_tracks(path):
-        try:
-            text = path.read_text()
-        except OSError as error:
-            raise KitError(f"technology LEF {path} can't be read: {error.strerror}") from None
+        text = _text(path, "technology LEF")
         tracks = {}
         for match in re.finditer(r"^LAYER\s+(\S+)\s*\n(.*?)^END\s+\1", text, re.S | re.M):
             body = match.group(2)
@@ -137,11 +138,9 @@ class Kit:
 
     @staticmethod
     def _read_site(path, name):
-        try:
-            text = path.read_text()
-        except OSError as error:
-            raise KitError(f"cell LEF {path} can't be read: {error.strerror}") from None
-        match = re.search(rf"SITE\s+{name}\b.*?SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", text, re.S)
-        if not match:
-            raise KitError(f"cell LEF {path} has no site {name}")
-        return name, _nm(float(match.group(1))), _nm(float(match.group(2)))
+        text = _text(path, "cell LEF")
+        block = re.search(rf"^SITE\s+{name}\s*\n(.*?)^END\s+{name}\b", text, re.S | re.M)
+        size = block and re.search(r"SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", block.group(1))
+        if not size:
+            raise KitError(f"cell LEF {path} has no site {name} with a size")
+        return name, _nm(float(size.group(1))), _nm(float(size.group(2)))

@@ -78,3 +78,23 @@ def test_empty_layer_map(kit_copy):
 def test_missing_kit_folder(tmp_path):
     with pytest.raises(KitError, match="not found"):
         Kit(root=tmp_path)
+
+
+def test_missing_technology_lef(kit_copy):
+    (kit_copy / kit_module.TECH_LEF).unlink()
+    with pytest.raises(KitError, match="technology LEF .* can't be read"):
+        Kit(root=kit_copy.parent)
+
+
+def test_technology_lef_without_metal2(kit_copy):
+    path = kit_copy / kit_module.TECH_LEF
+    path.write_text(path.read_text().replace("LAYER Metal2", "LAYER Metal2x").replace("END Metal2", "END Metal2x"))
+    with pytest.raises(KitError, match="no routing layer Metal2"):
+        Kit(root=kit_copy.parent).tracks("Metal2")
+
+
+def test_cell_lef_without_the_site(kit_copy):
+    path = kit_copy / kit_module.CELL_LEF
+    path.write_text(path.read_text().replace("SITE  CoreSite", "SITE  OtherSite").replace("END  CoreSite", "END  OtherSite"))
+    with pytest.raises(KitError, match="no site CoreSite"):
+        Kit(root=kit_copy.parent)
