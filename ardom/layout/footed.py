@@ -97,7 +97,7 @@ def footed(kit, sizing, name):
         raise FloorplanError(f"{name}: footer clock contact is too close to the F strap")
 
     pads = {}
-    clock_right = clock_x + pin_width // 2
+    clock_right = clock_x + max(pin_width // 2, size // 2 + cap)
     for index, (gate, x0, x1) in enumerate(network_gates):
         middle = (x0 + x1) // 2 // grid * grid
         low = row_a if index % 2 == 0 else row_b
