@@ -4,7 +4,6 @@ PYTHON ?= python3
 VENV := .venv
 PY := $(VENV)/bin/python
 CONFIG := signoff/ardom.toml
-export PDK_ROOT ?= /opt/pdk
 
 .PHONY: all venv views extract update test signoff clean
 

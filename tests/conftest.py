@@ -19,7 +19,7 @@ def kit():
 @pytest.fixture
 def kit_copy(tmp_path):
     """A kit folder holding copies of the files the generator reads, for damaging."""
-    source = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+    source = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2"
     target = tmp_path / "ihp-sg13g2"
     for name in (kit_module.RULE_TABLE, kit_module.LAYER_MAP, kit_module.TECH_LEF, kit_module.CELL_LEF):
         (target / name).parent.mkdir(parents=True, exist_ok=True)

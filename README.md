@@ -46,7 +46,7 @@ change of the sizing or the layout code). `.ci/run` is what CI runs: it makes a 
 
 ## What it needs
 
-- The IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`). Rule values are read from the
+- The IHP SG13G2 kit under `$PDK_ROOT`, which must be set. Rule values are read from the
   kit's DRC rule table and layer numbers from its KLayout layer properties, at run time.
 - Python 3.11 with `gdstk` and `pytest`, which `make` installs into `.venv`.
 - `signoff`, the sign-off command. It judges what the project builds: the kit's DRC, LVS
