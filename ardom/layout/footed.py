@@ -92,12 +92,12 @@ def footed(kit, sizing, name):
     cell.rect("GatPoly.drawing", footer_gates[0][1], bar_low, footer_gates[-1][2],
               bar_low + rule("Gat_a"), net="CLK")
     clock_pad = max(bar_low, top + rule("Cnt_e") - rule("Cnt_d"))
-    _, clock_contact, _ = poly_pad(cell, "CLK", clock_x, clock_pad)
+    _, clock_contact, footer_clock_metal = poly_pad(cell, "CLK", clock_x, clock_pad)
     if clock_contact.y0 - cap - (top_row[1]) < spacing:
         raise FloorplanError(f"{name}: footer clock contact is too close to the F strap")
 
     pads = {}
-    clock_right = clock_x + max(pin_width // 2, size // 2 + cap)
+    clock_right = max(footer_clock_metal.x1, clock_x + pin_width // 2)
     for index, (gate, x0, x1) in enumerate(network_gates):
         middle = (x0 + x1) // 2 // grid * grid
         low = row_a if index % 2 == 0 else row_b
