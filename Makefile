@@ -5,9 +5,9 @@ VENV := .venv
 PY := $(VENV)/bin/python
 CONFIG := signoff/ardom.toml
 
-.PHONY: all venv views extract update test signoff clean
+.PHONY: all venv views extract lib update test signoff clean
 
-all: views
+all: lib
 	@echo "comparison with the kit's OR tree: not measured yet (signoff/pending, plan:kit_compare)"
 
 venv: $(VENV)/installed
@@ -24,15 +24,24 @@ views: venv
 extract: views
 	signoff extract $(CONFIG)
 
+# Liberty at tt and ss and the Verilog models, from the extracted netlists
+lib: extract
+	$(PY) -m ardom characterize --out build
+
 # copy the fresh views over the committed ones
-update: views
+update: lib
 	cp build/lef/*.lef lef/
 	cp build/cells/*.spice cells/
+	mkdir -p lib verilog
+	cp build/lib/*.lib lib/
+	cp build/verilog/*.v verilog/
 
 TIMED := scripts/timed
 
 test: venv
 	$(TIMED) views $(PY) -m ardom views --out build
+	$(TIMED) extract signoff extract $(CONFIG)
+	$(TIMED) characterize $(PY) -m ardom characterize --out build
 	$(TIMED) pytest $(PY) -m pytest -q
 	$(TIMED) signoff $(MAKE) --no-print-directory signoff
 

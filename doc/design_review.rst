@@ -9,10 +9,10 @@ fix is given below. We keep every finding here with the test or run that is to
 check it, and with the part of the work (as named in the order of work of *ARDOM
 architecture*) in which that test will be built.
 
-The first part of the work is built: the frame and the footed OR16 through
-layout, extraction and the drawn checks in CI, with the locked limits and the
-pending list in place. None of the tests below has run yet, so every finding is
-open except DR9, which is accepted.
+Two parts of the work are built: the frame and the footed OR16 through layout,
+extraction and the drawn checks, then the diode-footed OR16 with the Liberty and
+Verilog models of both domino gates. DR6 is covered and DR2 partly, DR9 is
+accepted, and the other findings are open.
 
 .. list-table::
    :header-rows: 1
@@ -51,8 +51,12 @@ open except DR9, which is accepted.
      - signoff's logic check on ``ardom_or16_lowswing_1`` with the input rule,
        and a structural check that every low-swing input in the block is
        qualified by CLK.
-     - Open. The low-swing gate and the keeper bias cell (logic check), then
-       the routed read port (structural check).
+     - Partly covered. The input rule is given to signoff as ``legal`` with
+       ``precharge = "!CLK"``, the Liberty of the footed and diode-footed gates
+       has no CLK-to-X rise arc, and signoff's liberty check finds none
+       missing under the rule (``make test``). The logic check on the
+       low-swing gate waits for that gate, and the structural check for the
+       routed read port.
    * - DR3
      - In settled standby ``MK1`` carries exactly what the network leaks. With
        ``MK1`` at 2, 5 and 20 times ``MPR`` the keeper ratio was 0.93 to 1.04
@@ -102,7 +106,11 @@ open except DR9, which is accepted.
        where two probe points agree within 1%. The budget uses 0.35 s a point.
      - CI prints the seconds per point on the extracted footed cell, and the
        two-core characterisation step must stay under 12 minutes.
-     - Open. The diode-footed gate and the models.
+     - Covered by ``ardom characterize`` (``make lib``), which prints the
+       seconds per point and writes ``runs/characterize.csv``. The maximum step
+       is 10 ps, and 2 ps for loads up to 5 fF, where 10 ps read a 30 ps edge
+       2.5 ps slow. Runs of two cells at two corners under ``taskset -c 0,1``
+       are recorded in ``runs/ci_times.csv``.
    * - DR7
      - A footed OR16 with a 1 µm footer solved with ``.op`` at CLK high landed
        in the discharged state (D at 0.12 V, X at 1.2 V, 0.20 nW), while a
@@ -175,4 +183,6 @@ below runs it.
      - The pin table says that X, once high, stays high until CLK falls, and
        the Verilog model holds X the same way. A test drives an input that
        falls early.
-     - Open. The models (Liberty and Verilog).
+     - Covered by ``tests/test_verilog_hold.py``, which runs every Verilog
+       model in Icarus with inputs that fall early, and fails a copy of the
+       model that drops X.

@@ -63,3 +63,77 @@ difference is the NWell drawn 0.24 µm beyond both sides and 0.39 µm above the 
 and the VSS rail 0.22 µm below it, which the kit's own cells draw the same way. The
 footed row passes either way. The bias cell's row (60 µm² for up to 32 sites) will not,
 since 32 sites read about 69.5 µm² by the bounding box.
+
+Models
+------
+
+``make lib`` extracts every cell with ``signoff extract`` and runs ``ardom characterize``
+on the netlists it wrote (``build/extracted``). The characteriser writes one Liberty file
+per corner (``ardom_tt_1p20V_25C.lib`` at 1.20 V and 25 °C, ``ardom_ss_1p08V_125C.lib`` at
+1.08 V and 125 °C) and a Verilog model per cell, whose ``specify`` delays are read back from
+the typical Liberty at 60 ps and 5 fF. ``make update`` copies both into ``lib/`` and
+``verilog/``. Liberty is written and read with the liberty-parser package.
+
+A domino gate is modelled as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - item
+     - model
+   * - ``X``
+     - function ``CLK&(A0|...|A15)``
+   * - ``Ai`` to ``X``
+     - ``combinational_rise``, positive unate, delay and slew tables of 5 slews (20 to
+       1000 ps) by 5 loads (1 to 100 fF), measured from a precharge with CLK high and the
+       other inputs low
+   * - ``CLK`` to ``X``
+     - ``combinational_fall`` at precharge, measured after a read whose input has fallen
+       again, so X is held high by the gate until CLK falls. There is no CLK-to-X rise arc,
+       because every input is low when CLK rises.
+   * - ``Ai`` against ``CLK``
+     - ``setup_falling``. The rise constraint is how long before CLK's fall an input may
+       rise and still bring X above 90% of VDD. The fall constraint is how late an input may
+       fall against CLK's fall before X's precharge fall is 10% slower than with the input
+       fallen 300 ps earlier. A negative value means the input may fall that long after CLK.
+   * - energy
+     - internal energy of X's rise (supply energy less the load's C·VDD²) and of X's fall at
+       precharge, and the supply energy of each CLK edge with every input low, each less the
+       leakage of its window
+   * - leakage
+     - precharge (CLK low), evaluation with every input low, and the discharged state, each
+       entered from a precharge
+
+Every transient starts from a precharge and checks that D is above 90% and X below 10% of
+VDD before the edge it measures (above 90% for X before a precharge). A run that fails the
+check, a measure that fails and a value that is not a number all stop the characteriser
+with the deck named.
+
+A0, A15 and CLK get full tables. Every other input is run at two points (60 ps and 5 fF,
+400 ps and 40 fF) and takes the table of the full pin whose delay and slew agree with its
+own within 1% at both points. A pin that agrees with neither stops the run. Setups are
+searched on the full pins by bisection (8 steps over 0.6 ns) and shared in the same way.
+Capacitances are measured on every pin, as the charge drawn over its rise and over its fall
+with CLK high. The precharge arc is run after a read of A0 and after a read of A15, and the
+slower of the two is kept at each point. The maximum time step is 2 ps for loads up to
+5 fF, because an output edge of 30 ps read 2.5 ps slow at 10 ps, and 10 ps otherwise. Each
+deck runs in its own folder under ``build/characterize`` with one ngspice thread, the decks
+are spread over the cores, and ``runs/characterize.csv`` records the seconds of each deck.
+
+How sign-off judges the models
+------------------------------
+
+The cells are given to the sign-off command with ``precharge = "!CLK"``, the input rule as
+``legal`` (CLK high, or every input low) and a list of ``vectors`` in which every read ends
+with its input falling before CLK does. The step where the input falls is marked ``?``,
+because there Liberty's function says 0 while the gate and the Verilog model keep X high.
+Under these settings the command's ``arcs`` check simulates every input's rise arc,
+the pin capacitances, CLK's energy and the three leakage states. It notes that three kinds
+of item are not simulated, because no allowed input sequence shows them in terms of the
+Liberty function: CLK-to-X fall, X's internal energy and the setups. Those are compared at
+one point with a second simulation written apart from the characteriser
+(``tests/test_model_check.py``): the precharge delay and slew within 5% or 2 ps, both
+energies within 10%, the rise setup holding at its value and failing 30% short of it, and
+the fall setup keeping the slowdown within 10% while 30 ps later exceeds it. The Verilog
+model's hold of X after an early input fall is tested in ``tests/test_verilog_hold.py``,
+since the sign-off command does not compare the steps marked ``?``.

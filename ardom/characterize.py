@@ -1,0 +1,528 @@
+"""Liberty tables of the domino OR gates from ngspice runs on the netlists that signoff extract wrote."""
+
+import csv
+import os
+import time
+from concurrent.futures import ProcessPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import spice
+from .liberty import Arc, CellModel, Corner, LibertyError, Table
+
+SLEWS_PS = (20, 60, 150, 400, 1000)
+LOADS_FF = (1, 5, 15, 40, 100)
+PROBES = ((1, 1), (3, 3))            # (slew, load) indices every pin is run at
+SHARE_TOLERANCE = 0.01
+MAX_STEP_PS = 10
+FAST_STEP_PS = 2              # output edges of 30 to 50 ps read 2.5 ps slow at a 10 ps step
+SETUP_STEP_PS = 5
+SETUP_STEPS = 8
+CLOCK_SLEW_PS = 50
+DATA_SLEW_PS = 60
+CAP_LOAD_FF = 5
+
+# 20% to 80% of a straight ramp is 0.6 of its length
+RAMP = 1 / 0.6
+
+CORNERS = {
+    "tt": Corner("tt", "tt", 1.20, 25),
+    "ss": Corner("ss", "ss", 1.08, 125),
+}
+
+
+class CharacterizeError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Target:
+    cell: str
+    inputs: tuple
+    netlist: Path
+    area: float
+    evaluate_ns: float          # time from an input's rise until X is surely high
+    settle_ns: float            # base settling time of an output edge
+    clock: str = "CLK"
+    output: str = "X"
+    dynamic: str = "d"          # the dynamic node's name in the extracted netlist
+
+    @property
+    def pins(self):
+        return list(self.inputs) + [self.clock]
+
+
+@dataclass(frozen=True)
+class Job:
+    target: Target
+    corner: str
+    kind: str                   # rise, fall, clock, setup
+    pin: str
+    points: tuple = ()          # (slew index, load index) pairs
+    side: str = ""              # fall arcs: held or high
+
+
+# deck text
+
+def _header(target, corner, job_name, active):
+    c = CORNERS[corner]
+    lines = [f"* ardom characterize {target.cell} {corner} {job_name}"]
+    lines += spice.model_lines(c.process)
+    lines += [f".temp {c.temp:g}",
+              f".include \"{target.netlist.resolve()}\"",
+              f".param vdd={c.vdd:g}",
+              ".param tcr=0.1n tck=83.33p tcf=100n tckf=83.33p",
+              ".param ta=100n ra=100p tfa=200n fa=100p cl=5f",
+              ".option method=gear reltol=1e-3",
+              f"Xdut {' '.join(p.lower() for p in target.pins)} {target.output.lower()} vdd vss {target.cell}",
+              "Vvdd vdd 0 {vdd}",
+              "Vvss vss 0 0",
+              "Vclk clk 0 pwl(0 0 {tcr} 0 {tcr+tck} {vdd} {tcf} {vdd} {tcf+tckf} 0)"]
+    for pin in target.inputs:
+        node = pin.lower()
+        if pin == active:
+            lines.append(f"V{node} {node} 0 pwl(0 0 {{ta}} 0 {{ta+ra}} {{vdd}} {{tfa}} {{vdd}} {{tfa+fa}} 0)")
+        else:
+            lines.append(f"V{node} {node} 0 0")
+    lines += [f"Cload {target.output.lower()} 0 {{cl}}", ".control", "set num_threads=1"]
+    return lines
+
+
+def _footer():
+    return [".endc", ".end", ""]
+
+
+def _params(values):
+    return [f"alterparam {name} = {value:.6g}" for name, value in values.items()]
+
+
+def _step(load_ff):
+    return FAST_STEP_PS if load_ff <= 5 else MAX_STEP_PS
+
+
+def _settle(target, corner, load_ff):
+    slow = 1.6 if corner == "ss" else 1.0
+    return (target.settle_ns + 0.02 * load_ff) * slow
+
+
+def _check(prefix, node_d, at_ns, vdd, x_low=True):
+    """Precharged before the edge: D above 90% of VDD, and X low (or high after an evaluation)."""
+    lines = [f"meas tran {prefix}_dchk find v({node_d}) at={at_ns:.6g}n",
+             f"meas tran {prefix}_xchk find v(x) at={at_ns:.6g}n"]
+    if x_low:
+        lines.append(f"if ({prefix}_dchk < {0.9 * vdd:.6g}) | ({prefix}_xchk > {0.1 * vdd:.6g})")
+    else:
+        lines.append(f"if ({prefix}_xchk < {0.9 * vdd:.6g})")
+    lines += [f"  echo \"{prefix}_state = 1\"", "else", f"  echo \"{prefix}_state = 0\"", "end"]
+    return lines
+
+
+def rise_deck(job):
+    """Data pin rising with CLK high: delay and slew of X, supply energy, and the pin's charge."""
+    target, corner = job.target, job.corner
+    vdd = CORNERS[corner].vdd
+    node_d = f"xdut.{target.dynamic}"
+    lines = _header(target, corner, f"rise {job.pin}", job.pin)
+    expect = []
+    start = 0.4
+    for slew_index, load_index in job.points:
+        slew = SLEWS_PS[slew_index] * 1e-3
+        load = LOADS_FF[load_index]
+        ramp = slew * RAMP
+        stop = start + ramp + _settle(target, corner, load)
+        fall = stop
+        end = fall + ramp + 0.3
+        p = f"p{slew_index}{load_index}"
+        lines += _params({"ta": start * 1e-9, "ra": ramp * 1e-9, "tfa": fall * 1e-9, "fa": ramp * 1e-9,
+                          "cl": load * 1e-15})
+        lines += ["reset", f"tran 1p {end:.6g}n 0 {_step(load)}p"]
+        lines += _check(p, node_d, start, vdd)
+        lines += [
+            f"meas tran {p}_delay trig v({job.pin.lower()}) val={vdd / 2:.6g} rise=1 "
+            f"targ v(x) val={vdd / 2:.6g} rise=1",
+            f"meas tran {p}_slew trig v(x) val={0.2 * vdd:.6g} rise=1 targ v(x) val={0.8 * vdd:.6g} rise=1",
+            f"meas tran {p}_quiet avg i(vvdd) from={start - 0.1:.6g}n to={start:.6g}n",
+            f"meas tran {p}_charge integ i(vvdd) from={start:.6g}n to={stop:.6g}n",
+            f"meas tran {p}_pin_rise integ i(v{job.pin.lower()}) from={start:.6g}n to={fall:.6g}n",
+            f"meas tran {p}_pin_fall integ i(v{job.pin.lower()}) from={fall:.6g}n to={end:.6g}n",
+            f"let {p}_energy = -{vdd:.6g}*({p}_charge - {p}_quiet*{(stop - start) * 1e-9:.6g})"
+            f" - {load * 1e-15:.6g}*{vdd:.6g}^2",
+        ]
+        for name in ("state", "delay", "slew", "energy", "pin_rise", "pin_fall"):
+            if name != "state":
+                lines.append(f"echo \"{p}_{name} = $&{p}_{name}\"")
+            expect.append(f"{p}_{name}")
+    return "\n".join(lines + _footer()), expect
+
+
+def fall_deck(job):
+    """CLK falling after an evaluation by JOB.side, which has fallen again: X is held high until then."""
+    target, corner = job.target, job.corner
+    vdd = CORNERS[corner].vdd
+    lines = _header(target, corner, f"fall after {job.side}", job.side)
+    expect = []
+    rise = 0.3
+    for slew_index, load_index in job.points:
+        slew = SLEWS_PS[slew_index] * 1e-3
+        load = LOADS_FF[load_index]
+        ramp = slew * RAMP
+        edge = rise + target.evaluate_ns * (1.6 if corner == "ss" else 1.0) + _settle(target, corner, load)
+        stop = edge + ramp + _settle(target, corner, load)
+        data_fall = edge - 0.2
+        p = f"p{slew_index}{load_index}"
+        lines += _params({"ta": rise * 1e-9, "ra": DATA_SLEW_PS * RAMP * 1e-12,
+                          "tfa": data_fall * 1e-9, "fa": DATA_SLEW_PS * RAMP * 1e-12,
+                          "tcf": edge * 1e-9, "tckf": ramp * 1e-9, "cl": load * 1e-15})
+        lines += ["reset", f"tran 1p {stop:.6g}n 0 {_step(load)}p"]
+        lines += _check(p, f"xdut.{target.dynamic}", edge, vdd, x_low=False)
+        lines += [
+            f"meas tran {p}_delay trig v(clk) val={vdd / 2:.6g} fall=1 targ v(x) val={vdd / 2:.6g} fall=1",
+            f"meas tran {p}_slew trig v(x) val={0.8 * vdd:.6g} fall=1 targ v(x) val={0.2 * vdd:.6g} fall=1",
+            f"meas tran {p}_quiet avg i(vvdd) from={edge - 0.1:.6g}n to={edge:.6g}n",
+            f"meas tran {p}_charge integ i(vvdd) from={edge:.6g}n to={stop:.6g}n",
+            f"let {p}_energy = -{vdd:.6g}*({p}_charge - {p}_quiet*{(stop - edge) * 1e-9:.6g})",
+        ]
+        for name in ("delay", "slew", "energy"):
+            lines.append(f"echo \"{p}_{name} = $&{p}_{name}\"")
+        expect += [f"{p}_{name}" for name in ("state", "delay", "slew", "energy")]
+    return "\n".join(lines + _footer()), expect
+
+
+def clock_deck(job):
+    """CLK rising and falling with every input low: its charge and the supply energy of each edge."""
+    target, corner = job.target, job.corner
+    vdd = CORNERS[corner].vdd
+    lines = _header(target, corner, "clock", None)
+    ramp = DATA_SLEW_PS * RAMP * 1e-3
+    rise, fall, load = 0.3, 1.3, CAP_LOAD_FF
+    stop = fall + ramp + 0.7
+    lines += _params({"tcr": rise * 1e-9, "tck": ramp * 1e-9, "tcf": fall * 1e-9, "tckf": ramp * 1e-9,
+                      "cl": load * 1e-15})
+    lines += ["reset", f"tran 1p {stop:.6g}n 0 {_step(load)}p"]
+    lines += _check("c", f"xdut.{target.dynamic}", rise, vdd)
+    lines += _check("e", f"xdut.{target.dynamic}", fall, vdd)
+    lines += _check("z", f"xdut.{target.dynamic}", stop, vdd)
+    lines += [
+        f"meas tran c_quiet avg i(vvdd) from={rise - 0.1:.6g}n to={rise:.6g}n",
+        f"meas tran c_rise_charge integ i(vvdd) from={rise:.6g}n to={fall:.6g}n",
+        f"meas tran c_fall_charge integ i(vvdd) from={fall:.6g}n to={stop:.6g}n",
+        f"meas tran c_pin_rise integ i(vclk) from={rise:.6g}n to={fall:.6g}n",
+        f"meas tran c_pin_fall integ i(vclk) from={fall:.6g}n to={stop:.6g}n",
+        f"let c_rise_energy = -{vdd:.6g}*(c_rise_charge - c_quiet*{(fall - rise) * 1e-9:.6g})",
+        f"let c_fall_energy = -{vdd:.6g}*(c_fall_charge - c_quiet*{(stop - fall) * 1e-9:.6g})",
+    ]
+    expect = ["c_state", "e_state", "z_state"]
+    for name in ("rise_energy", "fall_energy", "pin_rise", "pin_fall"):
+        lines.append(f"echo \"c_{name} = $&c_{name}\"")
+        expect.append(f"c_{name}")
+    return "\n".join(lines + _footer()), expect
+
+
+def setup_deck(job):
+    """Bisection on how close to CLK's fall the pin may rise (X still reaches 90%) and fall (X's fall
+    delayed by at most 10%), both as the time from the pin's 50% point to CLK's."""
+    target, corner = job.target, job.corner
+    vdd = CORNERS[corner].vdd
+    lines = _header(target, corner, f"setup {job.pin}", job.pin)
+    ramp = DATA_SLEW_PS * RAMP * 1e-3
+    clock_ramp = CLOCK_SLEW_PS * RAMP * 1e-3
+    slow = 1.6 if corner == "ss" else 1.0
+    evaluate = target.evaluate_ns * slow
+    edge = 0.3 + evaluate + 0.4
+    stop = edge + clock_ramp + _settle(target, corner, CAP_LOAD_FF)
+    window = evaluate + 0.4
+    common = {"tcf": edge * 1e-9, "tckf": clock_ramp * 1e-9, "cl": CAP_LOAD_FF * 1e-15,
+              "ra": ramp * 1e-9, "fa": ramp * 1e-9}
+    half = ramp / 2
+
+    # rise: the pin's 50% point comes 'offset' before CLK's 50% point
+    # A reset starts a new plot, so the search bounds are kept in variables, not vectors.
+    lines += _params(common)
+    lines += ["set lo = 0", f"set hi = {window:.6g}"]
+    lines += [f"alterparam ta = {(edge + clock_ramp / 2 - window - half) * 1e-9:.6g}",
+              f"alterparam tfa = {(stop + 1) * 1e-9:.6g}",
+              "reset", f"tran 1p {stop:.6g}n 0 {SETUP_STEP_PS}p",
+              f"meas tran s_xmax max v(x) from={edge - window - 0.1:.6g}n to={stop:.6g}n",
+              f"if s_xmax < {0.9 * vdd:.6g}",
+              "  echo \"s_rise_range = 1\"",
+              "else",
+              "  echo \"s_rise_range = 0\"",
+              "end",
+              f"repeat {SETUP_STEPS}",
+              "  let mid = ($lo + $hi)/2",
+              "  set mid = \"$&mid\"",
+              f"  let start = {(edge + clock_ramp / 2 - half) * 1e-9:.6g} - $mid*1e-9",
+              "  set start = \"$&start\"",
+              "  alterparam ta = $start",
+              "  reset",
+              f"  tran 1p {stop:.6g}n 0 {SETUP_STEP_PS}p",
+              f"  meas tran s_xmax max v(x) from={edge - window - 0.1:.6g}n to={stop:.6g}n",
+              f"  if s_xmax < {0.9 * vdd:.6g}",
+              "    set lo = $mid",
+              "  else",
+              "    set hi = $mid",
+              "  end",
+              "end",
+              "echo \"s_rise = $hi\""]
+
+    # fall: the reference is the pin fallen 0.3 ns before CLK, then the fall moves later
+    rise_at = edge - window
+    lines += [f"alterparam ta = {rise_at * 1e-9:.6g}",
+              f"alterparam tfa = {(edge + clock_ramp / 2 - 0.3 - half) * 1e-9:.6g}",
+              "reset", f"tran 1p {stop:.6g}n 0 {SETUP_STEP_PS}p",
+              f"meas tran s_ref trig v(clk) val={vdd / 2:.6g} fall=1 targ v(x) val={vdd / 2:.6g} fall=1",
+              "set reference = \"$&s_ref\"",
+              "set flo = -0.3",
+              "set fhi = 0.3",
+              "repeat " + str(SETUP_STEPS),
+              "  let mid = ($flo + $fhi)/2",
+              "  set mid = \"$&mid\"",
+              f"  let fall = {(edge + clock_ramp / 2 - half) * 1e-9:.6g} - $mid*1e-9",
+              "  set fall = \"$&fall\"",
+              "  alterparam tfa = $fall",
+              "  reset",
+              f"  tran 1p {stop:.6g}n 0 {SETUP_STEP_PS}p",
+              f"  meas tran s_fd trig v(clk) val={vdd / 2:.6g} fall=1 targ v(x) val={vdd / 2:.6g} fall=1",
+              "  if s_fd > 1.1*$reference",
+              "    set flo = $mid",
+              "  else",
+              "    set fhi = $mid",
+              "  end",
+              "end",
+              "echo \"s_fall = $fhi\"",
+              "echo \"s_fall_low = $flo\""]
+    return "\n".join(lines + _footer()), ["s_rise_range", "s_rise", "s_fall", "s_fall_low"]
+
+
+DECKS = {"rise": rise_deck, "fall": fall_deck, "clock": clock_deck, "setup": setup_deck}
+
+
+def run_job(job, folder):
+    deck, expect = DECKS[job.kind](job)
+    name = f"{job.kind}_{job.pin or job.side}".replace("/", "_")
+    began = time.perf_counter()
+    figures = spice.run(deck, Path(folder) / job.target.cell / job.corner / name, name, expect)
+    seconds = time.perf_counter() - began
+    bad = [key for key, value in figures.items() if key.endswith("_state") and value != 0]
+    if bad:
+        raise CharacterizeError(f"{job.target.cell} {job.corner} {name}: the gate was not in its "
+                                f"expected state before {', '.join(bad)}")
+    if job.kind == "setup" and figures["s_rise_range"] != 0:
+        raise CharacterizeError(f"{job.target.cell} {job.corner} {name}: X never reached 90% of VDD "
+                                "even with the pin rising at the start of the search")
+    if job.kind == "setup" and figures["s_fall_low"] <= -0.3 + 1e-9:
+        raise CharacterizeError(f"{job.target.cell} {job.corner} {name}: the pin may fall 0.3 ns "
+                                "after CLK without slowing X's fall by 10%, past the search range")
+    return job, figures, seconds
+
+
+# assembling the model
+
+def worst(values):
+    """The largest of several candidates, for delays of side states and pins."""
+    values = list(values)
+    if not values:
+        raise CharacterizeError("no values to pick the worst of")
+    for value in values:
+        if not isinstance(value, float) or value != value:
+            raise CharacterizeError(f"{value!r} is not a measured value")
+    return max(values)
+
+
+def nearest_full(probes, full_pins, pin):
+    """The fully characterised pin whose probe points agree with PIN's within the tolerance, or None."""
+    candidates = []
+    for full in full_pins:
+        differences = []
+        for point in PROBES:
+            for quantity in ("delay", "slew"):
+                mine = probes[pin][point][quantity]
+                theirs = probes[full][point][quantity]
+                differences.append(abs(mine - theirs) / abs(theirs))
+        if max(differences) <= SHARE_TOLERANCE:
+            candidates.append((max(differences), full))
+    return min(candidates)[1] if candidates else None
+
+
+def _table(points, quantity, scale):
+    return Table([s * 1e-3 for s in SLEWS_PS], [c * 1e-3 for c in LOADS_FF],
+                 [[points[(i, j)][quantity] * scale for j in range(len(LOADS_FF))]
+                  for i in range(len(SLEWS_PS))])
+
+
+def _points(figures, indices):
+    points = {}
+    for i, j in indices:
+        p = f"p{i}{j}"
+        points[(i, j)] = {key[len(p) + 1:]: value for key, value in figures.items() if key.startswith(p + "_")}
+    return points
+
+
+def full_grid():
+    return tuple((i, j) for i in range(len(SLEWS_PS)) for j in range(len(LOADS_FF)))
+
+
+def plan(target, corner, full_pins):
+    jobs = []
+    for pin in target.inputs:
+        points = full_grid() if pin in full_pins else PROBES
+        jobs.append(Job(target, corner, "rise", pin, points))
+        if pin in full_pins:
+            jobs.append(Job(target, corner, "setup", pin))
+            jobs.append(Job(target, corner, "fall", "", full_grid(), pin))
+    jobs.append(Job(target, corner, "clock", target.clock))
+    return jobs
+
+
+def assemble(target, corner, results, leakage):
+    """Build the cell's model from finished jobs, sharing tables only where the probes agree."""
+    c = CORNERS[corner]
+    vdd = c.vdd
+    rise_points, setups, falls, clock = {}, {}, {}, None
+    for job, figures, _ in results:
+        if job.kind == "rise":
+            rise_points[job.pin] = _points(figures, job.points)
+        elif job.kind == "setup":
+            setups[job.pin] = (figures["s_rise"], figures["s_fall"])
+        elif job.kind == "fall":
+            falls[job.side] = _points(figures, job.points)
+        elif job.kind == "clock":
+            clock = figures
+    missing = [pin for pin in target.inputs if pin not in rise_points]
+    if missing or clock is None or not falls or set(falls) != set(setups):
+        raise CharacterizeError(f"{target.cell} {corner}: runs missing for {', '.join(missing) or 'CLK'}")
+
+    full_pins = [pin for pin, points in rise_points.items() if len(points) == len(full_grid())]
+    arcs, shared = {}, {}
+    for pin in target.inputs:
+        source = pin if pin in full_pins else nearest_full(rise_points, full_pins, pin)
+        if source is None:
+            raise CharacterizeError(f"{target.cell} {corner}: pin {pin} agrees with no full pin within "
+                                    f"{SHARE_TOLERANCE:.0%}; characterise it fully")
+        shared[pin] = source
+        if source not in setups:
+            raise CharacterizeError(f"{target.cell} {corner}: full pin {source} has no setup run")
+        points = rise_points[source]
+        arcs[pin] = Arc(_table(points, "delay", 1e9), _table(points, "slew", 1e9),
+                        _table(points, "energy", 1e12))
+
+    slowest = {}
+    for point in full_grid():
+        side = max(falls, key=lambda s: (falls[s][point]["delay"], s))
+        slowest[point] = dict(falls[side][point])
+        slowest[point]["delay"] = worst(falls[s][point]["delay"] for s in falls)
+        slowest[point]["slew"] = worst(falls[s][point]["slew"] for s in falls)
+    clock_fall = Arc(_table(slowest, "delay", 1e9), _table(slowest, "slew", 1e9),
+                     _table(slowest, "energy", 1e12))
+
+    capacitance = {}
+    for pin in target.inputs:
+        probe = rise_points[pin][PROBES[0]]
+        capacitance[pin] = (-probe["pin_rise"] / vdd * 1e12, probe["pin_fall"] / vdd * 1e12)
+    capacitance[target.clock] = (-clock["c_pin_rise"] / vdd * 1e12, clock["c_pin_fall"] / vdd * 1e12)
+    for pin, (rise_cap, fall_cap) in capacitance.items():
+        if rise_cap <= 0 or fall_cap <= 0:
+            raise CharacterizeError(f"{target.cell} {corner}: pin {pin} reads a capacitance of "
+                                    f"{rise_cap:.4g}, {fall_cap:.4g} pF")
+
+    model = CellModel(
+        name=target.cell, area=target.area, inputs=list(target.inputs), clock=target.clock,
+        output=target.output, capacitance=capacitance, rise=arcs, clock_fall=clock_fall,
+        setup={pin: setups[shared[pin]] for pin in target.inputs},
+        pin_energy={target.clock: (clock["c_rise_energy"] * 1e12, clock["c_fall_energy"] * 1e12)},
+        leakage=leakage)
+    return model, shared
+
+
+def leakage_deck(target, corner):
+    """Supply current of three held states, each entered from a precharge."""
+    c = CORNERS[corner]
+    vdd = c.vdd
+    active = target.inputs[0]
+    lines = _header(target, corner, "leakage", active)
+    states = (("precharge", {"tcr": 1e-6, "ta": 2e-6}),
+              ("evaluate", {"tcr": 0.1e-9, "ta": 2e-6}),
+              ("discharged", {"tcr": 0.1e-9, "ta": 0.3e-9}))
+    expect = []
+    for name, values in states:
+        lines += _params({"tcf": 100e-6, "tfa": 3e-6, "ra": DATA_SLEW_PS * RAMP * 1e-12, **values})
+        lines += ["reset", "tran 10p 400n 0 5n",
+                  "let i_vdd = -i(vvdd)",
+                  f"meas tran l_{name} avg i_vdd from=300n to=400n",
+                  f"meas tran l_{name}_d find v(xdut.{target.dynamic}) at=400n",
+                  f"echo \"l_{name} = $&l_{name}\"",
+                  f"echo \"l_{name}_d = $&l_{name}_d\""]
+        expect += [f"l_{name}", f"l_{name}_d"]
+    return "\n".join(lines + _footer()), expect
+
+
+def leakage_states(target, corner, figures):
+    vdd = CORNERS[corner].vdd
+    low = "&".join(f"!{pin}" for pin in target.inputs)
+    d_precharge, d_evaluate = figures["l_precharge_d"], figures["l_evaluate_d"]
+    if d_precharge < 0.9 * vdd or d_evaluate < 0.9 * vdd:
+        raise CharacterizeError(f"{target.cell} {corner}: the precharged state was lost in a leakage run")
+    return [(f"!{target.clock}&{low}", figures["l_precharge"] * vdd * 1e12),
+            (f"{target.clock}&{low}", figures["l_evaluate"] * vdd * 1e12),
+            (f"{target.clock}&{target.inputs[0]}", figures["l_discharged"] * vdd * 1e12)]
+
+
+def _leakage_job(target, corner, folder):
+    deck, expect = leakage_deck(target, corner)
+    began = time.perf_counter()
+    figures = spice.run(deck, Path(folder) / target.cell / corner / "leakage", "leakage", expect)
+    return figures, time.perf_counter() - began
+
+
+def characterize(targets, corners, folder, full_pins_of, jobs=None, log=print):
+    """Run every deck over the cores; return {corner: [models]} and the rows of the run record."""
+    for target in targets:
+        if not target.netlist.is_file():
+            raise CharacterizeError(f"{target.cell}: extracted netlist {target.netlist} is missing; "
+                                    "run signoff extract first")
+        text = target.netlist.read_text()
+        if f".subckt {target.cell} " not in text or ".ends" not in text:
+            raise CharacterizeError(f"{target.cell}: {target.netlist} holds no subcircuit {target.cell}")
+    work = []
+    for target in targets:
+        for corner in corners:
+            work += plan(target, corner, full_pins_of(target))
+    workers = jobs or os.cpu_count() or 1
+    began = time.perf_counter()
+    results, leakages = [], {}
+    with ProcessPoolExecutor(max_workers=workers) as pool:
+        futures = [pool.submit(run_job, job, folder) for job in work]
+        leak_futures = {(t.cell, c): pool.submit(_leakage_job, t, c, folder) for t in targets for c in corners}
+        for future in futures:
+            results.append(future.result())
+        for key, future in leak_futures.items():
+            leakages[key] = future.result()
+    wall = time.perf_counter() - began
+
+    models, rows = {corner: [] for corner in corners}, []
+    points = sum(len(job.points) or (2 * SETUP_STEPS + 2 if job.kind == "setup" else 1)
+                 for job, _, _ in results) + 3 * len(leakages)
+    for target in targets:
+        for corner in corners:
+            mine = [r for r in results if r[0].target == target and r[0].corner == corner]
+            figures, _ = leakages[(target.cell, corner)]
+            model, shared = assemble(target, corner, mine, leakage_states(target, corner, figures))
+            models[corner].append(model)
+            for job, _, seconds in mine:
+                count = len(job.points) or (2 * SETUP_STEPS + 2 if job.kind == "setup" else 1)
+                rows.append({"cell": target.cell, "corner": corner, "deck": job.kind,
+                             "pin": job.pin or job.side, "points": count,
+                             "table_from": shared.get(job.pin, "") if job.kind == "rise" else "",
+                             "seconds": f"{seconds:.2f}"})
+    log(f"characterize: {points} points in {wall:.1f} s on {workers} workers, "
+        f"{wall * workers / points:.2f} s a point")
+    return models, rows, {"points": points, "seconds": wall, "workers": workers}
+
+
+def write_record(path, rows, summary, command):
+    with open(path, "w", newline="") as handle:
+        handle.write(f"# Generated by {command}: {summary['points']} points in {summary['seconds']:.0f} s "
+                     f"on {summary['workers']} workers ({summary['seconds'] * summary['workers'] / summary['points']:.2f} s a point)\n")
+        writer = csv.DictWriter(handle, fieldnames=list(rows[0]))
+        writer.writeheader()
+        writer.writerows(rows)

@@ -1,0 +1,74 @@
+import re
+
+import pytest
+
+from ardom.characterize import PROBES, CharacterizeError, Target, characterize, nearest_full, worst
+
+
+@pytest.mark.parametrize("values", [[0.12, 0.15], [0.15, 0.12]])
+def test_worst_is_the_larger(values):
+    assert worst(values) == 0.15
+
+
+def test_worst_of_a_generator():
+    assert worst(value for value in (0.2, 0.31, 0.3)) == 0.31
+
+
+@pytest.mark.parametrize("values, message", [([], "no values"), ([0.1, float("nan")], "nan")])
+def test_worst_refuses(values, message):
+    with pytest.raises(CharacterizeError, match=message):
+        worst(values)
+
+
+# sharing a full pin's tables
+
+def _probe(delay, slew):
+    return {point: {"delay": delay, "slew": slew} for point in PROBES}
+
+
+FULL = {"A0": _probe(0.1000, 0.0500), "A1": _probe(0.1008, 0.0504)}
+
+
+@pytest.mark.parametrize("full_pins", [["A0", "A1"], ["A1", "A0"]])
+@pytest.mark.parametrize("probe, nearest", [
+    (_probe(0.1002, 0.0501), "A0"),
+    (_probe(0.1006, 0.0503), "A1"),
+])
+def test_nearest_full_pin(full_pins, probe, nearest):
+    assert nearest_full({**FULL, "A5": probe}, full_pins, "A5") == nearest
+
+
+@pytest.mark.parametrize("probe", [_probe(0.0985, 0.0500), _probe(0.1000, 0.0500 * 1.015)])
+def test_no_full_pin_near_enough(probe):
+    probes = {"A0": _probe(0.1000, 0.0500), "A1": _probe(0.0970, 0.0485), "A5": probe}
+    assert nearest_full(probes, ["A0", "A1"], "A5") is None
+
+
+def test_probe_off_at_one_point_only():
+    probe = _probe(0.1000, 0.0500)
+    probe[PROBES[1]] = {"delay": 0.1000 * 1.015, "slew": 0.0500}
+    assert nearest_full({"A0": _probe(0.1000, 0.0500), "A5": probe}, ["A0"], "A5") is None
+
+
+# netlists refused before any run
+
+def _target(netlist):
+    return Target("ardom_or2", ("A", "B"), netlist, area=4.5, evaluate_ns=0.2, settle_ns=0.1)
+
+
+def test_missing_netlist(tmp_path):
+    netlist = tmp_path / "ardom_or2.spice"
+    with pytest.raises(CharacterizeError, match=re.escape(f"{netlist} is missing")):
+        characterize([_target(netlist)], ["tt"], tmp_path / "runs", lambda target: ["A"])
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "* extracted\n.subckt ardom_or2_wide A B CLK X vdd vss\n.ends\n",
+    "* extracted\n.subckt ardom_or2 A B CLK X vdd vss\nM1 d A vss vss sg13_lv_nmos\n",
+])
+def test_netlist_without_the_cell(tmp_path, text):
+    netlist = tmp_path / "ardom_or2.spice"
+    netlist.write_text(text)
+    with pytest.raises(CharacterizeError, match=re.escape(f"{netlist} holds no subcircuit ardom_or2")):
+        characterize([_target(netlist)], ["tt"], tmp_path / "runs", lambda target: ["A"])

@@ -1,0 +1,112 @@
+"""The Liberty items that signoff's arcs check leaves out, against a second simulation at one point."""
+
+import os
+from pathlib import Path
+
+import pytest
+
+from ardom import liberty, spice
+from ardom.verilog import _lookup
+
+from conftest import CASES, ROOT
+
+LIBRARY = ROOT / "lib" / "ardom_tt_1p20V_25C.lib"
+NETLISTS = ROOT / "build" / "extracted"
+VDD = 1.2
+CELLS = [group.args[0] for group in liberty.read(LIBRARY).get_groups("cell")]
+
+
+def deck(name, cell, **values):
+    text = (CASES / "model" / name).read_text()
+    models = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / spice.MODELS / "cornerMOSlv.lib"
+    netlist = NETLISTS / f"{cell}.spice"
+    assert netlist.is_file(), f"{netlist} is missing: run make extract first"
+    fills = {"MODELS": f"{models} mos_tt", "NETLIST": str(netlist), "CELL": cell, "VDD": f"{VDD}",
+             "TEMP": "25", "HALF": f"{VDD / 2}", "LOW": f"{0.2 * VDD}", "HIGH": f"{0.8 * VDD}", **values}
+    for key, value in fills.items():
+        text = text.replace(f"@{key}@", value)
+    assert "@" not in text, f"{name} has a field the test does not fill"
+    return text
+
+
+def timing(cell, related, kind):
+    group = liberty.read(LIBRARY).get_group("cell", cell)
+    for timing_group in group.get_group("pin", "X").get_groups("timing"):
+        if timing_group["related_pin"].value == related and timing_group.get_groups(kind):
+            return timing_group
+    raise AssertionError(f"{cell}: no {kind} from {related}")
+
+
+def power(cell, related, kind):
+    group = liberty.read(LIBRARY).get_group("cell", cell)
+    for power_group in group.get_group("pin", "X").get_groups("internal_power"):
+        if power_group["related_pin"].value == related and power_group.get_groups(kind):
+            return power_group
+    raise AssertionError(f"{cell}: no {kind} power from {related}")
+
+
+def close(table, simulated, percent, absolute):
+    return abs(table - simulated) <= max(percent / 100 * abs(simulated), absolute)
+
+
+@pytest.fixture(scope="module", params=CELLS)
+def arcs(request, tmp_path_factory):
+    cell = request.param
+    folder = tmp_path_factory.mktemp(cell)
+    figures = spice.run(deck("arcs.sp", cell), folder, "arcs",
+                        ["clock_fall_s", "clock_fall_slew_s", "clock_fall_j", "data_rise_s", "data_rise_j"])
+    return cell, figures
+
+
+def test_clock_fall_delay_and_slew(arcs):
+    cell, figures = arcs
+    fall = timing(cell, "CLK", "cell_fall")
+    delay = _lookup(fall, "cell_fall", 0.15, 0.015) * 1e3
+    slew = _lookup(fall, "fall_transition", 0.15, 0.015) * 1e3
+    assert close(delay, figures["clock_fall_s"] * 1e12, 5, 2), (delay, figures["clock_fall_s"])
+    assert close(slew, figures["clock_fall_slew_s"] * 1e12, 5, 2), (slew, figures["clock_fall_slew_s"])
+
+
+def test_energies(arcs):
+    cell, figures = arcs
+    fall = _lookup(power(cell, "CLK", "fall_power"), "fall_power", 0.15, 0.015) * 1e3
+    rise = _lookup(power(cell, "A0", "rise_power"), "rise_power", 0.06, 0.005) * 1e3
+    assert close(fall, figures["clock_fall_j"] * 1e15, 10, 0.2), (fall, figures["clock_fall_j"])
+    assert close(rise, figures["data_rise_j"] * 1e15, 10, 0.2), (rise, figures["data_rise_j"])
+
+
+def setups(cell):
+    group = liberty.read(LIBRARY).get_group("cell", cell)
+    for timing_group in group.get_group("pin", "A0").get_groups("timing"):
+        if timing_group["timing_type"] == "setup_falling":
+            rise = float(timing_group.get_group("rise_constraint")["values"][0].value)
+            fall = float(timing_group.get_group("fall_constraint")["values"][0].value)
+            return rise, fall
+    raise AssertionError(f"{cell}: A0 has no setup against CLK's fall")
+
+
+def run_setup(cell, folder, rise_ns, fall_ns, figure):
+    name = "setup_rise" if figure == "xmax" else "setup_fall"
+    text = deck(f"{name}.sp", cell, RISE=f"{rise_ns:.4f}n", FALL=f"{fall_ns:.4f}n")
+    return spice.run(text, folder, name, [figure])[figure]
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_rise_setup_holds_and_breaks_30_percent_short(cell, tmp_path):
+    rise, _ = setups(cell)
+    edge = 2.0
+    at = run_setup(cell, tmp_path / "at", edge - rise, 2.6, "xmax")
+    short = run_setup(cell, tmp_path / "short", edge - 0.7 * rise, 2.6, "xmax")
+    assert at >= 0.9 * VDD
+    assert short < 0.9 * VDD
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_fall_setup_bounds_the_precharge_pushout(cell, tmp_path):
+    _, fall = setups(cell)
+    edge = 2.0
+    reference = run_setup(cell, tmp_path / "reference", 0.5, edge - 0.3, "xfall_s")
+    at = run_setup(cell, tmp_path / "at", 0.5, edge - fall, "xfall_s")
+    late = run_setup(cell, tmp_path / "late", 0.5, edge - fall + 0.03, "xfall_s")
+    assert at <= 1.1 * reference * 1.01
+    assert late > 1.1 * reference

@@ -1,0 +1,43 @@
+import re
+import shutil
+import subprocess
+
+import pytest
+
+from conftest import CASES, ROOT
+
+MODELS = sorted((ROOT / "verilog").glob("*.v"))
+
+
+def simulate(model, tmp_path):
+    cell = model.stem
+    bench = tmp_path / "bench.v"
+    bench.write_text((CASES / "model" / "hold_bench.v").read_text().replace("CELL dut", f"{cell} dut"))
+    assert shutil.which("iverilog"), "iverilog is not on PATH"
+    compiled = tmp_path / "bench.vvp"
+    subprocess.run(["iverilog", "-o", str(compiled), str(bench), str(model)], check=True,
+                   capture_output=True, text=True)
+    result = subprocess.run(["vvp", "-n", str(compiled)], check=True, capture_output=True, text=True)
+    found = re.search(r"^errors = (\d+)$", result.stdout, re.MULTILINE)
+    assert found, f"the bench printed no error count:\n{result.stdout}"
+    return int(found.group(1)), result.stdout
+
+
+def test_every_cell_has_a_model():
+    assert [model.stem for model in MODELS] == sorted(p.stem for p in (ROOT / "cells").glob("ardom_or*.spice"))
+
+
+@pytest.mark.parametrize("model", MODELS, ids=lambda path: path.stem)
+def test_x_is_held_until_the_clock_falls(model, tmp_path):
+    errors, output = simulate(model, tmp_path)
+    assert errors == 0, output
+
+
+def test_a_model_that_drops_x_is_caught(tmp_path):
+    model = MODELS[0]
+    text = model.read_text().replace("\t\telse if (", "\t\telse held = (").replace(")\n\t\t\theld = 1'b1;", ");")
+    assert text != model.read_text()
+    broken = tmp_path / model.name
+    broken.write_text(text)
+    errors, _ = simulate(broken, tmp_path)
+    assert errors > 0
