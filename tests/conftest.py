@@ -1,4 +1,5 @@
 import os
+import re
 import shutil
 from pathlib import Path
 
@@ -25,3 +26,20 @@ def kit_copy(tmp_path):
         (target / name).parent.mkdir(parents=True, exist_ok=True)
         shutil.copy(source / name, target / name)
     return target
+
+
+def read_lef(text):
+    pins, obstruction = {}, []
+    current = None
+    for line in text.splitlines():
+        words = line.split()
+        if words[:1] == ["PIN"]:
+            current = pins.setdefault(words[1], [])
+        elif words[:1] == ["OBS"]:
+            current = obstruction
+        elif words[:1] == ["RECT"]:
+            current.append(tuple(round(float(v) * 1000) for v in words[1:5]))
+        elif words[:1] == ["END"] and len(words) == 2 and words[1] in pins:
+            current = None
+    size = re.search(r"SIZE (\S+) BY (\S+) ;", text)
+    return pins, obstruction, (float(size.group(1)), float(size.group(2)))

@@ -1,5 +1,4 @@
 import dataclasses
-import re
 
 import pytest
 
@@ -10,7 +9,7 @@ from ardom.layout.pins import PinError, assign_tracks, pin
 from ardom.layout.shapes import Cell
 from ardom.views import write_views
 
-from conftest import ROOT
+from conftest import ROOT, read_lef
 
 NAME = "ardom_or16_footed_1"
 
@@ -23,23 +22,6 @@ def sized():
 @pytest.fixture(scope="module")
 def cell(kit, sized):
     return footed(kit, sized, NAME)
-
-
-def read_lef(text):
-    pins, obstruction = {}, []
-    current = None
-    for line in text.splitlines():
-        words = line.split()
-        if words[:1] == ["PIN"]:
-            current = pins.setdefault(words[1], [])
-        elif words[:1] == ["OBS"]:
-            current = obstruction
-        elif words[:1] == ["RECT"]:
-            current.append(tuple(round(float(v) * 1000) for v in words[1:5]))
-        elif words[:1] == ["END"] and len(words) == 2 and words[1] in pins:
-            current = None
-    size = re.search(r"SIZE (\S+) BY (\S+) ;", text)
-    return pins, obstruction, (float(size.group(1)), float(size.group(2)))
 
 
 def test_lef_against_the_shape_list(cell, tmp_path):

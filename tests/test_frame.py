@@ -83,3 +83,16 @@ def test_narrowest_contacted_finger(kit):
     assert _finger(kit, "p", 300).y1 == 2375
     with pytest.raises(ValueError, match="too narrow for a contact"):
         _finger(kit, "p", 295)
+
+
+def test_strip_of_two_widths_steps_clear_of_the_narrow_gate(kit):
+    cell = Cell(kit, "probe")
+    items = [Diffusion("A", "top"), Gate("WIDE", "G", 130, 740), Diffusion("B", "top"),
+             Gate("NARROW", "H", 130, 300), Diffusion("C", "top")]
+    placed = strip(cell, "n", 105, 740, items, align="top")
+    activ = sorted((s.x0, s.y0, s.x1, s.y1) for s in cell.on("Activ.drawing"))
+    narrow_x0 = placed.gate("NARROW")[0]
+    wide_x1 = placed.gate("WIDE")[1]
+    assert activ == [(105, 590, narrow_x0 - kit.rule("Gat_d"), 1330), (wide_x1, 1030, placed.x1, 1330)]
+    shared = placed.diffusion(1)[3][0]
+    assert shared[1] - 1030 >= kit.rule("Cnt_c")

@@ -10,6 +10,7 @@ class Gate:
     device: str
     net: str
     length: int
+    width: int = None    # the strip's width unless given
 
 
 @dataclass(frozen=True)
@@ -60,7 +61,12 @@ def contact_rows(kit, y0, y1, where):
 
 
 def strip(cell, kind, x0, width, items, align="bottom"):
-    """Draw diffusion and gate items left to right from Activ's left edge x0."""
+    """Draw diffusion and gate items left to right from Activ's left edge x0.
+
+    A gate may carry its own width. Where two neighbouring gates differ, the
+    wider Activ stops Gat_d short of the narrower gate's poly, and the shared
+    diffusion is contacted within the narrower finger.
+    """
     kit = cell.kit
     if kind not in ("n", "p"):
         raise ValueError(f"device kind {kind!r} is neither n nor p")
@@ -71,30 +77,39 @@ def strip(cell, kind, x0, width, items, align="bottom"):
         if not isinstance(item, expected):
             raise ValueError(f"{cell.name}: item {index} of a strip must be a {expected.__name__}")
     band = SLICE["n_band" if kind == "n" else "p_band"]
-    y0 = band[0] if align == "bottom" else band[1] - width
-    y1 = y0 + width
-    check_band(kind, y0, y1)
-    if width < kit.rule("Act_a"):
-        raise ValueError(f"{cell.name}: finger width {width} nm is under Act_a")
-    if width < kit.rule("Cnt_a") + 2 * kit.rule("Cnt_c"):
-        raise ValueError(f"{cell.name}: finger width {width} nm is too narrow for a contact "
-                         "enclosed by Cnt_c")
+    widths = [item.width or width for item in items[1::2]]
+    spans = []
+    for finger in widths:
+        y0 = band[0] if align == "bottom" else band[1] - finger
+        check_band(kind, y0, y0 + finger)
+        if finger < kit.rule("Act_a"):
+            raise ValueError(f"{cell.name}: finger width {finger} nm is under Act_a")
+        if finger < kit.rule("Cnt_a") + 2 * kit.rule("Cnt_c"):
+            raise ValueError(f"{cell.name}: finger width {finger} nm is too narrow for a contact "
+                             "enclosed by Cnt_c")
+        spans.append((y0, y0 + finger))
 
     size = kit.rule("Cnt_a")
     to_gate = kit.rule("Cnt_f")
     end = kit.rule("Cnt_c")
+    y0 = min(low for low, _ in spans)
+    y1 = max(high for _, high in spans)
     placed = Placed(kind, y0, y1)
     x = x0
     for index, item in enumerate(items):
         if isinstance(item, Gate):
             if item.length < kit.rule("Gat_a"):
                 raise ValueError(f"{cell.name}: {item.device} is shorter than Gat_a")
-            cell.rect("GatPoly.drawing", x, y0 - kit.rule("Gat_c"), x + item.length,
-                      y1 + kit.rule("Gat_c"), net=item.net)
+            low, high = spans[index // 2]
+            cell.rect("GatPoly.drawing", x, low - kit.rule("Gat_c"), x + item.length,
+                      high + kit.rule("Gat_c"), net=item.net)
             placed.gates.append((item, x, x + item.length))
             x += item.length
             continue
         first, last = index == 0, index == len(items) - 1
+        neighbours = [spans[k] for k in (index // 2 - 1, index // 2) if 0 <= k < len(spans)]
+        low = max(span[0] for span in neighbours)
+        high = min(span[1] for span in neighbours)
         if item.contacts == "none":
             if first or last:
                 raise ValueError(f"{cell.name}: a strip must end in a contacted diffusion")
@@ -104,15 +119,43 @@ def strip(cell, kind, x0, width, items, align="bottom"):
         else:
             left = x + (end if first else to_gate)
             length = (end if first else to_gate) + size + (end if last else to_gate)
-            boxes = [(left, low, left + size, high)
-                     for low, high in contact_rows(kit, y0, y1, item.contacts)]
+            boxes = [(left, row_low, left + size, row_high)
+                     for row_low, row_high in contact_rows(kit, low, high, item.contacts)]
             for box in boxes:
                 cell.rect("Cont.drawing", *box, net=item.net)
         placed.diffusions.append((item, x, x + length, boxes))
         x += length
-    cell.rect("Activ.drawing", x0, y0, x, y1)
     placed.x1 = x
+    _activ(cell, placed, spans)
     return placed
+
+
+def _activ(cell, placed, spans):
+    """One Activ rectangle per run of equal fingers, trimmed where the width steps."""
+    clearance = cell.kit.rule("Gat_d")
+    gates = placed.gates
+    runs = [[0]]
+    for k in range(1, len(gates)):
+        if spans[k] == spans[k - 1]:
+            runs[-1].append(k)
+        else:
+            runs.append([k])
+    for run in runs:
+        first, last = run[0], run[-1]
+        if first == 0:
+            left = placed.diffusions[0][1]
+        elif spans[first - 1][1] - spans[first - 1][0] > spans[first][1] - spans[first][0]:
+            left = gates[first - 1][2]
+        else:
+            left = gates[first - 1][2] + clearance
+        if last == len(gates) - 1:
+            right = placed.x1
+        elif spans[last + 1][1] - spans[last + 1][0] > spans[last][1] - spans[last][0]:
+            right = gates[last + 1][1]
+        else:
+            right = gates[last + 1][1] - clearance
+        low, high = spans[first]
+        cell.rect("Activ.drawing", left, low, right, high)
 
 
 def column(cell, net, boxes):
