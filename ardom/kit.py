@@ -22,6 +22,7 @@ RULES = (
     "M1_a", "M1_b", "M1_c1", "M1_d", "M1_e", "M1_e_w",
     "V1_a", "V1_c", "V1_c1",
     "NW_c", "NW_e",
+    "pSD_c",
 )
 AREA_RULES = ("M1_d",)
 

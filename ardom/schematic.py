@@ -24,8 +24,32 @@ def footed_devices(sizing):
     return devices
 
 
+def diode_devices(sizing):
+    s = sizing
+    length = s.network_length
+    devices = [("MPRE", "p", "D", "CLK", "VDD", s.precharge_width, s.precharge_length, 1)]
+    for index in range(s.fan_in):
+        devices.append((f"MN{index}", "n", "D", f"A{index}", "S", s.network_width, length, 1))
+    devices += [
+        ("MDIODE", "n", "S", "S", "F", s.diode_fingers * s.diode_width, length, s.diode_fingers),
+        ("MMIR", "n", "D", "S", "F", s.mirror_fingers * s.mirror_width, length, s.mirror_fingers),
+        ("MFOOT", "n", "F", "CLK", "VSS", s.footer_fingers * s.footer_width, length, s.footer_fingers),
+        ("MSD", "n", "S", "CLKB", "F", s.discharge_width, length, 1),
+        ("MCP", "p", "CLKB", "CLK", "VDD", s.clock_p_width, length, 1),
+        ("MCN", "n", "CLKB", "CLK", "VSS", s.clock_n_width, length, 1),
+        ("MKEEP", "p", "D", "X", "VDD", s.keeper_width, s.keeper_length, 1),
+        ("MOP", "p", "X", "D", "VDD", s.output_p_fingers * s.output_p_width, s.output_length,
+         s.output_p_fingers),
+        ("MON", "n", "X", "D", "VSS", s.output_n_width, s.output_length, 1),
+    ]
+    return devices
+
+
 def footed_ports(sizing):
     return [f"A{index}" for index in range(sizing.fan_in)] + ["CLK", "X", "VDD", "VSS"]
+
+
+diode_ports = footed_ports
 
 
 def write(path, cell, ports, devices, command):

@@ -13,6 +13,18 @@ FOOTED_KEYS = {
     "output_length": float,
 }
 
+DIODE_KEYS = {
+    "network_width": float, "network_length": float,
+    "diode_width": float, "diode_fingers": int,
+    "mirror_width": float, "mirror_fingers": int,
+    "footer_width": float, "footer_fingers": int,
+    "discharge_width": float, "clock_p_width": float, "clock_n_width": float,
+    "precharge_width": float, "precharge_length": float,
+    "keeper_width": float, "keeper_length": float,
+    "output_p_width": float, "output_p_fingers": int, "output_n_width": float,
+    "output_length": float,
+}
+
 
 class SizingError(ValueError):
     pass
@@ -23,8 +35,15 @@ def nm(value):
     return int(round(value * 1000 / GRID_NM)) * GRID_NM
 
 
+class _Keeper:
+    @property
+    def keeper_ratio(self):
+        """Keeper W/L over one network device's W/L, mobility left out."""
+        return (self.keeper_width / self.keeper_length) / (self.network_width / self.network_length)
+
+
 @dataclass(frozen=True)
-class Footed:
+class Footed(_Keeper):
     fan_in: int
     network_width: int
     network_length: int
@@ -38,10 +57,30 @@ class Footed:
     output_n_width: int
     output_length: int
 
-    @property
-    def keeper_ratio(self):
-        """Keeper W/L over one network device's W/L, mobility left out."""
-        return (self.keeper_width / self.keeper_length) / (self.network_width / self.network_length)
+
+@dataclass(frozen=True)
+class Diode(_Keeper):
+    """Widths are per finger. Devices without a length of their own use network_length."""
+    fan_in: int
+    network_width: int
+    network_length: int
+    diode_width: int
+    diode_fingers: int
+    mirror_width: int
+    mirror_fingers: int
+    footer_width: int
+    footer_fingers: int
+    discharge_width: int
+    clock_p_width: int
+    clock_n_width: int
+    precharge_width: int
+    precharge_length: int
+    keeper_width: int
+    keeper_length: int
+    output_p_width: int
+    output_p_fingers: int
+    output_n_width: int
+    output_length: int
 
 
 def _table(path, style, keys):
@@ -73,3 +112,7 @@ def _table(path, style, keys):
 
 def footed(path, fan_in=16):
     return Footed(fan_in=fan_in, **_table(path, "footed", FOOTED_KEYS))
+
+
+def diode(path, fan_in=16):
+    return Diode(fan_in=fan_in, **_table(path, "diode", DIODE_KEYS))

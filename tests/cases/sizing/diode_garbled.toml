@@ -1,0 +1,3 @@
+[diode]
+network_width = 0.64
+mirror_fingers = = 2

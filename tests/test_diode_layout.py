@@ -1,0 +1,100 @@
+import dataclasses
+import math
+
+import pytest
+
+from ardom import sizing
+from ardom.layout.diode import FloorplanError, diode
+from ardom.layout.frame import SLICE
+from ardom.layout.lef import write_lef
+from ardom.layout.pins import assign_tracks, via_sites
+
+from conftest import ROOT, read_lef
+
+NAME = "ardom_or16_diode_1"
+
+# the area row's limit and how far the GDS bounding box reaches past the outline
+AREA_LIMIT_UM2 = 80
+SITES = 36
+
+
+@pytest.fixture(scope="module")
+def sized():
+    return sizing.diode(ROOT / "sizing" / "or16.toml")
+
+
+@pytest.fixture(scope="module")
+def cell(kit, sized):
+    return diode(kit, sized, NAME)
+
+
+def test_lef_against_the_shape_list(cell, tmp_path):
+    path = tmp_path / "cell.lef"
+    write_lef(cell, path, "test")
+    text = path.read_text()
+    pins, obstruction, size = read_lef(text)
+    assert list(pins) == [f"A{i}" for i in range(16)] + ["CLK", "X", "VDD", "VSS"]
+    assert list(pins) == [port.name for port in cell.ports]
+    assert size == (cell.width / 1000, 3.78)
+    assert "SITE CoreSite ;" in text
+    for shape in cell.on("Metal1.drawing"):
+        box = (shape.x0, shape.y0, shape.x1, shape.y1)
+        under = [name for name, rects in pins.items() if box in rects]
+        if shape.net in pins:
+            assert under == [shape.net]
+            assert box not in obstruction
+        else:
+            assert shape.net in ("CLKB", "D", "F", "S")
+            assert under == [] and box in obstruction
+
+
+def test_every_pin_on_its_own_track(kit, cell):
+    tracks = assign_tracks(cell)
+    assert set(tracks) == {f"A{i}" for i in range(16)} | {"CLK", "X"}
+    assert len(set(tracks.values())) == len(tracks)
+    for name, x in tracks.items():
+        assert any(x in via_sites(kit, s) for s in cell.on("Metal1.pin", name))
+
+
+def test_width_fits_the_area_row(cell):
+    assert cell.width % SLICE["site"] == 0
+    assert cell.width <= SITES * SLICE["site"]
+    # signoff's area row reads the GDS bounding box: NWell past both sides, NWell above, VSS below
+    beyond_x = 2 * SLICE["nwell_beyond"]
+    beyond_y = SLICE["nwell"][1] - SLICE["row"] - SLICE["vss_rail"][0]
+    box_area = (cell.width + beyond_x) * (SLICE["row"] + beyond_y) / 1e6
+    assert box_area <= AREA_LIMIT_UM2
+    assert math.isclose(cell.area_um2, cell.width * 3.78 / 1000)
+
+
+def test_only_metal1_inside(cell):
+    layers = {shape.layer.split(".")[0] for shape in cell.shapes}
+    assert not {layer for layer in layers if layer.startswith(("Metal", "Via"))} - {"Metal1"}
+
+
+@pytest.mark.parametrize("device", ["footer", "mirror", "diode"])
+@pytest.mark.parametrize("fingers", [1, 2, 3, 4])
+def test_finger_counts_draw(kit, sized, device, fingers):
+    probe = diode(kit, dataclasses.replace(sized, **{f"{device}_fingers": fingers}), "probe")
+    assign_tracks(probe)
+    assert probe.width % SLICE["site"] == 0
+
+
+@pytest.mark.parametrize("width", [300, 460, 740])
+def test_finger_widths_draw(kit, sized, width):
+    probe = diode(kit, dataclasses.replace(sized, footer_width=width, mirror_width=width, diode_width=width,
+                                           discharge_width=width, clock_n_width=width), "probe")
+    widths = {shape.y1 - shape.y0 for shape in probe.on("Activ.drawing")
+              if SLICE["n_band"][0] <= shape.y0 and shape.y1 <= SLICE["n_band"][1]}
+    assert width in widths
+
+
+def test_wide_clock_p_device_is_refused(kit, sized):
+    with pytest.raises(FloorplanError, match="clock p-device width"):
+        diode(kit, dataclasses.replace(sized, clock_p_width=740), "probe")
+
+
+def test_network_too_narrow_for_both_straps(kit, sized):
+    diode(kit, dataclasses.replace(sized, network_width=640), "probe")
+    with pytest.raises(ValueError, match="635"):
+        diode(kit, dataclasses.replace(sized, network_width=635), "probe")
