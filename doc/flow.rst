@@ -46,6 +46,54 @@ and output stage to its right.
      - the inverter's X column is the output pin, and the keeper's gate reaches X through
        a poly contact at the n-band's height
 
+The diode-footed OR16 keeps the footed gate's network, input pads, precharge, keeper and
+output stage, and the code for them is shared (``ardom/layout/domino.py``). Its network
+ends in S instead of F, and the footer is replaced by a row of its own left of the network:
+the clock inverter, then ``MFOOT``, ``MMIR``, ``MDIODE`` and ``MSD``. These fingers are
+aligned to the top of the n-band with one contact each, so that a Metal1 strap can run
+under them at the height of the network's source row. Neighbouring fingers of different
+widths share their diffusion, and the wider Activ stops ``Gat_d`` short of the narrower
+gate. For example, the placeholder sizing draws ``MSD`` at 0.30 µm against ``MDIODE``'s
+0.64 µm in one strip.
+
+.. list-table::
+   :header-rows: 1
+
+   * - part
+     - how it is drawn
+   * - clock inverter
+     - ``MCN`` and ``MCP`` at the left edge, their CLKB column up the side of the cell.
+       ``MCN``'s gate joins the poly bar over ``MFOOT``'s gates, and ``MCP``'s gate has its
+       own contact, tied to the bar by the CLK riser
+   * - CLK
+     - the pin is a Metal1 bar above the footer, long enough that some Metal2 track always
+       lands on it, and the CLK line runs from it over the network to the precharge contact
+   * - footer row
+     - one strip from ``MFOOT`` through ``MSD`` where the nets allow. An even ``MFOOT``
+       count starts a new strip after the inverter, and an odd ``MMIR`` count one after the
+       mirror
+   * - F
+     - a strap above ``MFOOT``, a strap under ``MMIR`` at the source row's height, and a
+       second, higher strap above ``MDIODE`` and ``MSD``. The diffusions where two of them
+       meet carry both
+   * - S
+     - the network's source strap runs on under the footer row to every S diffusion of
+       ``MDIODE`` and ``MSD``. The gates of ``MMIR`` and ``MDIODE`` share a poly bar, which
+       is contacted to S over ``MDIODE``'s first source
+   * - CLKB
+     - a poly line above the gate bars from the inverter to ``MSD``'s gate, because the
+       mirror's D columns and the F straps take every Metal1 track in between
+   * - D to the mirror
+     - a Metal1 line above the input pads from the D riser back to ``MMIR``'s drains
+
+Each finger of ``MFOOT``, ``MMIR`` or ``MDIODE`` adds 0.51 µm, and an even ``MFOOT``
+count or an odd ``MMIR`` count adds a break of the same length. The placeholder sizing
+draws at 35 sites. The 36 sites that the area row allows hold the sizings whose finger
+total, plus one for an even ``MFOOT`` count and one for an odd ``MMIR`` count, is at most
+seven (3 fingers of ``MFOOT`` and 2 each of ``MMIR`` and ``MDIODE``, for example). Larger
+sizings are still drawn, and the probes in ``runs/diode_drc_probes.csv`` passed drc, lvs,
+lef and abutment at 37 to 40 sites, but such a cell would fail the area row.
+
 Sign-off
 --------
 
@@ -61,5 +109,10 @@ The area figure of the specification's area rows is the bounding box of the cell
 the footed OR16 the first is 65.3 µm² and the second 54.4 µm² (``make test``). The
 difference is the NWell drawn 0.24 µm beyond both sides and 0.39 µm above the outline,
 and the VSS rail 0.22 µm below it, which the kit's own cells draw the same way. The
-footed row passes either way. The bias cell's row (60 µm² for up to 32 sites) will not,
-since 32 sites read about 69.5 µm² by the bounding box.
+footed row passes either way. The diode-footed OR16 reads 75.9 µm² by the bounding box
+and 63.5 µm² by its outline. The bias cell's row (60 µm² for up to 32 sites) will not
+pass, since 32 sites read about 69.5 µm² by the bounding box.
+
+The extracted wiring is 17.2 fF in the diode-footed OR16 against 11.7 fF in the footed
+gate (``pex``). D alone touches 8.4 fF of it against 4.3 fF, because it also runs over the
+input pads to the mirror, and the diode-footed gate's post-layout delay includes it.

@@ -15,7 +15,7 @@ rails, ties, well and implant edges, so they abut each other and the kit's own c
 | cell | state | what it is |
 |---|---|---|
 | `ardom_or16_footed_1` | drawn, drawn checks pass | footed domino OR16 with a feedback keeper |
-| `ardom_or16_diode_1` | planned | diode-footed domino OR16 |
+| `ardom_or16_diode_1` | drawn, drawn checks pass | diode-footed domino OR16, placeholder sizing |
 | `ardom_or16_lowswing_1` | planned | low-swing OR16 with a mirrored keeper |
 | `ardom_keeper_bias` | planned | shared leakage-replica mirror and VREF source |
 
@@ -26,12 +26,13 @@ rails, ties, well and implant edges, so they abut each other and the kit's own c
 | `X` | output | `CLK & (A0 \| ... \| A15)`, low during precharge; once high it stays high until `CLK` falls |
 | `VDD`, `VSS` | supply | 1.2 V rails on Metal1 at the cell's top and bottom edges |
 
-The diode-footed gate will discharge its node S while `CLK` is low, and no gate is
+The diode-footed gate discharges its node S while `CLK` is low, and no gate is
 specified for an input that is high during precharge. A read port must therefore keep each
 wordline low for the whole precharge of the gates it drives.
 
 Every input pin is a Metal1 pad that a Metal2 track of its own reaches, so the router needs
-no Metal1 inside the cell. The footed gate measures 14.40 by 3.78 µm (54.4 µm², 30 sites, from `make views`).
+no Metal1 inside the cell. The footed gate measures 14.40 by 3.78 µm (54.4 µm², 30 sites)
+and the diode-footed gate 16.80 by 3.78 µm (63.5 µm², 35 sites), both from `make views`.
 
 ## Commands
 
