@@ -28,10 +28,12 @@ extract: views
 lib: extract
 	$(PY) -m ardom characterize --out build
 
-# copy the fresh views over the committed ones
-update: lib
+# copy the fresh views over the committed ones; extraction matches against the committed
+# schematics, so those are copied before the models are characterised
+update: views
 	cp build/lef/*.lef lef/
 	cp build/cells/*.spice cells/
+	$(MAKE) --no-print-directory lib
 	mkdir -p lib verilog
 	cp build/lib/*.lib lib/
 	cp build/verilog/*.v verilog/

@@ -18,6 +18,11 @@ MAX_STEP_PS = 10
 FAST_STEP_PS = 2              # output edges of 30 to 50 ps read 2.5 ps slow at a 10 ps step
 SETUP_STEP_PS = 5
 SETUP_STEPS = 8
+FALL_SEARCH_NS = 0.5         # latest input fall searched, after CLK's fall
+PRECHARGE_NS = 1.0
+LEAKAGE_US = 200             # the diode-footed gate's S drains through the diode for tens of us
+FALL_SETTLE_NS = 0.5          # X's fall at precharge, at tt with no load
+FALL_SETTLE_NS_PER_FF = 0.02
 CLOCK_SLEW_PS = 50
 DATA_SLEW_PS = 60
 CAP_LOAD_FF = 5
@@ -41,8 +46,10 @@ class Target:
     inputs: tuple
     netlist: Path
     area: float
-    evaluate_ns: float          # time from an input's rise until X is surely high
-    settle_ns: float            # base settling time of an output edge
+    evaluate_ns: float          # time from an input's rise until X is surely high, at tt
+    settle_ns: float            # settling time of an output edge at tt, with no load
+    settle_ns_per_ff: float     # and its growth with the load
+    slow_factor: float          # how much longer both take at ss
     clock: str = "CLK"
     output: str = "X"
     dynamic: str = "d"          # the dynamic node's name in the extracted netlist
@@ -71,13 +78,13 @@ def _header(target, corner, job_name, active):
     lines += [f".temp {c.temp:g}",
               f".include \"{target.netlist.resolve()}\"",
               f".param vdd={c.vdd:g}",
-              ".param tcr=0.1n tck=83.33p tcf=100n tckf=83.33p",
+              ".param tcr=0.1n tck=83.33p tcf=100n tckf=83.33p tnext=200n",
               ".param ta=100n ra=100p tfa=200n fa=100p cl=5f",
-              ".option method=gear reltol=1e-3",
+              ".option method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15",
               f"Xdut {' '.join(p.lower() for p in target.pins)} {target.output.lower()} vdd vss {target.cell}",
               "Vvdd vdd 0 {vdd}",
               "Vvss vss 0 0",
-              "Vclk clk 0 pwl(0 0 {tcr} 0 {tcr+tck} {vdd} {tcf} {vdd} {tcf+tckf} 0)"]
+              "Vclk clk 0 pwl(0 0 {tcr} 0 {tcr+tck} {vdd} {tcf} {vdd} {tcf+tckf} 0 {tnext} 0 {tnext+tck} {vdd})"]
     for pin in target.inputs:
         node = pin.lower()
         if pin == active:
@@ -100,9 +107,12 @@ def _step(load_ff):
     return FAST_STEP_PS if load_ff <= 5 else MAX_STEP_PS
 
 
+def _slow(target, corner):
+    return target.slow_factor if corner == "ss" else 1.0
+
+
 def _settle(target, corner, load_ff):
-    slow = 1.6 if corner == "ss" else 1.0
-    return (target.settle_ns + 0.02 * load_ff) * slow
+    return (target.settle_ns + target.settle_ns_per_ff * load_ff) * _slow(target, corner)
 
 
 def _check(prefix, node_d, at_ns, vdd, x_low=True):
@@ -155,6 +165,13 @@ def rise_deck(job):
     return "\n".join(lines + _footer()), expect
 
 
+def precharge_edge(target, corner):
+    """When CLK falls in the precharge runs: long enough after the input's rise at 0.3 ns for X to
+    settle at the largest load. The diode-footed gate's D keeps creeping down while CLK is high,
+    which slows its precharge, so this time is kept the same at every point."""
+    return 0.3 + target.evaluate_ns * _slow(target, corner) + _settle(target, corner, max(LOADS_FF))
+
+
 def fall_deck(job):
     """CLK falling after an evaluation by JOB.side, which has fallen again: X is held high until then."""
     target, corner = job.target, job.corner
@@ -166,8 +183,8 @@ def fall_deck(job):
         slew = SLEWS_PS[slew_index] * 1e-3
         load = LOADS_FF[load_index]
         ramp = slew * RAMP
-        edge = rise + target.evaluate_ns * (1.6 if corner == "ss" else 1.0) + _settle(target, corner, load)
-        stop = edge + ramp + _settle(target, corner, load)
+        edge = precharge_edge(target, corner)
+        stop = edge + ramp + (FALL_SETTLE_NS + FALL_SETTLE_NS_PER_FF * load) * _slow(target, corner)
         data_fall = edge - 0.2
         p = f"p{slew_index}{load_index}"
         lines += _params({"ta": rise * 1e-9, "ra": DATA_SLEW_PS * RAMP * 1e-12,
@@ -224,10 +241,10 @@ def setup_deck(job):
     target, corner = job.target, job.corner
     vdd = CORNERS[corner].vdd
     lines = _header(target, corner, f"setup {job.pin}", job.pin)
+    node_d = f"xdut.{target.dynamic}"
     ramp = DATA_SLEW_PS * RAMP * 1e-3
     clock_ramp = CLOCK_SLEW_PS * RAMP * 1e-3
-    slow = 1.6 if corner == "ss" else 1.0
-    evaluate = target.evaluate_ns * slow
+    evaluate = target.evaluate_ns * _slow(target, corner)
     edge = 0.3 + evaluate + 0.4
     stop = edge + clock_ramp + _settle(target, corner, CAP_LOAD_FF)
     window = evaluate + 0.4
@@ -265,14 +282,20 @@ def setup_deck(job):
               "end",
               "echo \"s_rise = $hi\""]
 
-    # fall: the reference is the pin fallen 0.3 ns before CLK, then the fall moves later
+    # fall: the reference is the pin fallen 0.3 ns before CLK, then the fall moves later. A run
+    # passes if X's fall is at most 10% slower and D stays above 90% of VDD through the next
+    # evaluation with every input low, which a charge left on the network would pull down.
     rise_at = edge - window
+    following = edge + clock_ramp + PRECHARGE_NS
+    end = following + clock_ramp + PRECHARGE_NS
+    late_limit = -FALL_SEARCH_NS
     lines += [f"alterparam ta = {rise_at * 1e-9:.6g}",
+              f"alterparam tnext = {following * 1e-9:.6g}",
               f"alterparam tfa = {(edge + clock_ramp / 2 - 0.3 - half) * 1e-9:.6g}",
-              "reset", f"tran 1p {stop:.6g}n 0 {SETUP_STEP_PS}p",
+              "reset", f"tran 1p {end:.6g}n 0 {SETUP_STEP_PS}p",
               f"meas tran s_ref trig v(clk) val={vdd / 2:.6g} fall=1 targ v(x) val={vdd / 2:.6g} fall=1",
               "set reference = \"$&s_ref\"",
-              "set flo = -0.3",
+              f"set flo = {late_limit:.6g}",
               "set fhi = 0.3",
               "repeat " + str(SETUP_STEPS),
               "  let mid = ($flo + $fhi)/2",
@@ -281,9 +304,10 @@ def setup_deck(job):
               "  set fall = \"$&fall\"",
               "  alterparam tfa = $fall",
               "  reset",
-              f"  tran 1p {stop:.6g}n 0 {SETUP_STEP_PS}p",
+              f"  tran 1p {end:.6g}n 0 {SETUP_STEP_PS}p",
               f"  meas tran s_fd trig v(clk) val={vdd / 2:.6g} fall=1 targ v(x) val={vdd / 2:.6g} fall=1",
-              "  if s_fd > 1.1*$reference",
+              f"  meas tran s_dmin min v({node_d}) from={following + clock_ramp:.6g}n to={end:.6g}n",
+              f"  if (s_fd > 1.1*$reference) | (s_dmin < {0.9 * vdd:.6g})",
               "    set flo = $mid",
               "  else",
               "    set fhi = $mid",
@@ -310,9 +334,6 @@ def run_job(job, folder):
     if job.kind == "setup" and figures["s_rise_range"] != 0:
         raise CharacterizeError(f"{job.target.cell} {job.corner} {name}: X never reached 90% of VDD "
                                 "even with the pin rising at the start of the search")
-    if job.kind == "setup" and figures["s_fall_low"] <= -0.3 + 1e-9:
-        raise CharacterizeError(f"{job.target.cell} {job.corner} {name}: the pin may fall 0.3 ns "
-                                "after CLK without slowing X's fall by 10%, past the search range")
     return job, figures, seconds
 
 
@@ -358,6 +379,23 @@ def _points(figures, indices):
     return points
 
 
+def slowest_side(falls):
+    """The side state with the full precharge table, which must be the slowest at every probe point
+    within the tolerance; a slower probed side state stops the run."""
+    full = [side for side, points in falls.items() if len(points) == len(full_grid())]
+    if len(full) != 1:
+        raise CharacterizeError(f"expected one side state with a full table, found {len(full)}")
+    for side, points in falls.items():
+        for point in points:
+            for quantity in ("delay", "slew"):
+                theirs = points[point][quantity]
+                mine = falls[full[0]][point][quantity]
+                if worst([mine, theirs]) != mine and theirs > mine * (1 + SHARE_TOLERANCE):
+                    raise CharacterizeError(f"precharge after {side} is {theirs / mine - 1:.1%} slower "
+                                            f"in {quantity} than after {full[0]}; characterise it fully")
+    return full[0]
+
+
 def full_grid():
     return tuple((i, j) for i in range(len(SLEWS_PS)) for j in range(len(LOADS_FF)))
 
@@ -369,7 +407,8 @@ def plan(target, corner, full_pins):
         jobs.append(Job(target, corner, "rise", pin, points))
         if pin in full_pins:
             jobs.append(Job(target, corner, "setup", pin))
-            jobs.append(Job(target, corner, "fall", "", full_grid(), pin))
+            points = full_grid() if pin == full_pins[0] else PROBES
+            jobs.append(Job(target, corner, "fall", "", points, pin))
     jobs.append(Job(target, corner, "clock", target.clock))
     return jobs
 
@@ -383,7 +422,10 @@ def assemble(target, corner, results, leakage):
         if job.kind == "rise":
             rise_points[job.pin] = _points(figures, job.points)
         elif job.kind == "setup":
-            setups[job.pin] = (figures["s_rise"], figures["s_fall"])
+            fall = figures["s_fall"]
+            if figures["s_fall_low"] <= -FALL_SEARCH_NS + 1e-9:
+                fall = -FALL_SEARCH_NS
+            setups[job.pin] = (figures["s_rise"], fall)
         elif job.kind == "fall":
             falls[job.side] = _points(figures, job.points)
         elif job.kind == "clock":
@@ -406,12 +448,7 @@ def assemble(target, corner, results, leakage):
         arcs[pin] = Arc(_table(points, "delay", 1e9), _table(points, "slew", 1e9),
                         _table(points, "energy", 1e12))
 
-    slowest = {}
-    for point in full_grid():
-        side = max(falls, key=lambda s: (falls[s][point]["delay"], s))
-        slowest[point] = dict(falls[side][point])
-        slowest[point]["delay"] = worst(falls[s][point]["delay"] for s in falls)
-        slowest[point]["slew"] = worst(falls[s][point]["slew"] for s in falls)
+    slowest = falls[slowest_side(falls)]
     clock_fall = Arc(_table(slowest, "delay", 1e9), _table(slowest, "slew", 1e9),
                      _table(slowest, "energy", 1e12))
 
@@ -435,21 +472,23 @@ def assemble(target, corner, results, leakage):
 
 
 def leakage_deck(target, corner):
-    """Supply current of three held states, each entered from a precharge."""
+    """Power drawn from the supply, CLK and A0 in three held states, each entered from a precharge."""
     c = CORNERS[corner]
     vdd = c.vdd
     active = target.inputs[0]
     lines = _header(target, corner, "leakage", active)
-    states = (("precharge", {"tcr": 1e-6, "ta": 2e-6}),
-              ("evaluate", {"tcr": 0.1e-9, "ta": 2e-6}),
+    never = 1e-3
+    states = (("precharge", {"tcr": never, "ta": 2 * never}),
+              ("evaluate", {"tcr": 0.1e-9, "ta": 2 * never}),
               ("discharged", {"tcr": 0.1e-9, "ta": 0.3e-9}))
     expect = []
     for name, values in states:
-        lines += _params({"tcf": 100e-6, "tfa": 3e-6, "ra": DATA_SLEW_PS * RAMP * 1e-12, **values})
-        lines += ["reset", "tran 10p 400n 0 5n",
-                  "let i_vdd = -i(vvdd)",
-                  f"meas tran l_{name} avg i_vdd from=300n to=400n",
-                  f"meas tran l_{name}_d find v(xdut.{target.dynamic}) at=400n",
+        lines += _params({"tcf": 3 * never, "tnext": 4 * never, "tfa": 5 * never,
+                          "ra": DATA_SLEW_PS * RAMP * 1e-12, **values})
+        lines += ["reset", f"tran 10p {LEAKAGE_US}u 0 50n",
+                  f"let p_all = -(v(vdd)*i(vvdd) + v(clk)*i(vclk) + v({active.lower()})*i(v{active.lower()}))",
+                  f"meas tran l_{name} avg p_all from={0.8 * LEAKAGE_US:g}u to={LEAKAGE_US}u",
+                  f"meas tran l_{name}_d find v(xdut.{target.dynamic}) at={LEAKAGE_US}u",
                   f"echo \"l_{name} = $&l_{name}\"",
                   f"echo \"l_{name}_d = $&l_{name}_d\""]
         expect += [f"l_{name}", f"l_{name}_d"]
@@ -462,9 +501,9 @@ def leakage_states(target, corner, figures):
     d_precharge, d_evaluate = figures["l_precharge_d"], figures["l_evaluate_d"]
     if d_precharge < 0.9 * vdd or d_evaluate < 0.9 * vdd:
         raise CharacterizeError(f"{target.cell} {corner}: the precharged state was lost in a leakage run")
-    return [(f"!{target.clock}&{low}", figures["l_precharge"] * vdd * 1e12),
-            (f"{target.clock}&{low}", figures["l_evaluate"] * vdd * 1e12),
-            (f"{target.clock}&{target.inputs[0]}", figures["l_discharged"] * vdd * 1e12)]
+    return [(f"!{target.clock}&{low}", figures["l_precharge"] * 1e12),
+            (f"{target.clock}&{low}", figures["l_evaluate"] * 1e12),
+            (f"{target.clock}&{target.inputs[0]}", figures["l_discharged"] * 1e12)]
 
 
 def _leakage_job(target, corner, folder):
@@ -487,7 +526,7 @@ def characterize(targets, corners, folder, full_pins_of, jobs=None, log=print):
     for target in targets:
         for corner in corners:
             work += plan(target, corner, full_pins_of(target))
-    workers = jobs or os.cpu_count() or 1
+    workers = jobs or len(os.sched_getaffinity(0)) or 1
     began = time.perf_counter()
     results, leakages = [], {}
     with ProcessPoolExecutor(max_workers=workers) as pool:

@@ -56,10 +56,11 @@ def write_views(out, root=".", kit=None, names=None):
     return cells
 
 
-# characterisation pace per cell: evaluation time after an input's rise, and the base settling time
-# of an output edge, both in ns at tt (the slow corner takes 1.6 times as long)
+# characterisation pace per cell: evaluation time after an input's rise and settling time of an
+# output edge at tt in ns, the settling time's growth per fF of load, and the factor for ss
 PACE = {
-    "ardom_or16_footed_1": (0.5, 0.5),
+    "ardom_or16_footed_1": (0.5, 0.5, 0.02, 1.6),
+    "ardom_or16_diode_1": (2.0, 1.4, 0.045, 2.2),
 }
 
 
@@ -68,10 +69,9 @@ def targets(netlists, names=None, kit=None):
     found = []
     for name in names or CELLS:
         _, cell = build_cell(kit, name)
-        fan_in = CELLS[name][1]
-        evaluate, settle = PACE[name]
+        fan_in = CELLS[name].fan_in
         found.append(characterize.Target(name, tuple(f"A{i}" for i in range(fan_in)),
-                                         Path(netlists) / f"{name}.spice", cell.area_um2, evaluate, settle))
+                                         Path(netlists) / f"{name}.spice", cell.area_um2, *PACE[name]))
     return found
 
 

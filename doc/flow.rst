@@ -109,12 +109,12 @@ The area figure of the specification's area rows is the bounding box of the cell
 the footed OR16 the first is 65.3 µm² and the second 54.4 µm² (``make test``). The
 difference is the NWell drawn 0.24 µm beyond both sides and 0.39 µm above the outline,
 and the VSS rail 0.22 µm below it, which the kit's own cells draw the same way. The
-footed row passes either way. The diode-footed OR16 reads 75.9 µm² by the bounding box
-and 63.5 µm² by its outline. The bias cell's row (60 µm² for up to 32 sites) will not
+footed row passes either way. The diode-footed OR16 reads 78.0 µm² by the bounding box
+and 65.3 µm² by its outline, so its 36 sites are the most that pass the 80 µm² row. The bias cell's row (60 µm² for up to 32 sites) will not
 pass, since 32 sites read about 69.5 µm² by the bounding box.
 
-The extracted wiring is 17.2 fF in the diode-footed OR16 against 11.7 fF in the footed
-gate (``pex``). D alone touches 8.4 fF of it against 4.3 fF, because it also runs over the
+The extracted wiring is 17.8 fF in the diode-footed OR16 against 11.7 fF in the footed
+gate (``pex``). D alone touches 8.6 fF of it against 4.3 fF, because it also runs over the
 input pads to the mirror, and the diode-footed gate's post-layout delay includes it.
 
 Models

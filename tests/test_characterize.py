@@ -2,6 +2,7 @@ import re
 
 import pytest
 
+from ardom import characterize as characterizer
 from ardom.characterize import PROBES, CharacterizeError, Target, characterize, nearest_full, worst
 
 
@@ -53,7 +54,8 @@ def test_probe_off_at_one_point_only():
 # netlists refused before any run
 
 def _target(netlist):
-    return Target("ardom_or2", ("A", "B"), netlist, area=4.5, evaluate_ns=0.2, settle_ns=0.1)
+    return Target("ardom_or2", ("A", "B"), netlist, area=4.5, evaluate_ns=0.2, settle_ns=0.1,
+                  settle_ns_per_ff=0.02, slow_factor=1.6)
 
 
 def test_missing_netlist(tmp_path):
@@ -72,3 +74,29 @@ def test_netlist_without_the_cell(tmp_path, text):
     netlist.write_text(text)
     with pytest.raises(CharacterizeError, match=re.escape(f"{netlist} holds no subcircuit ardom_or2")):
         characterize([_target(netlist)], ["tt"], tmp_path / "runs", lambda target: ["A"])
+
+
+def _falls(first, second):
+    full = {point: {"delay": first, "slew": 0.1} for point in characterizer.full_grid()}
+    probed = {point: {"delay": second, "slew": 0.1} for point in characterizer.PROBES}
+    return {"A0": full, "A15": probed}
+
+
+def test_slowest_side_keeps_the_full_table_when_it_is_slower():
+    assert characterizer.slowest_side(_falls(0.200, 0.150)) == "A0"
+
+
+def test_slowest_side_takes_a_probed_side_within_the_tolerance():
+    assert characterizer.slowest_side(_falls(0.200, 0.2019)) == "A0"
+
+
+def test_slowest_side_refuses_a_slower_probed_side():
+    with pytest.raises(CharacterizeError, match="after A15 is 1.1% slower in delay than after A0"):
+        characterizer.slowest_side(_falls(0.200, 0.2022))
+
+
+def test_slowest_side_needs_one_full_table():
+    falls = _falls(0.2, 0.2)
+    falls["A15"] = falls["A0"]
+    with pytest.raises(CharacterizeError, match="found 2"):
+        characterizer.slowest_side(falls)

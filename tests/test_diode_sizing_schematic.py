@@ -13,10 +13,10 @@ def sized():
     return sizing.diode(TABLE)
 
 
-def test_placeholder_sizing_reads(sized):
+def test_starting_sizing_reads(sized):
     assert sized.fan_in == 16
-    assert (sized.mirror_fingers, sized.diode_fingers, sized.footer_fingers) == (2, 1, 2)
-    assert sized.mirror_width == 640
+    assert (sized.mirror_fingers, sized.diode_fingers, sized.footer_fingers) == (2, 1, 3)
+    assert sized.mirror_width == 740
     assert sized.discharge_width == 300
 
 
@@ -104,8 +104,8 @@ def test_connections(sized, tmp_path):
 
 def test_fingers_and_widths(sized, tmp_path):
     _, devices = _deck(sized, tmp_path)
-    assert devices["MMIR"][6:9] == ["w=1.28u", "l=0.13u", "ng=2"]
-    assert devices["MDIODE"][6:9] == ["w=0.64u", "l=0.13u", "ng=1"]
-    assert devices["MFOOT"][6:9] == ["w=1.28u", "l=0.13u", "ng=2"]
+    assert devices["MMIR"][6:9] == ["w=1.48u", "l=0.13u", "ng=2"]
+    assert devices["MDIODE"][6:9] == ["w=0.74u", "l=0.13u", "ng=1"]
+    assert devices["MFOOT"][6:9] == ["w=2.22u", "l=0.13u", "ng=3"]
     assert devices["MSD"][6:8] == ["w=0.3u", "l=0.13u"]
-    assert devices["MKEEP"][6:8] == ["w=0.3u", "l=0.225u"]
+    assert devices["MKEEP"][6:8] == ["w=0.3u", "l=0.9u"]

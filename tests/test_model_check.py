@@ -15,6 +15,27 @@ NETLISTS = ROOT / "build" / "extracted"
 VDD = 1.2
 CELLS = [group.args[0] for group in liberty.read(LIBRARY).get_groups("cell")]
 
+# the conditions of each cell's Liberty at tt, in ns, as doc/flow.rst gives them: evaluation
+# time, and the settling time of X's rise with no load and per fF
+CONDITIONS = {
+    "ardom_or16_footed_1": (0.5, 0.5, 0.02),
+    "ardom_or16_diode_1": (2.0, 1.4, 0.045),
+}
+CLOCK_HALF = 0.0833 / 2
+
+
+def times(cell):
+    evaluate, settle, per_ff = CONDITIONS[cell]
+    precharge = 0.3 + evaluate + settle + per_ff * 100
+    setup_edge = 0.3 + evaluate + 0.4
+    return {
+        "precharge": precharge,
+        "rise_end": 0.5 + settle + per_ff * 5,
+        "setup_edge": setup_edge,
+        "setup_stop": setup_edge + 0.0833 + settle + per_ff * 5,
+        "next": setup_edge + 0.0833 + 1.0,
+    }
+
 
 def deck(name, cell, **values):
     text = (CASES / "model" / name).read_text()
@@ -53,7 +74,10 @@ def close(table, simulated, percent, absolute):
 def arcs(request, tmp_path_factory):
     cell = request.param
     folder = tmp_path_factory.mktemp(cell)
-    figures = spice.run(deck("arcs.sp", cell), folder, "arcs",
+    edge = times(cell)["precharge"]
+    text = deck("arcs.sp", cell, EDGE=f"{edge:.4f}n", STOP=f"{edge + 1.05:.4f}n", QUIET=f"{edge - 0.1:.4f}n",
+                RISEEND=f"{times(cell)['rise_end']:.4f}n")
+    figures = spice.run(text, folder, "arcs",
                         ["clock_fall_s", "clock_fall_slew_s", "clock_fall_j", "data_rise_s", "data_rise_j"])
     return cell, figures
 
@@ -87,26 +111,40 @@ def setups(cell):
 
 def run_setup(cell, folder, rise_ns, fall_ns, figure):
     name = "setup_rise" if figure == "xmax" else "setup_fall"
-    text = deck(f"{name}.sp", cell, RISE=f"{rise_ns:.4f}n", FALL=f"{fall_ns:.4f}n")
-    return spice.run(text, folder, name, [figure])[figure]
+    when = times(cell)
+    stop = when["setup_stop"] if figure == "xmax" else when["next"] + 0.0833 + 1.0
+    text = deck(f"{name}.sp", cell, RISE=f"{rise_ns:.4f}n", FALL=f"{fall_ns:.4f}n",
+                CLKFALL=f"{when['setup_edge']:.4f}n", NEXT=f"{when['next']:.4f}n",
+                CHECK=f"{when['next'] + 0.0833:.4f}n", STOP=f"{stop:.4f}n")
+    figures = spice.run(text, folder, name, ["xmax"] if figure == "xmax" else ["xfall_s", "dmin"])
+    return figures[figure] if figure == "xmax" else figures
 
 
 @pytest.mark.parametrize("cell", CELLS)
 def test_rise_setup_holds_and_breaks_30_percent_short(cell, tmp_path):
     rise, _ = setups(cell)
-    edge = 2.0
-    at = run_setup(cell, tmp_path / "at", edge - rise, 2.6, "xmax")
-    short = run_setup(cell, tmp_path / "short", edge - 0.7 * rise, 2.6, "xmax")
+    edge = times(cell)["setup_edge"] + CLOCK_HALF
+    late = times(cell)["setup_stop"] + 1
+    at = run_setup(cell, tmp_path / "at", edge - rise, late, "xmax")
+    short = run_setup(cell, tmp_path / "short", edge - 0.7 * rise, late, "xmax")
     assert at >= 0.9 * VDD
     assert short < 0.9 * VDD
 
 
+def disturbed(figures, reference):
+    return figures["xfall_s"] > 1.1 * reference or figures["dmin"] < 0.9 * VDD
+
+
 @pytest.mark.parametrize("cell", CELLS)
-def test_fall_setup_bounds_the_precharge_pushout(cell, tmp_path):
+def test_fall_setup_bounds_the_precharge(cell, tmp_path):
     _, fall = setups(cell)
-    edge = 2.0
-    reference = run_setup(cell, tmp_path / "reference", 0.5, edge - 0.3, "xfall_s")
-    at = run_setup(cell, tmp_path / "at", 0.5, edge - fall, "xfall_s")
-    late = run_setup(cell, tmp_path / "late", 0.5, edge - fall + 0.03, "xfall_s")
-    assert at <= 1.1 * reference * 1.01
-    assert late > 1.1 * reference
+    edge = times(cell)["setup_edge"] + CLOCK_HALF
+    reference = run_setup(cell, tmp_path / "reference", 0.35, edge - 0.3, "xfall_s")["xfall_s"]
+    at = run_setup(cell, tmp_path / "at", 0.35, edge - fall, "xfall_s")
+    assert at["xfall_s"] <= 1.1 * reference * 1.01
+    assert at["dmin"] >= 0.9 * VDD * 0.99
+
+    # a setup at the end of the characteriser's search (0.5 ns after CLK) found no disturbance
+    if fall > -0.5:
+        late = run_setup(cell, tmp_path / "late", 0.35, edge - fall + 0.03, "xfall_s")
+        assert disturbed(late, reference)

@@ -36,39 +36,24 @@ module ardom_or16_footed_1 (A0, A1, A2, A3, A4, A5, A6, A7, A8, A9, A10, A11, A1
 		(posedge A13 => (X +: A13)) = (0.1370, 0.1370);
 		(posedge A14 => (X +: A14)) = (0.1370, 0.1370);
 		(posedge A15 => (X +: A15)) = (0.1370, 0.1370);
-		(negedge CLK => (X +: CLK)) = (0.2339, 0.2339);
+		(negedge CLK => (X +: CLK)) = (0.2337, 0.2337);
 		$setup(posedge A0, negedge CLK, 0.1125);
-		$setup(negedge A0, negedge CLK, -0.0867);
 		$setup(posedge A1, negedge CLK, 0.1125);
-		$setup(negedge A1, negedge CLK, -0.0867);
 		$setup(posedge A2, negedge CLK, 0.1125);
-		$setup(negedge A2, negedge CLK, -0.0867);
 		$setup(posedge A3, negedge CLK, 0.1125);
-		$setup(negedge A3, negedge CLK, -0.0867);
 		$setup(posedge A4, negedge CLK, 0.1125);
-		$setup(negedge A4, negedge CLK, -0.0867);
 		$setup(posedge A5, negedge CLK, 0.1125);
-		$setup(negedge A5, negedge CLK, -0.0867);
 		$setup(posedge A6, negedge CLK, 0.1125);
-		$setup(negedge A6, negedge CLK, -0.0867);
 		$setup(posedge A7, negedge CLK, 0.1125);
-		$setup(negedge A7, negedge CLK, -0.0867);
 		$setup(posedge A8, negedge CLK, 0.1125);
-		$setup(negedge A8, negedge CLK, -0.0867);
 		$setup(posedge A9, negedge CLK, 0.1125);
-		$setup(negedge A9, negedge CLK, -0.0867);
 		$setup(posedge A10, negedge CLK, 0.1125);
-		$setup(negedge A10, negedge CLK, -0.0867);
 		$setup(posedge A11, negedge CLK, 0.1125);
-		$setup(negedge A11, negedge CLK, -0.0867);
 		$setup(posedge A12, negedge CLK, 0.1125);
-		$setup(negedge A12, negedge CLK, -0.0867);
 		$setup(posedge A13, negedge CLK, 0.1125);
-		$setup(negedge A13, negedge CLK, -0.0867);
 		$setup(posedge A14, negedge CLK, 0.1125);
-		$setup(negedge A14, negedge CLK, -0.0867);
 		$setup(posedge A15, negedge CLK, 0.1125);
-		$setup(negedge A15, negedge CLK, -0.0867);
+		// A0, A1, A2, A3, A4, A5, A6, A7, A8, A9, A10, A11, A12, A13, A14, A15 may fall after CLK falls, as the Liberty's setup says
 	endspecify
 
 endmodule

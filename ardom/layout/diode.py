@@ -179,6 +179,9 @@ def diode(kit, sizing, name):
     if jog + line + spacing > drains[0][0]:
         raise FloorplanError(f"{name}: the CLK pin runs into the mirror's drains")
     clock_pin = cell.rect("Metal1.drawing", p_pad.x0, pin_low, jog + line, pin_low + m.pin_width, net="CLK")
+    if vdd.y0 - clock_pin.y1 < spacing and clock_pin.x0 < vdd.x1 and vdd.x0 < clock_pin.x1:
+        raise FloorplanError(f"{name}: clock p-device width {s.clock_p_width} nm brings the CLK pin "
+                             "closer than M1_b to the clock p-device's VDD column")
 
     # input pads
     left_metal = max(sh.x1 for sh in cell.on("Metal1.drawing")

@@ -11,36 +11,37 @@ Xdut A0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 CLK X VDD 0 @CELL@
 Vsupply VDD 0 {vdd}
 Cload X 0 {cl}
 
-* straight ramps, whose 20% to 80% time is 0.6 of their length
-.param cl=15f clkramp=250p tclk=0.3n tfall=2.3n
-.param arise=0.5n afall=1.8n aramp=100p
-Vclk CLK 0 pwl(0 0 {tclk} 0 {tclk+83.3p} {vdd} {tfall} {vdd} {tfall+clkramp} 0)
-Va0 A0 0 pwl(0 0 {arise} 0 {arise+aramp} {vdd} {afall} {vdd} {afall+aramp} 0)
+* straight ramps, whose 20% to 80% time is 0.6 of their length; CLK falls at EDGE over
+* 250 ps (150 ps from 80% to 20%), and A0 rises at 0.3 ns and falls 0.2 ns before CLK
+.param cl=15f edge=@EDGE@ arise=0.3n
+Vclk CLK 0 pwl(0 0 0.1n 0 0.1833n {vdd} {edge} {vdd} {edge+250p} 0)
+Va0 A0 0 pwl(0 0 {arise} 0 {arise+100p} {vdd} {edge-200p} {vdd} {edge-100p} 0)
 
 .control
 set num_threads=1
 
-* precharge after A0 has risen and fallen, CLK falling with a 150 ps slew, 15 fF
-tran 1p 3.5n 0 2p
+* precharge after A0 has risen and fallen, 15 fF
+tran 1p @STOP@ 0 10p
 meas tran xfall trig v(clk) val=@HALF@ fall=1 targ v(x) val=@HALF@ fall=1
 meas tran xfallslew trig v(x) val=@HIGH@ fall=1 targ v(x) val=@LOW@ fall=1
 let idraw = -i(vsupply)
-meas tran qfall integ idraw from=2.3n to=3.5n
-meas tran ibase avg idraw from=2.1n to=2.3n
-let efall = @VDD@*(qfall - ibase*1.2e-9)
+meas tran qfall integ idraw from=@EDGE@ to=@STOP@
+meas tran ibase avg idraw from=@QUIET@ to=@EDGE@
+let efall = @VDD@*(qfall - ibase*(@STOP@ - @EDGE@))
 echo "clock_fall_s = $&xfall"
 echo "clock_fall_slew_s = $&xfallslew"
 echo "clock_fall_j = $&efall"
 
-* evaluation, A0 rising with a 60 ps slew, 5 fF
+* evaluation, A0 rising at 0.4 ns with a 60 ps slew into 5 fF, energy up to RISEEND
 alterparam cl = 5f
+alterparam arise = 0.4n
 reset
-tran 1p 3.5n 0 2p
+tran 1p @STOP@ 0 2p
 meas tran xrise trig v(a0) val=@HALF@ rise=1 targ v(x) val=@HALF@ rise=1
 let idraw = -i(vsupply)
-meas tran qrise integ idraw from=0.5n to=1.8n
-meas tran ibase avg idraw from=0.4n to=0.5n
-let erise = @VDD@*(qrise - ibase*1.3e-9) - 5e-15*@VDD@*@VDD@
+meas tran qrise integ idraw from=0.4n to=@RISEEND@
+meas tran ibase avg idraw from=0.3n to=0.4n
+let erise = @VDD@*(qrise - ibase*(@RISEEND@ - 0.4n)) - 5e-15*@VDD@*@VDD@
 echo "data_rise_s = $&xrise"
 echo "data_rise_j = $&erise"
 .endc

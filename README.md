@@ -14,8 +14,8 @@ rails, ties, well and implant edges, so they abut each other and the kit's own c
 
 | cell | state | what it is |
 |---|---|---|
-| `ardom_or16_footed_1` | drawn, drawn checks pass | footed domino OR16 with a feedback keeper |
-| `ardom_or16_diode_1` | drawn, drawn checks pass | diode-footed domino OR16, placeholder sizing |
+| `ardom_or16_footed_1` | drawn and characterised | footed domino OR16 with a feedback keeper |
+| `ardom_or16_diode_1` | drawn and characterised | diode-footed domino OR16 |
 | `ardom_or16_lowswing_1` | planned | low-swing OR16 with a mirrored keeper |
 | `ardom_keeper_bias` | planned | shared leakage-replica mirror and VREF source |
 
@@ -32,7 +32,14 @@ wordline low for the whole precharge of the gates it drives.
 
 Every input pin is a Metal1 pad that a Metal2 track of its own reaches, so the router needs
 no Metal1 inside the cell. The footed gate measures 14.40 by 3.78 µm (54.4 µm², 30 sites)
-and the diode-footed gate 16.80 by 3.78 µm (63.5 µm², 35 sites), both from `make views`.
+and the diode-footed gate 17.28 by 3.78 µm (65.3 µm², 36 sites), both from `make views`.
+
+The diode-footed gate is far slower than the footed one on this kit. Its D stalls near
+the level of S while the network conducts, just under the output stage's trip point, so
+its extracted rise delay is about 1.0 ns at tt against 0.14 ns for the footed gate (60 ps
+and 5 fF, `lib/ardom_tt_1p20V_25C.lib`), and it does not evaluate within a 1 ns phase at
+ss. Its sizing is the fastest of a schematic study that the floorplan holds in 36 sites
+(`runs/diode_start.csv`).
 
 ## Commands
 
@@ -40,22 +47,27 @@ and the diode-footed gate 16.80 by 3.78 µm (63.5 µm², 35 sites), both from `m
     make test     build everything from source, run pytest, then `signoff run` whole, and print the pending list
 
 Other targets: `make views` writes schematics, GDS and LEF into `build/`, `make extract`
-writes the extracted netlists into `build/extracted/`, and `make update` copies the fresh
-LEF and schematics over the committed ones in `lef/` and `cells/` (commit them after a
-change of the sizing or the layout code). `.ci/run` is what CI runs: it makes a fresh
+writes the extracted netlists into `build/extracted/`, `make lib` characterises them into
+Liberty at tt and ss and Verilog models (`build/lib`, `build/verilog`), and `make update`
+copies the fresh LEF, schematics, Liberty and Verilog over the committed ones in `lef/`,
+`cells/`, `lib/` and `verilog/` (commit them after a change of the sizing, the layout code or
+the characteriser). The characteriser prints its seconds per point and records each deck's
+time in `runs/characterize.csv`. `.ci/run` is what CI runs: it makes a fresh
 `.venv` and calls `make test`, printing the time of each step.
 
 ## What it needs
 
 - The IHP SG13G2 kit under `$PDK_ROOT`, which must be set. Rule values are read from the
   kit's DRC rule table and layer numbers from its KLayout layer properties, at run time.
-- Python 3.11 with `gdstk` and `pytest`, which `make` installs into `.venv`.
+- Python 3.11 with `gdstk`, `liberty-parser` and `pytest`, which `make` installs into
+  `.venv`. Liberty is written and read with liberty-parser.
 - `signoff`, the sign-off command. It judges what the project builds: the kit's DRC, LVS
   against the schematic, extraction, the LEF, abutment with the kit's cells, and the
   specification's limits. Only its last line `SIGNOFF PASS` means that a library is signed
   off. While items stand in `signoff/pending` it ends with `SIGNOFF OPEN`, which is not a
   sign-off.
-- Magic, netgen, KLayout and ngspice, which `signoff` calls.
+- Magic, netgen, KLayout and ngspice, which `signoff` calls. ngspice also runs the
+  characteriser, and Icarus Verilog runs the Verilog models in the tests.
 
 ## Layout
 
@@ -65,9 +77,10 @@ change of the sizing or the layout code). `.ci/run` is what CI runs: it makes a 
 | `ardom/layout/` | shape list, frame, MOS strips, pins, LEF writer, one floorplan per style |
 | `sizing/or16.toml` | the sizing table of the 16-input gates |
 | `cells/`, `lef/` | the committed schematics and LEF, generated |
+| `lib/`, `verilog/` | the committed Liberty (tt and ss) and Verilog models, generated |
 | `signoff/` | `ardom.toml`, the locked `ardom.limits.toml`, and `pending` |
 | `tests/` | pytest, with `cases/` for inputs we wrote and `faults/` for planted bugs |
-| `doc/` | `design_review.rst` |
+| `doc/` | `flow.rst` (how the views are made and judged), `design_review.rst` |
 | `runs/` | short CSV records of runs |
 
 `signoff/pending` is the one list of what is not met or not built. No release is cut while
