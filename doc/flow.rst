@@ -165,13 +165,45 @@ with the deck named.
 A0, A15 and CLK get full tables. Every other input is run at two points (60 ps and 5 fF,
 400 ps and 40 fF) and takes the table of the full pin whose delay and slew agree with its
 own within 1% at both points. A pin that agrees with neither stops the run. Setups are
-searched on the full pins by bisection (8 steps over 0.6 ns) and shared in the same way.
+searched on the full pins by bisection in 8 steps, over the evaluation time plus 0.4 ns for
+the rise and from 0.5 ns after CLK's fall to 0.3 ns before it for the fall, and are shared
+in the same way.
 Capacitances are measured on every pin, as the charge drawn over its rise and over its fall
-with CLK high. The precharge arc is run after a read of A0 and after a read of A15, and the
-slower of the two is kept at each point. The maximum time step is 2 ps for loads up to
+with CLK high. The precharge arc is run over the whole table after a read of A0, and at the
+two probe points after a read of A15. A15's side state may be at most 1% slower, or the
+run stops. The maximum time step is 2 ps for loads up to
 5 fF, because an output edge of 30 ps read 2.5 ps slow at 10 ps, and 10 ps otherwise. Each
 deck runs in its own folder under ``build/characterize`` with one ngspice thread, the decks
 are spread over the cores, and ``runs/characterize.csv`` records the seconds of each deck.
+
+The runs are timed from each cell's pace, which the table gives at tt. The slow corner
+takes the factor in the last column.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - evaluation
+     - X's rise settles in
+     - ss factor
+   * - ``ardom_or16_footed_1``
+     - 0.5 ns
+     - 0.5 ns + 0.02 ns/fF
+     - 1.6
+   * - ``ardom_or16_diode_1``
+     - 2.0 ns
+     - 1.4 ns + 0.045 ns/fF
+     - 2.2
+
+CLK rises at 0.1 ns. In the rise runs the input rises at 0.4 ns and the energy is taken
+until X's rise has settled. In the precharge runs the input rises at 0.3 ns, falls 0.2 ns
+before CLK, and CLK falls after the evaluation and X's settling time at 100 fF, at every
+point. The diode-footed gate's D keeps creeping down while CLK is high, which slows its
+precharge, so this time is held fixed. In the setup runs CLK falls 0.4 ns after the
+evaluation time, counted from 0.3 ns, and for the fall setup it rises again 1 ns after its
+fall for an evaluation with every input low, in which D must stay above 90% of VDD. An
+input that may fall 0.5 ns after CLK without harm (the end of the search, as for the
+diode-footed gate) is given that value.
 
 How sign-off judges the models
 ------------------------------
