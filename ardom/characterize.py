@@ -20,7 +20,7 @@ SETUP_STEP_PS = 5
 SETUP_STEPS = 8
 FALL_SEARCH_NS = 0.5         # latest input fall searched, after CLK's fall
 PRECHARGE_NS = 1.0
-LEAKAGE_US = 200             # the diode-footed gate's S drains through the diode for tens of us
+LEAKAGE_US = 100             # the diode-footed gate's S drains through the diode for tens of us
 FALL_SETTLE_NS = 0.5          # X's fall at precharge, at tt with no load
 FALL_SETTLE_NS_PER_FF = 0.02
 CLOCK_SLEW_PS = 50
@@ -140,8 +140,9 @@ def rise_deck(job):
         load = LOADS_FF[load_index]
         ramp = slew * RAMP
         stop = start + ramp + _settle(target, corner, load)
+        capacitance = (slew_index, load_index) == PROBES[0]
         fall = stop
-        end = fall + ramp + 0.3
+        end = fall + ramp + 0.3 if capacitance else stop
         p = f"p{slew_index}{load_index}"
         lines += _params({"ta": start * 1e-9, "ra": ramp * 1e-9, "tfa": fall * 1e-9, "fa": ramp * 1e-9,
                           "cl": load * 1e-15})
@@ -153,12 +154,19 @@ def rise_deck(job):
             f"meas tran {p}_slew trig v(x) val={0.2 * vdd:.6g} rise=1 targ v(x) val={0.8 * vdd:.6g} rise=1",
             f"meas tran {p}_quiet avg i(vvdd) from={start - 0.1:.6g}n to={start:.6g}n",
             f"meas tran {p}_charge integ i(vvdd) from={start:.6g}n to={stop:.6g}n",
-            f"meas tran {p}_pin_rise integ i(v{job.pin.lower()}) from={start:.6g}n to={fall:.6g}n",
-            f"meas tran {p}_pin_fall integ i(v{job.pin.lower()}) from={fall:.6g}n to={end:.6g}n",
             f"let {p}_energy = -{vdd:.6g}*({p}_charge - {p}_quiet*{(stop - start) * 1e-9:.6g})"
             f" - {load * 1e-15:.6g}*{vdd:.6g}^2",
         ]
-        for name in ("state", "delay", "slew", "energy", "pin_rise", "pin_fall"):
+        names = ["state", "delay", "slew", "energy"]
+
+        # the pin's charge over its rise and, with X held, its fall, at the capacitance point only
+        if capacitance:
+            lines += [
+                f"meas tran {p}_pin_rise integ i(v{job.pin.lower()}) from={start:.6g}n to={fall:.6g}n",
+                f"meas tran {p}_pin_fall integ i(v{job.pin.lower()}) from={fall:.6g}n to={end:.6g}n",
+            ]
+            names += ["pin_rise", "pin_fall"]
+        for name in names:
             if name != "state":
                 lines.append(f"echo \"{p}_{name} = $&{p}_{name}\"")
             expect.append(f"{p}_{name}")
@@ -485,7 +493,7 @@ def leakage_deck(target, corner):
     for name, values in states:
         lines += _params({"tcf": 3 * never, "tnext": 4 * never, "tfa": 5 * never,
                           "ra": DATA_SLEW_PS * RAMP * 1e-12, **values})
-        lines += ["reset", f"tran 10p {LEAKAGE_US}u 0 50n",
+        lines += ["reset", f"tran 10p {LEAKAGE_US}u 0 100n",
                   f"let p_all = -(v(vdd)*i(vvdd) + v(clk)*i(vclk) + v({active.lower()})*i(v{active.lower()}))",
                   f"meas tran l_{name} avg p_all from={0.8 * LEAKAGE_US:g}u to={LEAKAGE_US}u",
                   f"meas tran l_{name}_d find v(xdut.{target.dynamic}) at={LEAKAGE_US}u",
@@ -513,6 +521,12 @@ def _leakage_job(target, corner, folder):
     return figures, time.perf_counter() - began
 
 
+def _cost(job):
+    """A rough measure of a job's simulated time, to start the longest first."""
+    runs = len(job.points) or (2 * SETUP_STEPS + 2 if job.kind == "setup" else 1)
+    return runs * _settle(job.target, job.corner, max(LOADS_FF))
+
+
 def characterize(targets, corners, folder, full_pins_of, jobs=None, log=print):
     """Run every deck over the cores; return {corner: [models]} and the rows of the run record."""
     for target in targets:
@@ -526,6 +540,7 @@ def characterize(targets, corners, folder, full_pins_of, jobs=None, log=print):
     for target in targets:
         for corner in corners:
             work += plan(target, corner, full_pins_of(target))
+    work.sort(key=lambda job: -_cost(job))
     workers = jobs or len(os.sched_getaffinity(0)) or 1
     began = time.perf_counter()
     results, leakages = [], {}

@@ -60,7 +60,7 @@ def write_views(out, root=".", kit=None, names=None):
 # output edge at tt in ns, the settling time's growth per fF of load, and the factor for ss
 PACE = {
     "ardom_or16_footed_1": (0.5, 0.5, 0.02, 1.6),
-    "ardom_or16_diode_1": (2.0, 1.4, 0.045, 2.2),
+    "ardom_or16_diode_1": (1.3, 1.4, 0.035, 2.0),
 }
 
 

@@ -168,8 +168,8 @@ own within 1% at both points. A pin that agrees with neither stops the run. Setu
 searched on the full pins by bisection in 8 steps, over the evaluation time plus 0.4 ns for
 the rise and from 0.5 ns after CLK's fall to 0.3 ns before it for the fall, and are shared
 in the same way.
-Capacitances are measured on every pin, as the charge drawn over its rise and over its fall
-with CLK high. The precharge arc is run over the whole table after a read of A0, and at the
+Capacitances are measured on every pin at 60 ps and 5 fF, as the charge drawn over its rise
+and over its fall with CLK high and X held. The precharge arc is run over the whole table after a read of A0, and at the
 two probe points after a read of A15. A15's side state may be at most 1% slower, or the
 run stops. The maximum time step is 2 ps for loads up to
 5 fF, because an output edge of 30 ps read 2.5 ps slow at 10 ps, and 10 ps otherwise. Each
@@ -191,9 +191,9 @@ takes the factor in the last column.
      - 0.5 ns + 0.02 ns/fF
      - 1.6
    * - ``ardom_or16_diode_1``
-     - 2.0 ns
-     - 1.4 ns + 0.045 ns/fF
-     - 2.2
+     - 1.3 ns
+     - 1.4 ns + 0.035 ns/fF
+     - 2.0
 
 CLK rises at 0.1 ns. In the rise runs the input rises at 0.4 ns and the energy is taken
 until X's rise has settled. In the precharge runs the input rises at 0.3 ns, falls 0.2 ns

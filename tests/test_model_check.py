@@ -19,7 +19,7 @@ CELLS = [group.args[0] for group in liberty.read(LIBRARY).get_groups("cell")]
 # time, and the settling time of X's rise with no load and per fF
 CONDITIONS = {
     "ardom_or16_footed_1": (0.5, 0.5, 0.02),
-    "ardom_or16_diode_1": (2.0, 1.4, 0.045),
+    "ardom_or16_diode_1": (1.3, 1.4, 0.035),
 }
 CLOCK_HALF = 0.0833 / 2
 

@@ -36,23 +36,23 @@ module ardom_or16_diode_1 (A0, A1, A2, A3, A4, A5, A6, A7, A8, A9, A10, A11, A12
 		(posedge A13 => (X +: A13)) = (1.0545, 1.0545);
 		(posedge A14 => (X +: A14)) = (1.0584, 1.0584);
 		(posedge A15 => (X +: A15)) = (1.0584, 1.0584);
-		(negedge CLK => (X +: CLK)) = (0.3403, 0.3403);
-		$setup(posedge A0, negedge CLK, 1.0406);
-		$setup(posedge A1, negedge CLK, 1.0406);
-		$setup(posedge A2, negedge CLK, 1.0500);
-		$setup(posedge A3, negedge CLK, 1.0406);
-		$setup(posedge A4, negedge CLK, 1.0500);
-		$setup(posedge A5, negedge CLK, 1.0406);
-		$setup(posedge A6, negedge CLK, 1.0500);
-		$setup(posedge A7, negedge CLK, 1.0406);
-		$setup(posedge A8, negedge CLK, 1.0500);
-		$setup(posedge A9, negedge CLK, 1.0406);
-		$setup(posedge A10, negedge CLK, 1.0500);
-		$setup(posedge A11, negedge CLK, 1.0406);
-		$setup(posedge A12, negedge CLK, 1.0500);
-		$setup(posedge A13, negedge CLK, 1.0406);
-		$setup(posedge A14, negedge CLK, 1.0500);
-		$setup(posedge A15, negedge CLK, 1.0500);
+		(negedge CLK => (X +: CLK)) = (0.3373, 0.3373);
+		$setup(posedge A0, negedge CLK, 1.0559);
+		$setup(posedge A1, negedge CLK, 1.0559);
+		$setup(posedge A2, negedge CLK, 1.0625);
+		$setup(posedge A3, negedge CLK, 1.0559);
+		$setup(posedge A4, negedge CLK, 1.0625);
+		$setup(posedge A5, negedge CLK, 1.0559);
+		$setup(posedge A6, negedge CLK, 1.0625);
+		$setup(posedge A7, negedge CLK, 1.0559);
+		$setup(posedge A8, negedge CLK, 1.0625);
+		$setup(posedge A9, negedge CLK, 1.0559);
+		$setup(posedge A10, negedge CLK, 1.0625);
+		$setup(posedge A11, negedge CLK, 1.0559);
+		$setup(posedge A12, negedge CLK, 1.0625);
+		$setup(posedge A13, negedge CLK, 1.0559);
+		$setup(posedge A14, negedge CLK, 1.0625);
+		$setup(posedge A15, negedge CLK, 1.0625);
 		// A0, A1, A2, A3, A4, A5, A6, A7, A8, A9, A10, A11, A12, A13, A14, A15 may fall after CLK falls, as the Liberty's setup says
 	endspecify
 
