@@ -109,8 +109,9 @@ accepted, and the other findings are open.
      - Covered by ``ardom characterize`` (``make lib``), which prints the
        seconds per point and writes ``runs/characterize.csv``. The maximum step
        is 10 ps, and 2 ps for loads up to 5 fF, where 10 ps read a 30 ps edge
-       2.5 ps slow. Runs of two cells at two corners under ``taskset -c 0,1``
-       are recorded in ``runs/ci_times.csv``.
+       2.5 ps slow. Two cells at two corners, 580 points, took 331 s on a clean
+       clone under ``taskset -c 0,1`` (``runs/ci_times.csv``), against the
+       6 minutes allowed for them.
    * - DR7
      - A footed OR16 with a 1 µm footer solved with ``.op`` at CLK high landed
        in the discharged state (D at 0.12 V, X at 1.2 V, 0.20 nW), while a
@@ -167,7 +168,12 @@ below runs it.
      - An n-device from S to VSS gated by the inverted clock. The gate no
        longer claims to tolerate a high input in precharge. A bench runs an
        all-low evaluation straight after a read whose input falls late.
-     - Open. The diode-footed gate.
+     - Partly covered. ``MSD`` is drawn from S to F, as the later review
+       asked (DR12). In schematic decks the late read at ff_hot leaves X at
+       1.7 mV and D at 1.30 V in the following all-low evaluation (row d52 of
+       ``runs/diode_start.csv``), and the characteriser's fall setup finds no
+       false discharge of D for an input falling up to 0.5 ns after CLK at
+       tt and ss. The bench on the extracted gate waits for the benches.
    * - 2
      - The read port breaks the input rule at every read of a 1. A wordline
        (select AND CLK) falls after CLK, so the low-swing gate sees its input
