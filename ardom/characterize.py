@@ -66,7 +66,7 @@ class Job:
     kind: str                   # rise, fall, clock, setup
     pin: str
     points: tuple = ()          # (slew index, load index) pairs
-    side: str = ""              # fall arcs: held or high
+    side: str = ""              # fall arcs: the input read before the precharge
 
 
 # deck text
@@ -245,7 +245,8 @@ def clock_deck(job):
 
 def setup_deck(job):
     """Bisection on how close to CLK's fall the pin may rise (X still reaches 90%) and fall (X's fall
-    delayed by at most 10%), both as the time from the pin's 50% point to CLK's."""
+    delayed by at most 10%, D kept in the next evaluation), both as the time from the pin's 50% point
+    to CLK's."""
     target, corner = job.target, job.corner
     vdd = CORNERS[corner].vdd
     lines = _header(target, corner, f"setup {job.pin}", job.pin)
@@ -347,17 +348,6 @@ def run_job(job, folder):
 
 # assembling the model
 
-def worst(values):
-    """The largest of several candidates, for delays of side states and pins."""
-    values = list(values)
-    if not values:
-        raise CharacterizeError("no values to pick the worst of")
-    for value in values:
-        if not isinstance(value, float) or value != value:
-            raise CharacterizeError(f"{value!r} is not a measured value")
-    return max(values)
-
-
 def nearest_full(probes, full_pins, pin):
     """The fully characterised pin whose probe points agree with PIN's within the tolerance, or None."""
     candidates = []
@@ -398,7 +388,7 @@ def slowest_side(falls):
             for quantity in ("delay", "slew"):
                 theirs = points[point][quantity]
                 mine = falls[full[0]][point][quantity]
-                if worst([mine, theirs]) != mine and theirs > mine * (1 + SHARE_TOLERANCE):
+                if theirs > mine * (1 + SHARE_TOLERANCE):
                     raise CharacterizeError(f"precharge after {side} is {theirs / mine - 1:.1%} slower "
                                             f"in {quantity} than after {full[0]}; characterise it fully")
     return full[0]
@@ -521,10 +511,14 @@ def _leakage_job(target, corner, folder):
     return figures, time.perf_counter() - began
 
 
+def _runs(job):
+    """Transients in a job: one a table point, two searches and their two checks a setup."""
+    return len(job.points) or (2 * SETUP_STEPS + 2 if job.kind == "setup" else 1)
+
+
 def _cost(job):
     """A rough measure of a job's simulated time, to start the longest first."""
-    runs = len(job.points) or (2 * SETUP_STEPS + 2 if job.kind == "setup" else 1)
-    return runs * _settle(job.target, job.corner, max(LOADS_FF))
+    return _runs(job) * _settle(job.target, job.corner, max(LOADS_FF))
 
 
 def characterize(targets, corners, folder, full_pins_of, jobs=None, log=print):
@@ -554,8 +548,7 @@ def characterize(targets, corners, folder, full_pins_of, jobs=None, log=print):
     wall = time.perf_counter() - began
 
     models, rows = {corner: [] for corner in corners}, []
-    points = sum(len(job.points) or (2 * SETUP_STEPS + 2 if job.kind == "setup" else 1)
-                 for job, _, _ in results) + 3 * len(leakages)
+    points = sum(_runs(job) for job, _, _ in results) + 3 * len(leakages)
     for target in targets:
         for corner in corners:
             mine = [r for r in results if r[0].target == target and r[0].corner == corner]
@@ -563,9 +556,8 @@ def characterize(targets, corners, folder, full_pins_of, jobs=None, log=print):
             model, shared = assemble(target, corner, mine, leakage_states(target, corner, figures))
             models[corner].append(model)
             for job, _, seconds in mine:
-                count = len(job.points) or (2 * SETUP_STEPS + 2 if job.kind == "setup" else 1)
                 rows.append({"cell": target.cell, "corner": corner, "deck": job.kind,
-                             "pin": job.pin or job.side, "points": count,
+                             "pin": job.pin or job.side, "points": _runs(job),
                              "table_from": shared.get(job.pin, "") if job.kind == "rise" else "",
                              "seconds": f"{seconds:.2f}"})
     log(f"characterize: {points} points in {wall:.1f} s on {workers} workers, "

@@ -58,8 +58,7 @@ def parse(text, deck, expect=()):
             continue
         name, value = match.groups()
         words = value.split()
-        if len(words) > 1 and all("=" in word for word in words[1:] if not NUMBER.match(word)) \
-                and any(word.endswith("=") or "=" in word for word in words[1:]):
+        if len(words) > 1 and all(NUMBER.match(word) or "=" in word for word in words[1:]):
             # a measure's own report, which repeats its trigger and target times
             continue
         if name in expect or not expect:

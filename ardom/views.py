@@ -18,13 +18,14 @@ class Style:
     floorplan: object
     devices: object
     ports: object
+    pace: tuple         # characterisation: evaluation and X's settling at tt in ns, ns per fF, ss factor
 
 
 CELLS = {
     "ardom_or16_footed_1": Style("sizing/or16.toml", 16, sizing.footed, footed,
-                                 schematic.footed_devices, schematic.footed_ports),
+                                 schematic.footed_devices, schematic.footed_ports, (0.5, 0.5, 0.02, 1.6)),
     "ardom_or16_diode_1": Style("sizing/or16.toml", 16, sizing.diode, diode,
-                                schematic.diode_devices, schematic.diode_ports),
+                                schematic.diode_devices, schematic.diode_ports, (1.3, 1.4, 0.035, 2.0)),
 }
 
 COMMAND = "ardom views"
@@ -56,22 +57,14 @@ def write_views(out, root=".", kit=None, names=None):
     return cells
 
 
-# characterisation pace per cell: evaluation time after an input's rise and settling time of an
-# output edge at tt in ns, the settling time's growth per fF of load, and the factor for ss
-PACE = {
-    "ardom_or16_footed_1": (0.5, 0.5, 0.02, 1.6),
-    "ardom_or16_diode_1": (1.3, 1.4, 0.035, 2.0),
-}
-
-
 def targets(netlists, names=None, kit=None):
     kit = kit or Kit()
     found = []
     for name in names or CELLS:
         _, cell = build_cell(kit, name)
-        fan_in = CELLS[name].fan_in
-        found.append(characterize.Target(name, tuple(f"A{i}" for i in range(fan_in)),
-                                         Path(netlists) / f"{name}.spice", cell.area_um2, *PACE[name]))
+        style = CELLS[name]
+        found.append(characterize.Target(name, tuple(f"A{i}" for i in range(style.fan_in)),
+                                         Path(netlists) / f"{name}.spice", cell.area_um2, *style.pace))
     return found
 
 

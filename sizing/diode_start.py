@@ -12,7 +12,7 @@ from pathlib import Path
 
 SIZING = Path(__file__).resolve().parent
 OUTPUT = SIZING.parent / "runs" / "diode_start.csv"
-WORK = Path("/tmp/diode_study")
+WORK = SIZING.parent / "build" / "diode_study"
 CORNERS = ["tt", "ss", "ff_hot"]
 WORKERS = 4
 

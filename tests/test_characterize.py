@@ -3,22 +3,7 @@ import re
 import pytest
 
 from ardom import characterize as characterizer
-from ardom.characterize import PROBES, CharacterizeError, Target, characterize, nearest_full, worst
-
-
-@pytest.mark.parametrize("values", [[0.12, 0.15], [0.15, 0.12]])
-def test_worst_is_the_larger(values):
-    assert worst(values) == 0.15
-
-
-def test_worst_of_a_generator():
-    assert worst(value for value in (0.2, 0.31, 0.3)) == 0.31
-
-
-@pytest.mark.parametrize("values, message", [([], "no values"), ([0.1, float("nan")], "nan")])
-def test_worst_refuses(values, message):
-    with pytest.raises(CharacterizeError, match=message):
-        worst(values)
+from ardom.characterize import PROBES, CharacterizeError, Target, characterize, nearest_full
 
 
 # sharing a full pin's tables
