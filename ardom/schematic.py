@@ -45,11 +45,58 @@ def diode_devices(sizing):
     return devices
 
 
+def lowswing_devices(sizing):
+    s = sizing
+    length = s.network_length
+    devices = [("MPRE", "p", "D", "CLK", "VDD", s.precharge_width, s.precharge_length, 1),
+               ("MK1", "p", "K", "KBIAS", "VDD", s.keeper_width, s.keeper_length, 1),
+               ("MK2", "p", "D", "X", "K", s.keeper_switch_width, length, 1)]
+    for index in range(s.fan_in):
+        devices.append((f"MN{index}", "n", "D", f"A{index}", "F", s.network_width, length, 1))
+    devices += [
+        ("MF", "n", "F", "E", "VSS", s.footer_width, s.footer_length, 1),
+        ("MD1", "n", "F", "CLKB", "VSS", s.discharge_width, length, 1),
+        ("ME", "n", "E", "F", "VSS", s.pulldown_fingers * s.pulldown_width, length, s.pulldown_fingers),
+        ("MEP", "p", "E", "CLK", "VREF", s.e_precharge_width, length, 1),
+        ("MEH", "p", "E", "X", "VREF", s.e_hold_width, s.e_hold_length, 1),
+        ("MOP", "p", "X", "E", "VDD", s.output_p_fingers * s.output_p_width, s.output_length,
+         s.output_p_fingers),
+        ("MON", "n", "X", "E", "VSS", s.output_n_width, s.output_length, 1),
+        ("MD2", "n", "X", "CLKB", "VSS", s.output_discharge_width, length, 1),
+        ("MCP", "p", "CLKB", "CLK", "VDD", s.clock_p_width, length, 1),
+        ("MCN", "n", "CLKB", "CLK", "VSS", s.clock_n_width, length, 1),
+    ]
+    return devices
+
+
+def bias_devices(sizing):
+    s = sizing
+    return [
+        ("MNR", "n", "KBIAS", "VSS", "VSS", s.replica_fingers * s.replica_width, s.replica_length,
+         s.replica_fingers),
+        ("MPR", "p", "KBIAS", "KBIAS", "VDD", s.mirror_width, s.mirror_length, 1),
+        ("MCK", "p", "VDD", "KBIAS", "VDD", s.decap_fingers * s.decap_width, s.decap_length,
+         s.decap_fingers),
+        ("MSRC", "p", "VREF", "VREF", "VDD", s.source_fingers * s.source_width, s.source_length,
+         s.source_fingers),
+        ("MCV", "n", "VSS", "VREF", "VSS", s.vref_cap_fingers * s.vref_cap_width, s.vref_cap_length,
+         s.vref_cap_fingers),
+    ]
+
+
 def footed_ports(sizing):
     return [f"A{index}" for index in range(sizing.fan_in)] + ["CLK", "X", "VDD", "VSS"]
 
 
 diode_ports = footed_ports
+
+
+def lowswing_ports(sizing):
+    return [f"A{index}" for index in range(sizing.fan_in)] + ["CLK", "X", "KBIAS", "VREF", "VDD", "VSS"]
+
+
+def bias_ports(sizing):
+    return ["KBIAS", "VREF", "VDD", "VSS"]
 
 
 def write(path, cell, ports, devices, command):

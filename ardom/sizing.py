@@ -26,6 +26,27 @@ DIODE_KEYS = {
 }
 
 
+LOWSWING_KEYS = {
+    "network_width": float, "network_length": float,
+    "precharge_width": float, "precharge_length": float,
+    "keeper_width": float, "keeper_length": float, "keeper_switch_width": float,
+    "footer_width": float, "footer_length": float, "discharge_width": float,
+    "pulldown_width": float, "pulldown_fingers": int,
+    "e_precharge_width": float, "e_hold_width": float, "e_hold_length": float,
+    "output_p_width": float, "output_p_fingers": int, "output_n_width": float,
+    "output_discharge_width": float, "output_length": float,
+    "clock_p_width": float, "clock_n_width": float,
+}
+
+BIAS_KEYS = {
+    "replica_fingers": int,
+    "mirror_width": float, "mirror_length": float,
+    "decap_width": float, "decap_length": float, "decap_fingers": int,
+    "source_width": float, "source_length": float, "source_fingers": int,
+    "vref_cap_width": float, "vref_cap_length": float, "vref_cap_fingers": int,
+}
+
+
 class SizingError(ValueError):
     pass
 
@@ -83,14 +104,65 @@ class Diode(_Keeper):
     output_length: int
 
 
-def _table(path, style, keys):
+@dataclass(frozen=True)
+class Lowswing:
+    """Widths are per finger. Devices without a length of their own use network_length."""
+    fan_in: int
+    network_width: int
+    network_length: int
+    precharge_width: int
+    precharge_length: int
+    keeper_width: int
+    keeper_length: int
+    keeper_switch_width: int
+    footer_width: int
+    footer_length: int
+    discharge_width: int
+    pulldown_width: int
+    pulldown_fingers: int
+    e_precharge_width: int
+    e_hold_width: int
+    e_hold_length: int
+    output_p_width: int
+    output_p_fingers: int
+    output_n_width: int
+    output_discharge_width: int
+    output_length: int
+    clock_p_width: int
+    clock_n_width: int
+
+
+@dataclass(frozen=True)
+class Bias:
+    """The replica copies the low-swing network's finger width and length."""
+    replica_width: int
+    replica_length: int
+    replica_fingers: int
+    mirror_width: int
+    mirror_length: int
+    decap_width: int
+    decap_length: int
+    decap_fingers: int
+    source_width: int
+    source_length: int
+    source_fingers: int
+    vref_cap_width: int
+    vref_cap_length: int
+    vref_cap_fingers: int
+
+
+def _load(path):
     try:
         with open(path, "rb") as handle:
-            data = tomllib.load(handle)
+            return tomllib.load(handle)
     except OSError as error:
         raise SizingError(f"sizing table {path} can't be read: {error.strerror}") from None
     except tomllib.TOMLDecodeError as error:
         raise SizingError(f"sizing table {path} is not TOML: {error}") from None
+
+
+def _table(path, style, keys):
+    data = _load(path)
     if style not in data:
         raise SizingError(f"sizing table {path} has no [{style}] table")
     table = data[style]
@@ -116,3 +188,13 @@ def footed(path, fan_in=16):
 
 def diode(path, fan_in=16):
     return Diode(fan_in=fan_in, **_table(path, "diode", DIODE_KEYS))
+
+
+def lowswing(path, fan_in=16):
+    return Lowswing(fan_in=fan_in, **_table(path, "lowswing", LOWSWING_KEYS))
+
+
+def bias(path, fan_in=16):
+    gate = lowswing(path, fan_in)
+    return Bias(replica_width=gate.network_width, replica_length=gate.network_length,
+                **_table(path, "bias", BIAS_KEYS))

@@ -5,8 +5,10 @@ from pathlib import Path
 
 from . import characterize, liberty, schematic, sizing, verilog
 from .kit import Kit
+from .layout.bias import bias
 from .layout.diode import diode
 from .layout.footed import footed
+from .layout.lowswing import lowswing
 from .layout.lef import write_lef
 
 
@@ -18,7 +20,8 @@ class Style:
     floorplan: object
     devices: object
     ports: object
-    pace: tuple         # characterisation: evaluation and X's settling at tt in ns, ns per fF, ss factor
+    pace: tuple         # characterisation: evaluation and X's settling at tt in ns, ns per fF, ss factor;
+                        # None for a cell with no logic
 
 
 CELLS = {
@@ -26,6 +29,11 @@ CELLS = {
                                  schematic.footed_devices, schematic.footed_ports, (0.5, 0.5, 0.02, 1.6)),
     "ardom_or16_diode_1": Style("sizing/or16.toml", 16, sizing.diode, diode,
                                 schematic.diode_devices, schematic.diode_ports, (1.3, 1.4, 0.035, 2.0)),
+    "ardom_or16_lowswing_1": Style("sizing/or16.toml", 16, sizing.lowswing, lowswing,
+                                   schematic.lowswing_devices, schematic.lowswing_ports,
+                                   (0.5, 0.5, 0.02, 1.6)),
+    "ardom_keeper_bias": Style("sizing/or16.toml", 16, sizing.bias, bias,
+                               schematic.bias_devices, schematic.bias_ports, None),
 }
 
 COMMAND = "ardom views"
@@ -61,8 +69,10 @@ def targets(netlists, names=None, kit=None):
     kit = kit or Kit()
     found = []
     for name in names or CELLS:
-        _, cell = build_cell(kit, name)
         style = CELLS[name]
+        if style.pace is None:
+            continue
+        _, cell = build_cell(kit, name)
         found.append(characterize.Target(name, tuple(f"A{i}" for i in range(style.fan_in)),
                                          Path(netlists) / f"{name}.spice", cell.area_um2, *style.pace))
     return found
