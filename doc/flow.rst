@@ -94,6 +94,41 @@ seven (3 fingers of ``MFOOT`` and 2 each of ``MMIR`` and ``MDIODE``, for example
 sizings are still drawn, and the probes in ``runs/diode_drc_probes.csv`` passed drc, lvs,
 lef and abutment at 37 to 40 sites, but such a cell would fail the area row.
 
+The keeper bias cell has no clock and no logic, only five devices on four nets. The
+n-band holds the leakage replica ``MNR`` and VREF's capacitors ``MCV`` in one strip, the
+capacitors sharing the replica's last VSS diffusion. The p-band holds the mirror diode
+``MPR`` and its decoupling ``MCK`` in one strip from the left edge, and the VREF source
+``MSRC`` in a strip of its own, right-aligned with the n-band. ``MNR`` is 16 fingers of the
+low-swing network's width and length, because a single device of the same total width
+reads about twice the leakage.
+
+.. list-table::
+   :header-rows: 1
+
+   * - part
+     - how it is drawn
+   * - replica gates
+     - a poly bar under the replica's gates, between the substrate tie and the n-band, with
+       one contact under an inner VSS column that runs down to the rail
+   * - KBIAS
+     - a Metal1 strap between the bands, joining the replica's drain columns and ``MPR``'s
+       drain. The gates of ``MPR`` and ``MCK`` share a poly bar under the p-band, contacted
+       under the longest of them and linked down to the strap (``_mirror_gate``)
+   * - VREF
+     - a second strap at the same height, right of KBIAS's, under ``MSRC``'s drain columns.
+       The gates of ``MSRC`` and ``MCV`` share one poly bar under the p-band, and its
+       contact sits under ``MSRC``'s first drain column
+   * - pins
+     - each strap is its net's pin, 0.21 µm high, so a Via1 fits on any Metal2 track that
+       crosses it
+
+The placeholder sizing draws at 24 sites (11.52 µm), and the GDS bounding box reads
+52.7 µm² against the row's 60 µm². The floorplan grows rather than fails for longer
+devices. If ``MCK``'s gates would reach over ``MCV``'s, the capacitors move right onto a
+strip of their own, and ``MSRC`` moves right whenever its metal would come within ``M1_b``
+of the KBIAS strap. The generator refuses a width larger than its band, and ``MPR`` and
+``MCK`` lengths both under 0.395 µm, where the KBIAS contact meets the VDD columns.
+
 Sign-off
 --------
 
@@ -110,8 +145,9 @@ the footed OR16 the first is 65.3 µm² and the second 54.4 µm² (``make test``
 difference is the NWell drawn 0.24 µm beyond both sides and 0.39 µm above the outline,
 and the VSS rail 0.22 µm below it, which the kit's own cells draw the same way. The
 footed row passes either way. The diode-footed OR16 reads 78.0 µm² by the bounding box
-and 65.3 µm² by its outline, so its 36 sites are the most that pass the 80 µm² row. The bias cell's row (60 µm² for up to 32 sites) will not
-pass, since 32 sites read about 69.5 µm² by the bounding box.
+and 65.3 µm² by its outline, so its 36 sites are the most that pass the 80 µm² row. The
+bias cell's row (60 µm²) allows at most 27 sites by the bounding box, and the cell is drawn
+at 24.
 
 The extracted wiring is 17.8 fF in the diode-footed OR16 against 11.7 fF in the footed
 gate (``pex``). D alone touches 8.6 fF of it against 4.3 fF, because it also runs over the

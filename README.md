@@ -17,7 +17,7 @@ rails, ties, well and implant edges, so they abut each other and the kit's own c
 | `ardom_or16_footed_1` | drawn and characterised | footed domino OR16 with a feedback keeper |
 | `ardom_or16_diode_1` | drawn and characterised | diode-footed domino OR16 |
 | `ardom_or16_lowswing_1` | planned | low-swing OR16 with a mirrored keeper |
-| `ardom_keeper_bias` | planned | shared leakage-replica mirror and VREF source |
+| `ardom_keeper_bias` | drawn | shared leakage-replica mirror and VREF source |
 
 | pin | direction | description |
 |---|---|---|
@@ -31,8 +31,17 @@ specified for an input that is high during precharge. A read port must therefore
 wordline low for the whole precharge of the gates it drives.
 
 Every input pin is a Metal1 pad that a Metal2 track of its own reaches, so the router needs
-no Metal1 inside the cell. The footed gate measures 14.40 by 3.78 µm (54.4 µm², 30 sites)
-and the diode-footed gate 17.28 by 3.78 µm (65.3 µm², 36 sites), both from `make views`.
+no Metal1 inside the cell. The footed gate measures 14.40 by 3.78 µm (54.4 µm², 30 sites),
+the diode-footed gate 17.28 by 3.78 µm (65.3 µm², 36 sites) and the bias cell 11.52 by
+3.78 µm (43.5 µm², 24 sites), all from `make views`.
+
+The bias cell `ardom_keeper_bias` serves up to 16 low-swing gates.
+
+| pin | direction | description |
+|---|---|---|
+| `KBIAS` | output | gate bias of the low-swing gates' keepers, from the replica's leakage mirrored by `MPR` |
+| `VREF` | output | low-swing reference, one p-diode below `VDD` |
+| `VDD`, `VSS` | supply | as in the gates |
 
 The diode-footed gate is far slower than the footed one on this kit. Its D stalls near
 the level of S while the network conducts, just under the output stage's trip point, so
