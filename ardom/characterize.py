@@ -53,6 +53,8 @@ class Target:
     clock: str = "CLK"
     output: str = "X"
     dynamic: str = "d"          # the dynamic node's name in the extracted netlist
+    bias_pins: tuple = ()       # ports driven by the fixture, not by the decks
+    fixture: tuple = ()         # (netlist, instance line) of each cell around the gate
 
     @property
     def pins(self):
@@ -71,18 +73,24 @@ class Job:
 
 # deck text
 
-def _header(target, corner, job_name, active):
+def _header(target, corner, job_name, active, fixture=True):
+    """Models, the gate and its fixture, supplies, clock and inputs. Without the fixture the bias
+    pins are left for the deck to drive."""
     c = CORNERS[corner]
     lines = [f"* ardom characterize {target.cell} {corner} {job_name}"]
     lines += spice.model_lines(c.process)
-    lines += [f".temp {c.temp:g}",
-              f".include \"{target.netlist.resolve()}\"",
-              f".param vdd={c.vdd:g}",
+    lines += [f".temp {c.temp:g}", f".include \"{target.netlist.resolve()}\""]
+    if fixture:
+        lines += [f".include \"{Path(netlist).resolve()}\"" for netlist, _ in target.fixture]
+    ports = [p.lower() for p in target.pins + [target.output] + list(target.bias_pins)]
+    lines += [f".param vdd={c.vdd:g}",
               ".param tcr=0.1n tck=83.33p tcf=100n tckf=83.33p tnext=200n",
               ".param ta=100n ra=100p tfa=200n fa=100p cl=5f",
               ".option method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15",
-              f"Xdut {' '.join(p.lower() for p in target.pins)} {target.output.lower()} vdd vss {target.cell}",
-              "Vvdd vdd 0 {vdd}",
+              f"Xdut {' '.join(ports)} vdd vss {target.cell}"]
+    if fixture:
+        lines += [instance for _, instance in target.fixture]
+    lines += ["Vvdd vdd 0 {vdd}",
               "Vvss vss 0 0",
               "Vclk clk 0 pwl(0 0 {tcr} 0 {tcr+tck} {vdd} {tcf} {vdd} {tcf+tckf} 0 {tnext} 0 {tnext+tck} {vdd})"]
     for pin in target.inputs:
@@ -243,6 +251,26 @@ def clock_deck(job):
     return "\n".join(lines + _footer()), expect
 
 
+def bias_deck(job):
+    """Each bias pin ramped from 0 to VDD in precharge, the fixture left out: its charge."""
+    target, corner = job.target, job.corner
+    lines = _header(target, corner, "bias pins", None, fixture=False)
+    ramp = DATA_SLEW_PS * RAMP * 1e-3
+    start, settle = 0.3, 0.7
+    stop = start + ramp + settle
+    index = lines.index(".control")
+    lines[index:index] = [f"V{pin.lower()} {pin.lower()} 0 pwl(0 0 {start}n 0 {start + ramp:.6g}n {{vdd}})"
+                          for pin in target.bias_pins]
+    lines += [f"alterparam tcr = {2 * stop * 1e-9:.6g}", "reset", f"tran 1p {stop:.6g}n 0 {MAX_STEP_PS}p"]
+    expect = []
+    for pin in target.bias_pins:
+        name = f"b_{pin.lower()}"
+        lines += [f"meas tran {name} integ i(v{pin.lower()}) from={start:.6g}n to={stop:.6g}n",
+                  f"echo \"{name} = $&{name}\""]
+        expect.append(name)
+    return "\n".join(lines + _footer()), expect
+
+
 def setup_deck(job):
     """Bisection on how close to CLK's fall the pin may rise (X still reaches 90%) and fall (X's fall
     delayed by at most 10%, D kept in the next evaluation), both as the time from the pin's 50% point
@@ -327,7 +355,7 @@ def setup_deck(job):
     return "\n".join(lines + _footer()), ["s_rise_range", "s_rise", "s_fall", "s_fall_low"]
 
 
-DECKS = {"rise": rise_deck, "fall": fall_deck, "clock": clock_deck, "setup": setup_deck}
+DECKS = {"rise": rise_deck, "fall": fall_deck, "clock": clock_deck, "setup": setup_deck, "bias": bias_deck}
 
 
 def run_job(job, folder):
@@ -408,6 +436,8 @@ def plan(target, corner, full_pins):
             points = full_grid() if pin == full_pins[0] else PROBES
             jobs.append(Job(target, corner, "fall", "", points, pin))
     jobs.append(Job(target, corner, "clock", target.clock))
+    if target.bias_pins:
+        jobs.append(Job(target, corner, "bias", "bias"))
     return jobs
 
 
@@ -415,7 +445,7 @@ def assemble(target, corner, results, leakage):
     """Build the cell's model from finished jobs, sharing tables only where the probes agree."""
     c = CORNERS[corner]
     vdd = c.vdd
-    rise_points, setups, falls, clock = {}, {}, {}, None
+    rise_points, setups, falls, clock, bias = {}, {}, {}, None, None
     for job, figures, _ in results:
         if job.kind == "rise":
             rise_points[job.pin] = _points(figures, job.points)
@@ -428,7 +458,11 @@ def assemble(target, corner, results, leakage):
             falls[job.side] = _points(figures, job.points)
         elif job.kind == "clock":
             clock = figures
+        elif job.kind == "bias":
+            bias = figures
     missing = [pin for pin in target.inputs if pin not in rise_points]
+    if target.bias_pins and bias is None:
+        missing.append("the bias pins")
     if missing or clock is None or not falls or set(falls) != set(setups):
         raise CharacterizeError(f"{target.cell} {corner}: runs missing for {', '.join(missing) or 'CLK'}")
 
@@ -455,6 +489,9 @@ def assemble(target, corner, results, leakage):
         probe = rise_points[pin][PROBES[0]]
         capacitance[pin] = (-probe["pin_rise"] / vdd * 1e12, probe["pin_fall"] / vdd * 1e12)
     capacitance[target.clock] = (-clock["c_pin_rise"] / vdd * 1e12, clock["c_pin_fall"] / vdd * 1e12)
+    for pin in target.bias_pins:
+        charge = -bias[f"b_{pin.lower()}"] / vdd * 1e12
+        capacitance[pin] = (charge, charge)
     for pin, (rise_cap, fall_cap) in capacitance.items():
         if rise_cap <= 0 or fall_cap <= 0:
             raise CharacterizeError(f"{target.cell} {corner}: pin {pin} reads a capacitance of "
@@ -465,7 +502,7 @@ def assemble(target, corner, results, leakage):
         output=target.output, capacitance=capacitance, rise=arcs, clock_fall=clock_fall,
         setup={pin: setups[shared[pin]] for pin in target.inputs},
         pin_energy={target.clock: (clock["c_rise_energy"] * 1e12, clock["c_fall_energy"] * 1e12)},
-        leakage=leakage)
+        leakage=leakage, bias_pins=list(target.bias_pins))
     return model, shared
 
 
@@ -530,6 +567,10 @@ def characterize(targets, corners, folder, full_pins_of, jobs=None, log=print):
         text = target.netlist.read_text()
         if f".subckt {target.cell} " not in text or ".ends" not in text:
             raise CharacterizeError(f"{target.cell}: {target.netlist} holds no subcircuit {target.cell}")
+        for netlist, instance in target.fixture:
+            if not Path(netlist).is_file():
+                raise CharacterizeError(f"{target.cell}: the fixture's netlist {netlist} is missing; "
+                                        "run signoff extract first")
     work = []
     for target in targets:
         for corner in corners:

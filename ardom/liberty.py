@@ -64,6 +64,7 @@ class CellModel:
     leakage: list                     # (when, pW)
     max_capacitance: float = 0.1
     notes: list = field(default_factory=list)
+    bias_pins: list = field(default_factory=list)     # inputs with no logic, fed by a bias cell
 
     @property
     def function(self):
@@ -188,6 +189,14 @@ def _cell(model):
             power = Group("internal_power")
             power.groups += [_scalar("rise_power", rise_energy), _scalar("fall_power", fall_energy)]
             pin.groups.append(power)
+        cell.groups.append(pin)
+
+    for name in model.bias_pins:
+        if name not in model.capacitance:
+            raise LibertyError(f"{model.name}: bias pin {name} has no capacitance")
+        pin = Group("pin", args=[name])
+        pin.attributes += [Attribute("direction", "input"),
+                           Attribute("capacitance", _number(sum(model.capacitance[name]) / 2))]
         cell.groups.append(pin)
 
     output = Group("pin", args=[model.output])

@@ -22,6 +22,8 @@ class Style:
     ports: object
     pace: tuple         # characterisation: evaluation and X's settling at tt in ns, ns per fF, ss factor;
                         # None for a cell with no logic
+    bias_pins: tuple = ()
+    fixture: tuple = ()     # (cell, instance line) around the gate in every deck
 
 
 CELLS = {
@@ -31,7 +33,8 @@ CELLS = {
                                 schematic.diode_devices, schematic.diode_ports, (1.3, 1.4, 0.035, 2.0)),
     "ardom_or16_lowswing_1": Style("sizing/or16.toml", 16, sizing.lowswing, lowswing,
                                    schematic.lowswing_devices, schematic.lowswing_ports,
-                                   (0.5, 0.5, 0.02, 1.6)),
+                                   (0.5, 0.5, 0.02, 1.6), ("KBIAS", "VREF"),
+                                   (("ardom_keeper_bias", "Xbias kbias vref vdd vss ardom_keeper_bias"),)),
     "ardom_keeper_bias": Style("sizing/or16.toml", 16, sizing.bias, bias,
                                schematic.bias_devices, schematic.bias_ports, None),
 }
@@ -73,8 +76,10 @@ def targets(netlists, names=None, kit=None):
         if style.pace is None:
             continue
         _, cell = build_cell(kit, name)
+        fixture = tuple((Path(netlists) / f"{cell_name}.spice", line) for cell_name, line in style.fixture)
         found.append(characterize.Target(name, tuple(f"A{i}" for i in range(style.fan_in)),
-                                         Path(netlists) / f"{name}.spice", cell.area_um2, *style.pace))
+                                         Path(netlists) / f"{name}.spice", cell.area_um2, *style.pace,
+                                         bias_pins=style.bias_pins, fixture=fixture))
     return found
 
 
@@ -98,6 +103,7 @@ def write_models(out, netlists, corners, record, names=None, jobs=None):
         library = liberty.read(paths["tt"])
         for target in cells:
             verilog.write(out / "verilog" / f"{target.cell}.v", target.cell, list(target.inputs),
-                          target.clock, target.output, library, "ardom characterize, delays from the typical Liberty")
+                          target.clock, target.output, library, "ardom characterize, delays from the typical Liberty",
+                          list(target.bias_pins))
     characterize.write_record(record, rows, summary, "ardom characterize")
     return paths

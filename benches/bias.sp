@@ -1,0 +1,76 @@
+ARDOM keeper bias cell: keeper tracking, VREF and the mirror's currents
+
+* supply and clocks
+Vdd vdd 0 {vdd}
+Vclk clk 0 pwl(0 0 1n 0 1.05n {vdd})
+Vclkb clkb 0 pulse(0 {vdd} 1n 50p 50p 950p 2n 20)
+Vab ab 0 pulse(0 {vdd} 1.2n 50p 50p 750p 2n 20)
+
+* keeper tracking
+* The keeper is measured while it works: D of xkeep is pulled 0.3 V below VDD from outside after
+* a precharge, xopen repeats that with its keeper cut off at KBIAS, and xleak holds D at VDD to
+* give the network's standby leakage.
+Xbias kbias vref vdd 0 ardom_keeper_bias
+Xkeep 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 clk xkeep kbias vref vdd 0 ardom_or16_lowswing_1
+Xopen 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 clk xopen vdd vref vdd 0 ardom_or16_lowswing_1
+Xleak 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 clk xleak kbias vref vdd 0 ardom_or16_lowswing_1
+Vdkeep xkeep.d 0 pwl(0 {vdd} 50n {vdd} 100n {vdd-0.3})
+Vdopen xopen.d 0 pwl(0 {vdd} 50n {vdd} 100n {vdd-0.3})
+Vdleak xleak.d 0 {vdd}
+
+* replica and mirror devices alone, at the bias cell's KBIAS
+.param replica_width=0.64u replica_length=0.13u replica_fingers=16 mirror_width=0.3u mirror_length=2.5u
+Bnr nr 0 v=v(kbias)
+Bpr pr 0 v=v(kbias)
+Xnr nr 0 0 0 sg13_lv_nmos w={replica_fingers*replica_width} l={replica_length} ng={replica_fingers}
+Xpr pr pr vdd vdd sg13_lv_pmos w={mirror_width} l={mirror_length} ng=1
+
+* VREF with one idle gate
+Xbias_i kbias_i vref_i vdd 0 ardom_keeper_bias
+Xidle 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 clkb xidle kbias_i vref_i vdd 0 ardom_or16_lowswing_1
+
+* VREF with 16 gates reading every cycle
+Xbias_b kbias_b vref_b vdd 0 ardom_keeper_bias
+Xbusy0 ab 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 clkb xbusy0 kbias_b vref_b vdd 0 ardom_or16_lowswing_1
+Xbusy1 ab 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 clkb xbusy1 kbias_b vref_b vdd 0 ardom_or16_lowswing_1
+Xbusy2 ab 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 clkb xbusy2 kbias_b vref_b vdd 0 ardom_or16_lowswing_1
+Xbusy3 ab 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 clkb xbusy3 kbias_b vref_b vdd 0 ardom_or16_lowswing_1
+Xbusy4 ab 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 clkb xbusy4 kbias_b vref_b vdd 0 ardom_or16_lowswing_1
+Xbusy5 ab 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 clkb xbusy5 kbias_b vref_b vdd 0 ardom_or16_lowswing_1
+Xbusy6 ab 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 clkb xbusy6 kbias_b vref_b vdd 0 ardom_or16_lowswing_1
+Xbusy7 ab 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 clkb xbusy7 kbias_b vref_b vdd 0 ardom_or16_lowswing_1
+Xbusy8 ab 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 clkb xbusy8 kbias_b vref_b vdd 0 ardom_or16_lowswing_1
+Xbusy9 ab 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 clkb xbusy9 kbias_b vref_b vdd 0 ardom_or16_lowswing_1
+Xbusy10 ab 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 clkb xbusy10 kbias_b vref_b vdd 0 ardom_or16_lowswing_1
+Xbusy11 ab 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 clkb xbusy11 kbias_b vref_b vdd 0 ardom_or16_lowswing_1
+Xbusy12 ab 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 clkb xbusy12 kbias_b vref_b vdd 0 ardom_or16_lowswing_1
+Xbusy13 ab 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 clkb xbusy13 kbias_b vref_b vdd 0 ardom_or16_lowswing_1
+Xbusy14 ab 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 clkb xbusy14 kbias_b vref_b vdd 0 ardom_or16_lowswing_1
+Xbusy15 ab 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 clkb xbusy15 kbias_b vref_b vdd 0 ardom_or16_lowswing_1
+.control
+set num_threads=1
+save v(vdd) v(vref_i) v(vref_b) v(kbias) v(xkeep) i(vdkeep) i(vdopen) i(vdleak) i(bnr) i(bpr)
+tran 10p 5u 0 10n
+meas tran vref_idle avg v(vref_i) from=38n to=40n
+meas tran vref_busy min v(vref_b) from=30n to=40n
+meas tran keep avg i(vdkeep) from=4.5u to=5u
+meas tran open avg i(vdopen) from=4.5u to=5u
+meas tran leak avg i(vdleak) from=4.5u to=5u
+meas tran mnr avg i(bnr) from=4.5u to=5u
+meas tran mpr avg i(bpr) from=4.5u to=5u
+let supply = v(vdd)[0]
+let vref_idle_pct = 100 * vref_idle / supply
+let vref_busy_min_pct = 100 * vref_busy / supply
+let keeper_ratio = (keep - open) / (-leak)
+let mnr_pA = -1e12 * mnr
+let mpr_pA = 1e12 * mpr
+let mirror_mismatch_pct = 100 * abs(mpr_pA - mnr_pA) / mnr_pA
+echo "vref_idle_pct = $&vref_idle_pct"
+echo "vref_busy_min_pct = $&vref_busy_min_pct"
+echo "keeper_ratio = $&keeper_ratio"
+echo "mnr_pA = $&mnr_pA"
+echo "mpr_pA = $&mpr_pA"
+echo "mirror_mismatch_pct = $&mirror_mismatch_pct"
+rusage all
+.endc
+.end
