@@ -530,6 +530,21 @@ def leakage_deck(target, corner):
     return "\n".join(lines + _footer()), expect
 
 
+def bias_cell_leakage(cell, ports, netlist, corner, folder):
+    """Standby power of a cell with no logic and its outputs unloaded, in pW."""
+    if not Path(netlist).is_file():
+        raise CharacterizeError(f"{cell}: extracted netlist {netlist} is missing; run signoff extract first")
+    c = CORNERS[corner]
+    lines = [f"* ardom characterize {cell} {corner} standby"] + spice.model_lines(c.process)
+    lines += [f".temp {c.temp:g}", f".include \"{Path(netlist).resolve()}\"",
+              f"Xcell {' '.join('0' if p == 'VSS' else p.lower() for p in ports)} {cell}",
+              f"Vvdd vdd 0 {c.vdd:g}",
+              ".control", "set num_threads=1", "op",
+              f"let standby = -{c.vdd:g} * i(vvdd) * 1e12", "echo \"standby = $&standby\""]
+    figures = spice.run("\n".join(lines + _footer()), Path(folder) / cell / corner, "standby", ["standby"])
+    return figures["standby"]
+
+
 def leakage_states(target, corner, figures):
     vdd = CORNERS[corner].vdd
     low = "&".join(f"!{pin}" for pin in target.inputs)

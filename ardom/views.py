@@ -94,6 +94,17 @@ def write_models(out, netlists, corners, record, names=None, jobs=None):
     models, rows, summary = characterize.characterize(
         cells, corners, out / "characterize", lambda target: (target.inputs[0], target.inputs[-1]), jobs)
     command = "ardom characterize from the netlists of signoff extract"
+    fixed = [name for name in names or CELLS if CELLS[name].pace is None]
+    kit = Kit()
+    for name in fixed:
+        sized, cell = build_cell(kit, name)
+        outputs = [port for port in CELLS[name].ports(sized) if port not in ("VDD", "VSS")]
+        for corner in corners:
+            standby = characterize.bias_cell_leakage(name, CELLS[name].ports(sized),
+                                                     Path(netlists) / f"{name}.spice", corner,
+                                                     out / "characterize")
+            models[corner].append(liberty.BiasModel(name, cell.area_um2, outputs, standby))
+        verilog.write_bias(out / "verilog" / f"{name}.v", name, outputs, command)
     paths = {}
     for corner in corners:
         path = out / "lib" / f"{characterize.CORNERS[corner].library}.lib"
