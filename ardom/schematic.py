@@ -59,7 +59,7 @@ def lowswing_devices(sizing):
         ("ME", "n", "E", "F", "VSS", s.pulldown_fingers * s.pulldown_width, length, s.pulldown_fingers),
         ("MEP", "p", "E", "CLK", "VREF", s.e_precharge_width, length, 1),
         ("MEH", "p", "E", "X", "VREF", s.e_hold_width, s.e_hold_length, 1),
-        ("MOP", "p", "X", "E", "VDD", s.output_p_fingers * s.output_p_width, s.output_length,
+        ("MOP", "p", "X", "D", "VDD", s.output_p_fingers * s.output_p_width, s.output_length,
          s.output_p_fingers),
         ("MON", "n", "X", "E", "VSS", s.output_n_width, s.output_length, 1),
         ("MD2", "n", "X", "CLKB", "VSS", s.output_discharge_width, length, 1),

@@ -1,4 +1,4 @@
-"""Low-swing OR gate: network, footer and E stage, keeper, and an output inverter on E."""
+"""Low-swing OR gate: network, footer and E stage, keeper, and an output stage on D and E."""
 
 from .domino import FloorplanError
 

@@ -1,0 +1,447 @@
+Low-swing OR16
+==============
+
+The low-swing gate (``ardom_or16_lowswing_1``) is our reading of Section III of
+*A Power-Efficient Noise-Tolerant Circuit Technique for Wide Dynamic Gates*
+(Asyaei). A read is meant to stop the dynamic node D near half of VDD instead
+of discharging it, and the keeper current is mirrored from a leakage replica in
+a bias cell (``ardom_keeper_bias``) that up to 16 gates share. The bias cell
+also supplies the reference VREF. Our copy of the paper has no figures, so the
+netlist below is our reading of the text, and the study here is schematic only
+(no layout, no wiring).
+
+Circuit
+-------
+
+The devices are written by ``lowswing_devices`` and ``bias_devices`` in
+``ardom/schematic.py`` from ``sizing/or16.toml`` (``[lowswing]`` and ``[bias]``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - device
+     - paper
+     - type
+     - drain, gate, source
+     - role
+   * - ``MPRE``
+     - Mpre
+     - p
+     - D, CLK, VDD
+     - precharge
+   * - ``MK1``
+     - MP1
+     - p
+     - K, KBIAS, VDD
+     - mirrored keeper current
+   * - ``MK2``
+     - MP2
+     - p
+     - D, X, K
+     - keeper switch
+   * - ``MN0`` to ``MN15``
+     -
+     - n
+     - D, Ai, F
+     - network
+   * - ``MF``
+     - M1
+     - n
+     - F, E, VSS
+     - footer, whose turn-off stops D near VDD/2
+   * - ``MD1``
+     - MD1
+     - n
+     - F, CLKB, VSS
+     - discharges F in precharge
+   * - ``ME``
+     - M2
+     - n
+     - E, F, VSS
+     - pulls E low once F has risen
+   * - ``MEP``
+     -
+     - p
+     - E, CLK, VREF
+     - precharges E to VREF (ours)
+   * - ``MEH``
+     -
+     - p
+     - E, X, VREF
+     - holds E at VREF while X is low (ours)
+   * - ``MOP``
+     - M3
+     - p
+     - X, E, VDD
+     - output pull-up (gate on D in candidate c1)
+   * - ``MON``
+     - M4
+     - n
+     - X, E, VSS
+     - output pull-down
+   * - ``MD2``
+     - MD2
+     - n
+     - X, CLKB, VSS
+     - discharges X in precharge
+   * - ``MCP``, ``MCN``
+     -
+     - p, n
+     - CLKB, CLK
+     - local clock inverter (ours)
+   * - ``MNR``
+     - Mnr
+     - n
+     - KBIAS, VSS, VSS
+     - leakage replica, 16 fingers of the network's width and length
+   * - ``MPR``
+     - Mpr
+     - p
+     - KBIAS, KBIAS, VDD
+     - diode that every ``MK1`` mirrors
+   * - ``MCK``
+     -
+     - p
+     - VDD, KBIAS, VDD
+     - KBIAS decoupling
+   * - ``MSRC``
+     -
+     - p
+     - VREF, VREF, VDD
+     - VREF source, a diode from VDD with no static bias
+   * - ``MCV``
+     -
+     - n
+     - VSS, VREF, VSS
+     - VREF capacitors
+
+In precharge (CLK low) ``MPRE`` charges D, ``MD1`` and ``MD2`` clear F and X,
+and ``MEP`` sets E to VREF. E at VREF keeps ``MF`` on and ``MON`` on, so X is
+low and the keeper switch ``MK2`` is closed. When CLK rises and an input goes
+high, D discharges through the network and ``MF`` and shares its charge with F.
+F rises and turns ``ME`` on, which pulls E down. With E low, ``MF`` turns off
+and strands D partway down, and X rises. X high opens ``MK2`` and ``MEH``, so
+neither the keeper nor the hold fights the read. With every input low, ``MK1``
+carries a multiple of the replica current and ``MK2`` passes it to D, which
+replaces what the network leaks.
+
+Departures from the paper
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - departure
+     - reason
+   * - ``MEP`` precharges E to VREF
+     - the text gives E a level of VREF in precharge but no device for it, and
+       without one E floats after a read
+   * - ``MEH`` holds E while X is low
+     - in evaluation with no read, E would otherwise float from its precharge
+       level and ``MF`` would drift. ``MEH`` lets go once X rises, so it does
+       not fight ``ME``
+   * - ``MCP`` and ``MCN`` make CLKB in the cell
+     - ``MD1`` and ``MD2`` are n-devices that must be on while CLK is low, and
+       the cell keeps a single clock pin
+   * - ``MOP`` on E in the committed schematic (c2), on D in our first reading (c1)
+     - with ``MOP`` on D, E never falls and D discharges fully (see below).
+       On E, X becomes an inverter on E, which we hoped would run the
+       intended sequence
+   * - VREF from a diode (``MSRC``) with no static bias
+     - the paper takes VREF from a process-tracking generator that we do not
+       have. A diode draws nothing at rest, but VREF floats up towards VDD when
+       the gates are idle and sags when they are busy, which is why the
+       specification has both an idle and a busy VREF row
+   * - the keeper ratio is a current ratio
+     - the paper sizes the keeper by W/L. We measure the keeper current into D
+       with D held 0.3 V below VDD and CLK high, over the network's standby
+       leakage with D at VDD
+
+How the figures are measured
+----------------------------
+
+``sizing/lowswing_start.sp`` is the testbench and ``sizing/lowswing_start.py``
+runs it. Each sizing is run at tt (1.2 V, 25 °C), ss (1.08 V, 125 °C) and
+ff_hot (ff, 1.32 V, 125 °C), once on the bias cell's own VREF with the gate
+under test alone (idle) and once with 15 more gates on the same bias cell
+(busy). Every bench enters from a precharge with CLK low from time 0 and is
+refused (``checks_failed``) when D is not above 90% or X not below 10% of VDD
+just before the clock edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - bench
+   * - ``tpd_ps``, ``e_low_mV``, ``d_low_pct``
+     - A0 rises 200 ps after CLK with 50 ps edges, 5 fF on X. Delay from 50%
+       of A0 to 50% of X, lowest E and lowest D in that evaluation
+   * - ``eval_fJ``
+     - one 2 ns cycle of the same bench: the gate's charge from VDD and from
+       VREF, both at VDD because VREF comes from VDD through a diode, a
+       sixteenth of what the bias cell draws for itself, and the charge into
+       CLK on its rising edge times VDD
+   * - ``standby_nW``
+     - CLK held high and CLK held low for 4 µs each, inputs low, average over
+       the last 1 µs with the same accounting, the larger of the two
+   * - ``droop_mV``
+     - X's highest level with CLK held high for 100 ns, inputs low
+   * - ``keeper_ratio``
+     - D held from the testbench through the inner node ``xdut.d``, read on
+       two zero-volt probes in the gate's drain connections of ``MK2`` and the
+       network
+   * - ``vref_idle_pct``
+     - VREF at the end of the two standby runs with one gate, the higher one
+   * - ``vref_busy_min_pct``
+     - lowest VREF over the last five cycles with all 16 gates evaluating
+       every 2 ns cycle
+
+The 15 other gates are one instance of the gate with ``m=15``, clocked in
+phase with the gate under test and reading A0 every cycle. VREF settles within
+four cycles, and the seventh cycle gives the busy delay and energy. The hold,
+keeper and standby benches then run with VREF held by an ideal source at the
+lowest busy level. Running 15 switching gates through 4 µs of standby would
+cost about 2,000 cycles of simulation, and the lowest level is the harsher
+case for a gate whose output stage sits on E. The worse of the idle and busy
+figure counts against each row.
+
+Search
+------
+
+Both candidates were searched with ``scipy.optimize.differential_evolution``
+(seed 7, 13 members, two generations, no polish, integer finger counts), so
+each search is 39 runs. The variables are the width and length of ``MF``, the
+finger width and count of ``ME``, the width and length of ``MEH``, the finger
+width and count of ``MOP``, the width of ``MON`` and ``MK1``, and the finger
+width, count and length of ``MSRC``. Other devices keep the committed values.
+The score adds up the relative miss of every row at every corner (leakage on a
+log scale) and one per refused precharge. A run where X never rises costs 2
+plus E's lowest level in volts, so that the search is pulled towards
+evaluating sizings.
+
+Since neither cell has a floorplan yet, the sites are estimated from finger
+pitches. A finger takes its length plus 0.38 µm, every device 0.4 µm more,
+and the cell 2.1 µm of ends and risers (1.0 µm in the bias cell). The p-band
+may run over the 8.5 µm network. This estimate puts the footed and the
+diode-footed gate within two sites of their drawn 30 and 35. The n-band limits
+the gate: within 36 sites, ``MF`` and ``ME`` together get about 3 µm, for
+example ``MF`` at 0.84 µm long with two ``ME`` fingers. The search takes the
+lengths of ``MF`` and ``MSRC`` as shares of what the estimate leaves, so every
+point fits 36 and 27 sites. Widths are 0.15 to 0.74 µm per n-finger and 0.15
+to 1.12 µm per p-finger, on the 5 nm grid.
+
+Results
+-------
+
+Neither candidate meets every row. In 39 runs each, E never fell below
+1.0 V at tt in an evaluating cycle (``e_low_mV``), so ``MF`` never turned off
+and D discharged to 0 in every run that read at all. This is the failure the
+design review found as DR1, and the site budget is part of the reason. Our
+earlier tt probe with an ideal VREF saw E fall with ``MF`` at 0.15/1.0 µm and a
+3 µm ``ME``, which together take about 4.7 µm of n-band against the 3 µm
+that 36 sites leave.
+
+With ``MOP`` on D (c1), X still rises, through ``MOP`` once D is low, so the
+gate works as a slow footed domino gate with a full swing. With ``MOP`` on E
+(c2), X follows E, and since E stays up X never rises at tt or ss in any run.
+The best row of each search is given below (``runs/lowswing_start.csv``, made
+by ``sizing/lowswing_start.py``). VREF is the level the run ran at, the one
+at the clock edge when idle and the lowest over the last five cycles when busy.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - corner
+     - VREF
+     - VREF (% of VDD)
+     - lowest E (mV)
+     - lowest D (% of VDD)
+     - tpd (ps)
+     - energy (fJ)
+     - standby (nW)
+     - X in hold (mV)
+     - keeper ratio
+   * - c1_014
+     - tt
+     - idle
+     - 92.6
+     - 1111.2
+     - -2.312
+     - 176.9
+     - 131.1
+     - 0.4839
+     - 2.502
+     - 8.563
+   * - c1_014
+     - tt
+     - busy
+     - 90.8
+     - 1091.4
+     - -2.247
+     - 170.8
+     - 155.3
+     - 0.4819
+     - 2.336
+     - 7.397
+   * - c1_014
+     - ss
+     - idle
+     - 99.1
+     - 1070.9
+     - -2.104
+     - 283.0
+     - 81.1
+     - 2.954
+     - 2.805
+     - 10.2
+   * - c1_014
+     - ss
+     - busy
+     - 95.4
+     - 1032.2
+     - -2.119
+     - 277.6
+     - 90.8
+     - 2.951
+     - 2.69
+     - 9.534
+   * - c1_014
+     - ff_hot
+     - idle
+     - 97.9
+     - 1277.0
+     - -2.032
+     - 115.7
+     - 197.6
+     - 159.9
+     - 2.395
+     - 7.079
+   * - c1_014
+     - ff_hot
+     - busy
+     - 71.1
+     - 1023.4
+     - -2.02
+     - 120.0
+     - 164.8
+     - 158.0
+     - 2.6
+     - 7.123
+   * - c2_033
+     - tt
+     - idle
+     - 93.3
+     - 1117.7
+     - -2.667
+     - none
+     - 22.2
+     - 0.5551
+     - 3.306
+     - 4.109
+   * - c2_033
+     - tt
+     - busy
+     - 90.4
+     - 1089.8
+     - -2.62
+     - none
+     - 22.1
+     - 0.7214
+     - 2.847
+     - 3.883
+   * - c2_033
+     - ss
+     - idle
+     - 98.8
+     - 1064.0
+     - -2.616
+     - none
+     - 18.3
+     - 2.14
+     - 3.561
+     - 4.614
+   * - c2_033
+     - ss
+     - busy
+     - 95.2
+     - 1035.8
+     - -2.563
+     - none
+     - 18.3
+     - 2.283
+     - 3.129
+     - 4.51
+   * - c2_033
+     - ff_hot
+     - idle
+     - 98.9
+     - 1300.5
+     - -2.209
+     - none
+     - 27.7
+     - 123.1
+     - 3.347
+     - 3.971
+   * - c2_033
+     - ff_hot
+     - busy
+     - 93.9
+     - 1242.7
+     - -2.137
+     - none
+     - 27.9
+     - 145.8
+     - 2.796
+     - 3.979
+
+Idle VREF with one gate was 92.7%, 99.1% and 97.9% of VDD for c1_014 at tt, ss
+and ff_hot, and 93.5%, 98.9% and 98.9% for c2_033. c1_014 scores best (4.45
+against 9.52), so its sizing is in ``sizing/or16.toml`` and ``MOP``'s gate is
+back on D in ``ardom/schematic.py``. It misses these rows, taking the worse of
+idle and busy:
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - c1_014
+     - miss
+   * - tpd at tt
+     - 160 ps
+     - 176.9 ps
+     - 16.9 ps
+   * - tpd at ss
+     - 260 ps
+     - 283.0 ps
+     - 23.0 ps
+   * - energy at tt
+     - 80 fJ
+     - 155.3 fJ
+     - 75.3 fJ
+   * - standby at ff_hot
+     - 150 nW
+     - 159.9 nW
+     - 9.9 nW
+   * - lowest D at tt, ss and ff_hot
+     - 30 to 70%
+     - -2.3%, -2.1% and -2.0%
+     - about 32 points
+   * - idle VREF at ss and ff_hot
+     - 95%
+     - 99.1% and 97.9%
+     - 4.1 and 2.9 points
+
+It meets the standby row at tt (0.48 nW), the hold rows (X below 3 mV), the
+keeper ratio (7.1 to 10.2) and the busy VREF (71.1% at ff_hot is the lowest).
+The energy row and the swing rows cannot be met while D discharges fully, so
+the sizing is a placeholder for the cell entries and not a result. UNA was not
+run. The rows stay pending with these figures.
+
+The ways forward that the study suggests are a floorplan that gives ``MF``
+and ``ME`` more room than the estimate allows (the probe sizing needs about
+40 sites by the estimate), or a VREF source that stays below 95% of VDD at ss and ff_hot,
+which a diode with no static bias does not do here. The search is run again
+with ``.venv/bin/python sizing/lowswing_start.py`` (after ``make venv``), and
+``--candidates c2`` reruns one candidate and keeps the other's rows.
