@@ -19,7 +19,7 @@ RULES = (
     "Act_a", "Act_b",
     "Gat_a", "Gat_b", "Gat_c", "Gat_d",
     "Cnt_a", "Cnt_b", "Cnt_c", "Cnt_d", "Cnt_e", "Cnt_f",
-    "M1_a", "M1_b", "M1_c1", "M1_d", "M1_e", "M1_e_w",
+    "M1_a", "M1_b", "M1_c1", "M1_d", "M1_e", "M1_e_w", "M1_e_cr",
     "V1_a", "V1_c", "V1_c1",
     "NW_c", "NW_e",
     "pSD_c",

@@ -1,7 +1,335 @@
-"""Low-swing OR gate: network, footer and E stage, keeper, and an output inverter on E."""
+"""Low-swing OR gate: clock inverter and discharge devices left of the network, footer, E
+pull-down and output inverter right of it, and every p-device on a raised row between two
+poly lines (X below, CLK above), so that no metal line has to cross the network."""
 
-from .domino import FloorplanError
+from .domino import FloorplanError, Measures, input_pads, pad_rows, track, up
+from .frame import SLICE, add_supply_ports, close
+from .mos import Diffusion, Gate, column, poly_pad, strip
+from .pins import assign_tracks, pin
+from .shapes import Cell
+
+
+def _chain(kit, specs, width):
+    """Strip items from (net, contacts) diffusions and Gate items, giving a diffusion a pad of
+    its own where a finger beside it is too narrow for a contact."""
+    contact = kit.rule("Cnt_a") + 2 * kit.rule("Cnt_c")
+    items = []
+    for index, spec in enumerate(specs):
+        if isinstance(spec, Gate):
+            items.append(spec)
+            continue
+        net, contacts, gap = (spec + (0,))[:3]
+        beside = [specs[k].width or width for k in (index - 1, index + 1) if 0 <= k < len(specs)]
+        pad = max(beside + [contact]) if min(beside) < contact else None
+        items.append(Diffusion(net, contacts, pad, gap))
+    return items
+
+
+def _vss(cell, boxes):
+    cap = cell.kit.rule("M1_c1")
+    box = boxes[0]
+    return cell.rect("Metal1.drawing", box[0] - cap, 0, box[2] + cap, box[3], net="VSS")
+
+
+def _vdd(cell, boxes):
+    vdd = column(cell, "VDD", boxes)
+    cell.rect("Metal1.drawing", vdd.x0, vdd.y1, vdd.x1, SLICE["vdd_rail"][0], net="VDD")
+    return vdd
+
+
+def _vdd_column_right(placed):
+    return max(box[2] for item, _, _, boxes in placed.diffusions if item.net == "VDD" for box in boxes)
+
+
+def _diffusion(placed, net, nth=0):
+    return [boxes for item, _, _, boxes in placed.diffusions if item.net == net][nth]
+
+
+def _gate(placed, device):
+    return next((x0, x1) for gate, x0, x1 in placed.gates if gate.device == device)
 
 
 def lowswing(kit, sizing, name):
-    raise FloorplanError(f"{name}: floorplan not drawn yet")
+    s = sizing
+    rule = kit.rule
+    m = Measures.of(kit)
+    grid, size, cap, spacing, pad_poly = m.grid, m.size, m.cap, m.spacing, m.pad_poly
+    half = pad_poly // 2
+    poly = rule("Gat_a")
+    length = s.network_length
+    contact = size + 2 * rule("Cnt_c")
+    n_low, n_high = SLICE["n_band"]
+    vdd_bottom = SLICE["vdd_rail"][0]
+    cell = Cell(kit, name)
+
+    # levels
+    # X runs in poly just above the input pads and CLK in poly just under the well tie. The
+    # p-devices sit between the two lines, which pass the network, the D riser and every VDD
+    # column without a metal crossing.
+    top = n_low + s.network_width
+    _, row_b = pad_rows(kit, top)
+    x_line = (row_b + pad_poly + rule("Gat_b"), row_b + pad_poly + rule("Gat_b") + poly)
+    p_base = x_line[1] + rule("Gat_b") + rule("Gat_c")
+    kbias_stub = (p_base + s.keeper_width + rule("Gat_d"), p_base + s.keeper_width + rule("Gat_d") + poly)
+    lifted = max(s.keeper_width, s.keeper_switch_width, s.e_hold_width, contact)
+    clock_low = max(kbias_stub[1], p_base + lifted + rule("Gat_c")) + rule("Gat_b")
+    clock_line = (clock_low, clock_low + poly)
+    if clock_line[1] > SLICE["well_tie"][0] - rule("Gat_d"):
+        raise FloorplanError(f"{name}: keeper width {s.keeper_width} nm leaves no room for the CLK "
+                             "line under the well tie (Gat_b, Gat_d)")
+    for label, width in (("precharge", s.precharge_width), ("clock p-device", s.clock_p_width),
+                         ("E precharge", s.e_precharge_width)):
+        if p_base + width + rule("Gat_d") > clock_line[0]:
+            raise FloorplanError(f"{name}: {label} width {width} nm runs into the CLK line (Gat_d)")
+
+    # clock inverter at the left edge
+    left = up(max(rule("Act_b") // 2, rule("pSD_c") - SLICE["psd_beyond"]), grid)
+    clock_n = strip(cell, "n", left, s.clock_n_width,
+                    [Diffusion("CLKB"), Gate("MCN", "CLK", length), Diffusion("VSS")])
+    clock_p = strip(cell, "p", left, s.clock_p_width,
+                    [Diffusion("CLKB"), Gate("MCP", "CLK", length), Diffusion("VDD")], base=p_base)
+    mcn = _gate(clock_n, "MCN")
+    _vss(cell, _diffusion(clock_n, "VSS"))
+    _vdd(cell, _diffusion(clock_p, "VDD"))
+    cell.rect("GatPoly.drawing", mcn[0], clock_n.y1 + rule("Gat_c"), mcn[1], clock_p.y0 - rule("Gat_c"),
+              net="CLK")
+    clock_b = column(cell, "CLKB", _diffusion(clock_n, "CLKB") + _diffusion(clock_p, "CLKB"))
+
+    # n-strip plan
+    # MD2 and MD1 share a gate bar; MD1 drains into the network's first F and MF's drain is its
+    # last. The footer's source is pushed right when MF is too short to hold the D and F risers
+    # and its own E contact.
+    clock_b_x = up(mcn[1] + rule("Gat_b") + half, grid)
+    x_left = up(max(clock_b_x + half + cap + spacing - rule("Cnt_c"), clock_n.x1 + rule("Act_b")), grid)
+    specs = [("X", "full"), Gate("MD2", "CLKB", length, s.output_discharge_width),
+             ("VSS", "bottom"), Gate("MD1", "CLKB", length, s.discharge_width), ("F", "bottom")]
+    for index in range(s.fan_in):
+        specs.append(Gate(f"MN{index}", f"A{index}", s.network_length))
+        specs.append(("D", "top") if index % 2 == 0 else ("F", "bottom"))
+    if specs[-1][0] != "F":
+        raise FloorplanError(f"{name}: fan-in {s.fan_in} is odd, the network must end in F")
+    footer_drain = len(specs) - 1
+    specs.append(Gate("MF", "E", s.footer_length, s.footer_width))
+    specs.append(("VSS", "bottom"))
+    for finger in range(s.pulldown_fingers):
+        specs.append(Gate(f"ME.{finger}", "F", length, s.pulldown_width))
+        specs.append(("E", "top") if finger % 2 == 0 else ("VSS", "bottom"))
+
+    def n_strip(target, gap):
+        plan = list(specs)
+        plan[footer_drain] = plan[footer_drain] + (gap,)
+        return strip(target, "n", x_left, s.network_width, _chain(kit, plan, s.network_width))
+
+    dry = n_strip(Cell(kit, name), 0)
+    network = [g for g in dry.gates if g[0].device.startswith("MN")]
+    gate_pitch = network[1][1] - network[0][1]
+    pad_half = (2 * gate_pitch - spacing) // 2 // grid * grid
+    last_pad = max((x0 + x1) // 2 // grid * grid + pad_half for _, x0, x1 in network)
+    last_f = _diffusion(dry, "F", -1)[0]
+
+    # risers over the footer
+    # The D riser, then the F riser, then MF's own E contact, left to right. A short MF is moved
+    # right, over a longer neck of its drain, until its gate holds the E contact.
+    riser = up(max(last_pad + spacing + size // 2, last_f[2] + cap + spacing + size // 2), grid)
+    f_x = riser + size + spacing
+    e_x = up(f_x + pad_poly + rule("Gat_b"), grid)
+    e_reach = max(half, size // 2 + rule("Cnt_e") - rule("Gat_d"))
+    if s.footer_length < e_reach + half:
+        raise FloorplanError(f"{name}: footer length {s.footer_length} nm is too short for its E contact "
+                             "(Cnt_d, Cnt_e)")
+    mf = _gate(dry, "MF")
+    gap = max(0, e_x + e_reach - mf[1])
+    n_main = n_strip(cell, gap)
+    mf = _gate(n_main, "MF")
+    pulldown = [g for g in n_main.gates if g[0].device.startswith("ME.")]
+
+    # p-row: keeper and precharge on the D riser, then MEP and MEH
+    keeper_specs = [("VDD", "full"), Gate("MK1", "KBIAS", s.keeper_length, s.keeper_width), ("K", "none"),
+                    Gate("MK2", "X", length, s.keeper_switch_width), ("D", "full"),
+                    Gate("MPRE", "CLK", s.precharge_length, s.precharge_width), ("VDD", "full")]
+    keeper_items = _chain(kit, keeper_specs, s.keeper_width)
+    dry_keeper = strip(Cell(kit, name), "p", 0, s.keeper_width, keeper_items, base=p_base)
+    keeper_x = riser - size // 2 - _diffusion(dry_keeper, "D")[0][0]
+    keeper = strip(cell, "p", keeper_x, s.keeper_width, keeper_items, base=p_base)
+    hold_specs = [("VREF", "full"), Gate("MEP", "CLK", length, s.e_precharge_width), ("E", "bottom"),
+                  Gate("MEH", "X", s.e_hold_length, s.e_hold_width), ("VREF", "full")]
+    hold = strip(cell, "p", keeper.x1 + rule("Act_b"), s.e_precharge_width,
+                 _chain(kit, hold_specs, s.e_precharge_width), base=p_base)
+
+    # output inverter at the right edge, MOP's inner drain over MON's source
+    out_x = max(hold.x1, n_main.x1) + rule("Act_b")
+    pull_specs = [("X", "full")]
+    for finger in range(s.output_p_fingers):
+        pull_specs += [Gate(f"MOP.{finger}", "E", s.output_length, s.output_p_width),
+                       ("VDD", "full") if finger % 2 == 0 else ("X", "full")]
+    pull_up = strip(cell, "p", out_x, s.output_p_width, _chain(kit, pull_specs, s.output_p_width))
+    pull_down = strip(cell, "n", out_x, s.output_n_width,
+                      _chain(kit, [("VSS", "full"), Gate("MON", "E", s.output_length, s.output_n_width),
+                                   ("X", "full")], s.output_n_width))
+    mon = _gate(pull_down, "MON")
+    if pull_up.gates[0][1:] != mon:
+        raise FloorplanError(f"{name}: MON and MOP gates are not aligned")
+    cell.rect("GatPoly.drawing", mon[0], pull_down.y1 + rule("Gat_c"), mon[1], pull_up.y0 - rule("Gat_c"),
+              net="E")
+    if s.output_p_fingers > 1:
+        cell.rect("GatPoly.drawing", mon[0], pull_up.y0 - rule("Gat_c") - poly, pull_up.gates[-1][2],
+                  pull_up.y0 - rule("Gat_c"), net="E")
+
+    # straps over the network
+    bottom_row = (n_low + rule("Cnt_c"), n_low + rule("Cnt_c") + size)
+    top_row = (top - rule("Cnt_c") - size, top - rule("Cnt_c"))
+    if top_row[0] - bottom_row[1] < spacing:
+        raise FloorplanError(f"{name}: network width {s.network_width} nm leaves no room for the D and F "
+                             "straps over the strip (M1_b)")
+    first_d = _diffusion(n_main, "D")[0]
+    first_f = _diffusion(n_main, "F")[0]
+    cell.rect("Metal1.drawing", first_d[0] - cap, top_row[0], riser + size // 2, top_row[1], net="D")
+    cell.rect("Metal1.drawing", first_f[0] - cap, bottom_row[0], f_x + size // 2, bottom_row[1], net="F")
+    for item, _, _, boxes in n_main.diffusions + pull_down.diffusions:
+        if item.net == "VSS":
+            _vss(cell, boxes)
+    vdd_columns = [_vdd(cell, boxes) for item, _, _, boxes in keeper.diffusions + pull_up.diffusions
+                   if item.net == "VDD"]
+
+    # D riser
+    d_top = _diffusion(keeper, "D")[-1]
+    cell.rect("Metal1.drawing", riser - size // 2, top_row[0], riser + size // 2, d_top[3] + cap, net="D")
+
+    # F riser, F pad and the bar over ME's gates
+    # The pad sits Gat_b above MF's gate and the bar Gat_b above MF's E pad, so that the bar
+    # crosses the footer in poly.
+    mf_top = n_low + s.footer_width + rule("Gat_c")
+    e_low = max(top_row[0], n_low + s.footer_width + rule("Cnt_e"))
+    e_pad_low = e_low - rule("Cnt_d")
+    f_pad_low = mf_top + rule("Gat_b")
+    bar_low = max(n_high + rule("Gat_d"), e_pad_low + pad_poly + rule("Gat_b"))
+    _, f_contact, f_metal = poly_pad(cell, "F", f_x, f_pad_low, metal_width=size, metal_height=size + 2 * cap)
+    cell.rect("Metal1.drawing", f_x - size // 2, bottom_row[0], f_x + size // 2, f_metal.y1, net="F")
+    cell.rect("GatPoly.drawing", f_x - half, f_pad_low, f_x + half, bar_low + poly, net="F")
+    cell.rect("GatPoly.drawing", f_x - half, bar_low, pulldown[-1][2], bar_low + poly, net="F")
+
+    # E on MF's gate and along ME's drains
+    _, _, e_metal = poly_pad(cell, "E", e_x, e_pad_low)
+    cell.rect("GatPoly.drawing", e_x - half, mf_top - rule("Gat_c"), e_x + half, e_pad_low, net="E")
+    if not (mf[0] <= e_x - half and e_x + e_reach <= mf[1]):
+        raise FloorplanError(f"{name}: MF's gate does not hold its E contact")
+    e_drains = [boxes[0] for item, _, _, boxes in n_main.diffusions if item.net == "E"]
+    cell.rect("Metal1.drawing", e_metal.x0, e_metal.y0, e_drains[0][2], e_metal.y1, net="E")
+    cell.rect("Metal1.drawing", e_drains[0][0] - cap, e_drains[0][1], e_drains[-1][2] + cap, e_drains[0][3],
+              net="E")
+    e_bus = (n_high + rule("Cnt_e"), n_high + rule("Cnt_e") + size)
+    bus_left = f_x + size // 2 + spacing
+    drop = e_drains[-1]
+    cell.rect("Metal1.drawing", drop[0], drop[1], drop[2], e_bus[1], net="E")
+
+    # E pad on the output gate, clear of MON's drain column
+    x_drain = _diffusion(pull_down, "X")[0]
+    e_out_x = (x_drain[0] - spacing - (size + 2 * cap) // 2) // grid * grid
+    _, _, e_out = poly_pad(cell, "E", e_out_x, e_bus[0] - rule("Cnt_d"))
+    cell.rect("GatPoly.drawing", e_out_x - half, e_bus[0] - rule("Cnt_d"), mon[1],
+              e_bus[0] - rule("Cnt_d") + pad_poly, net="E")
+    if e_out_x - half - pulldown[-1][2] < rule("Gat_b"):
+        raise FloorplanError(f"{name}: the output's E contact is too close to the bar over ME")
+    cell.rect("Metal1.drawing", bus_left, e_bus[0], e_out.x1, e_bus[1], net="E")
+    # MEP and MEH drain into E from a contact capped sideways, so that the VREF bar clears it
+    hold_e = _diffusion(hold, "E")[0]
+    cell.rect("Metal1.drawing", hold_e[0] - cap, hold_e[1], hold_e[2] + cap, hold_e[3], net="E")
+    e_column = cell.rect("Metal1.drawing", hold_e[0], e_bus[0], hold_e[2], hold_e[3], net="E")
+    if not (bus_left <= e_column.x0 and e_column.x1 <= e_out.x1):
+        raise FloorplanError(f"{name}: MEP's drain is off the E line")
+
+    # output column and crossing
+    x_low = e_bus[1] + spacing
+    x_cross = (x_low, x_low + size)
+    out_x_drain = column(cell, "X", _diffusion(pull_down, "X"))
+    cell.rect("Metal1.drawing", out_x_drain.x0, out_x_drain.y0, out_x_drain.x1, x_cross[1], net="X")
+    up_drains = [column(cell, "X", boxes) for item, _, _, boxes in pull_up.diffusions if item.net == "X"]
+    for drain in up_drains:
+        cell.rect("Metal1.drawing", drain.x0, x_cross[0], drain.x1, drain.y1, net="X")
+    cell.rect("Metal1.drawing", up_drains[0].x0, x_cross[0], max(out_x_drain.x1, up_drains[-1].x1), x_cross[1],
+              net="X")
+
+    # X line: MOP's drain to MEH, MK2 and MD2's drain
+    x_pad_x = (pull_up.diffusions[0][1] - rule("Cnt_e") - size // 2) // grid * grid
+    _, _, x_pad = poly_pad(cell, "X", x_pad_x, x_line[0], metal_height=m.pin_width)
+    x_bar = cell.rect("Metal1.drawing", e_column.x1 + spacing, x_pad.y0, up_drains[0].x1, x_pad.y1, net="X")
+    md2_drain = _diffusion(n_main, "X")
+    left_x = (md2_drain[0][0] + md2_drain[0][2]) // 2
+    _, _, left_pad = poly_pad(cell, "X", left_x, x_line[0])
+    cell.rect("GatPoly.drawing", left_x - half, x_line[0], x_pad_x, x_line[1], net="X")
+    md2_column = column(cell, "X", md2_drain)
+    cell.rect("Metal1.drawing", md2_column.x0, md2_column.y1, md2_column.x1, left_pad.y1, net="X")
+    for placed, device in ((keeper, "MK2"), (hold, "MEH")):
+        x0, x1 = _gate(placed, device)
+        cell.rect("GatPoly.drawing", x0, x_line[0], x1, placed.y0, net="X")
+
+    # CLKB: MD2 and MD1 on one bar, tied to the inverter's drain
+    md2, md1 = _gate(n_main, "MD2"), _gate(n_main, "MD1")
+    bar_b = (max(n_low + s.output_discharge_width, n_low + s.discharge_width) + rule("Gat_d"),)
+    bar_b = (bar_b[0], bar_b[0] + poly)
+    cell.rect("GatPoly.drawing", clock_b_x - half, bar_b[0], md1[1], bar_b[1], net="CLKB")
+    _, _, clock_b_pad = poly_pad(cell, "CLKB", clock_b_x, bar_b[0])
+    cell.rect("Metal1.drawing", clock_b.x0, clock_b_pad.y0, clock_b_pad.x1, clock_b_pad.y1, net="CLKB")
+    if clock_b_pad.x1 + spacing > md2_column.x0:
+        raise FloorplanError(f"{name}: CLKB contact runs into MD2's drain column")
+
+    # CLK line over the p-row
+    mpre, mep = _gate(keeper, "MPRE"), _gate(hold, "MEP")
+    cell.rect("GatPoly.drawing", mcn[0], clock_line[0], mep[1], clock_line[1], net="CLK")
+    for placed, (x0, x1) in ((clock_p, _gate(clock_p, "MCP")), (keeper, mpre), (hold, mep)):
+        cell.rect("GatPoly.drawing", x0, placed.y1, x1, clock_line[1], net="CLK")
+
+    # CLK and KBIAS pins at the left end
+    # Every Metal2 track over the network belongs to an input, so both pins sit left of it, CLK
+    # hanging from the CLK line and KBIAS at the end of a poly line from MK1's gate.
+    _, pitch, _ = kit.tracks("Metal2")
+    pin_side = up(rule("V1_a") + 2 * rule("V1_c1"), 2 * grid)
+    pin_height = up(max(m.pin_width, -(-rule("M1_d") // pin_side)), 2 * grid)
+    clock_x = track(kit, _vdd_column_right(clock_p) + spacing + pin_side // 2, upward=True)
+    kbias_x = clock_x + pitch
+    clock_pad_low = vdd_bottom - spacing - m.via_height_cap - size - rule("Cnt_d")
+    poly_pad(cell, "CLK", clock_x, clock_pad_low, metal=False)
+    clock_pin = cell.rect("Metal1.drawing", clock_x - pin_side // 2, vdd_bottom - spacing - pin_height,
+                          clock_x + pin_side // 2, vdd_bottom - spacing, net="CLK")
+    cell.rect("GatPoly.drawing", clock_x - half, clock_pad_low + pad_poly, clock_x + half, clock_line[1], net="CLK")
+    mk1 = _gate(keeper, "MK1")
+    cell.rect("GatPoly.drawing", kbias_x, kbias_stub[0], mk1[1], kbias_stub[1], net="KBIAS")
+    cell.rect("GatPoly.drawing", mk1[0], keeper.y1, mk1[1], kbias_stub[1], net="KBIAS")
+    _, kbias_contact, _ = poly_pad(cell, "KBIAS", kbias_x, kbias_stub[1] - pad_poly, metal=False)
+    kbias_middle = (kbias_contact.y0 + kbias_contact.y1) // 2
+    kbias = cell.rect("Metal1.drawing", kbias_x - pin_side // 2, kbias_middle - pin_height // 2,
+                      kbias_x + pin_side // 2, kbias_middle + pin_height // 2, net="KBIAS")
+    if kbias_x + half + rule("Gat_b") > network[0][1]:
+        raise FloorplanError(f"{name}: no room left of the network for the KBIAS pin")
+
+    # VREF bar over MEP and MEH
+    # VREF bar over MEP and MEH
+    # The bar runs parallel to the VDD rail for more than M1_e_cr, so it keeps M1_e from it.
+    vref = [column(cell, "VREF", boxes) for item, _, _, boxes in hold.diffusions if item.net == "VREF"]
+    # Its pin is a taller piece no longer than M1_e_cr, which only has to keep M1_b.
+    vref_low = hold_e[3] + spacing
+    vref_bar = cell.rect("Metal1.drawing", vref[0].x0, vref_low, vref[-1].x1, vref_low + size, net="VREF")
+    for v in vref:
+        cell.rect("Metal1.drawing", v.x0, v.y0, v.x1, vref_bar.y1, net="VREF")
+    vref_pin = cell.rect("Metal1.drawing", vref[0].x0, vref_low, vref[0].x0 + rule("M1_e_cr"),
+                         vref_low + m.pin_width, net="VREF")
+    if vref_bar.y1 + rule("M1_e") > vdd_bottom or vref_pin.y1 + spacing > vdd_bottom:
+        raise FloorplanError(f"{name}: no room for the VREF bar under the VDD rail (M1_e)")
+
+    # input pads
+    left_metal = md2_column.x1
+    pads = input_pads(cell, network, top, left_metal, name)
+
+    # pins
+    for index in range(s.fan_in):
+        pin(cell, f"A{index}", pads[f"A{index}"], "INPUT")
+    pin(cell, "CLK", clock_pin, "INPUT")
+    pin(cell, "X", x_bar, "OUTPUT")
+    pin(cell, "KBIAS", kbias, "INPUT")
+    pin(cell, "VREF", vref_pin, "INPUT")
+    add_supply_ports(cell)
+
+    # frame
+    close(cell)
+    assign_tracks(cell)
+    return cell

@@ -17,6 +17,8 @@ class Gate:
 class Diffusion:
     net: str
     contacts: str = "full"   # full, ends, top, bottom or none
+    width: int = None        # own Activ height, a pad wider than the fingers beside it
+    gap: int = 0             # extra length between the contact and the next gate
 
 
 @dataclass
@@ -60,12 +62,15 @@ def contact_rows(kit, y0, y1, where):
     return [(start + k * pitch, start + k * pitch + size) for k in range(count)]
 
 
-def strip(cell, kind, x0, width, items, align="bottom"):
+def strip(cell, kind, x0, width, items, align="bottom", base=None):
     """Draw diffusion and gate items left to right from Activ's left edge x0.
 
     A gate may carry its own width. Where two neighbouring gates differ, the
     wider Activ stops Gat_d short of the narrower gate's poly, and the shared
-    diffusion is contacted within the narrower finger.
+    diffusion is contacted within the narrower finger. A diffusion with a width
+    of its own is a pad for fingers too narrow for a contact: it stops Gat_d
+    short of their poly and holds its contacts Cnt_c inside that edge. Fingers
+    sit on the band's edge, or on base when it is given.
     """
     kit = cell.kit
     if kind not in ("n", "p"):
@@ -79,12 +84,19 @@ def strip(cell, kind, x0, width, items, align="bottom"):
     band = SLICE["n_band" if kind == "n" else "p_band"]
     widths = [item.width or width for item in items[1::2]]
     spans = []
-    for finger in widths:
-        y0 = band[0] if align == "bottom" else band[1] - finger
+
+    def span(finger):
+        if base is not None:
+            return (base, base + finger) if align == "bottom" else (base - finger, base)
+        return (band[0], band[0] + finger) if align == "bottom" else (band[1] - finger, band[1])
+
+    for number, finger in enumerate(widths):
+        y0 = span(finger)[0]
         check_band(kind, y0, y0 + finger)
         if finger < kit.rule("Act_a"):
             raise ValueError(f"{cell.name}: finger width {finger} nm is under Act_a")
-        if finger < kit.rule("Cnt_a") + 2 * kit.rule("Cnt_c"):
+        padded = items[2 * number].width is not None and items[2 * number + 2].width is not None
+        if finger < kit.rule("Cnt_a") + 2 * kit.rule("Cnt_c") and not padded:
             raise ValueError(f"{cell.name}: finger width {finger} nm is too narrow for a contact "
                              "enclosed by Cnt_c")
         spans.append((y0, y0 + finger))
@@ -92,8 +104,9 @@ def strip(cell, kind, x0, width, items, align="bottom"):
     size = kit.rule("Cnt_a")
     to_gate = kit.rule("Cnt_f")
     end = kit.rule("Cnt_c")
-    y0 = min(low for low, _ in spans)
-    y1 = max(high for _, high in spans)
+    heights = spans + [span(item.width) for item in items[::2] if item.width is not None]
+    y0 = min(low for low, _ in heights)
+    y1 = max(high for _, high in heights)
     placed = Placed(kind, y0, y1)
     x = x0
     for index, item in enumerate(items):
@@ -108,17 +121,30 @@ def strip(cell, kind, x0, width, items, align="bottom"):
             continue
         first, last = index == 0, index == len(items) - 1
         neighbours = [spans[k] for k in (index // 2 - 1, index // 2) if 0 <= k < len(spans)]
-        low = max(span[0] for span in neighbours)
-        high = min(span[1] for span in neighbours)
+        low = max(s[0] for s in neighbours)
+        high = min(s[1] for s in neighbours)
+        before = end if first else to_gate
+        after = end if last else to_gate
+        if item.width is not None:
+            low, high = span(item.width)
+            check_band(kind, low, high)
+            if any(s[0] < low or s[1] > high for s in neighbours):
+                raise ValueError(f"{cell.name}: pad of {item.net} is narrower than a finger beside it")
+            narrow = kit.rule("Gat_d") + end
+            if not first and spans[index // 2 - 1] != (low, high):
+                before = max(before, narrow)
+            if not last and spans[index // 2] != (low, high):
+                after = max(after, narrow)
+        after += item.gap
         if item.contacts == "none":
             if first or last:
                 raise ValueError(f"{cell.name}: a strip must end in a contacted diffusion")
-            length = kit.rule("Gat_b")
+            length = kit.rule("Gat_b") + item.gap
             boxes = []
             left = x
         else:
-            left = x + (end if first else to_gate)
-            length = (end if first else to_gate) + size + (end if last else to_gate)
+            left = x + before
+            length = before + size + after
             boxes = [(left, row_low, left + size, row_high)
                      for row_low, row_high in contact_rows(kit, low, high, item.contacts)]
             for box in boxes:
@@ -127,7 +153,26 @@ def strip(cell, kind, x0, width, items, align="bottom"):
         x += length
     placed.x1 = x
     _activ(cell, placed, spans)
+    _pads(cell, placed, spans, span)
     return placed
+
+
+def _pads(cell, placed, spans, span):
+    """Activ of the diffusions that carry a width of their own."""
+    clearance = cell.kit.rule("Gat_d")
+    gates = placed.gates
+    for index, (item, x0, x1, boxes) in enumerate(placed.diffusions):
+        if item.width is None:
+            continue
+        low, high = span(item.width)
+        left, right = x0, x1
+        if index > 0:
+            left = gates[index - 1][2] + (clearance if spans[index - 1] != (low, high) else 0)
+        if index < len(gates):
+            right = gates[index][1] - (clearance if spans[index] != (low, high) else 0)
+            if item.gap:
+                right = min(right, max(box[2] for box in boxes) + cell.kit.rule("Cnt_c"))
+        cell.rect("Activ.drawing", left, low, right, high)
 
 
 def _activ(cell, placed, spans):
@@ -154,6 +199,9 @@ def _activ(cell, placed, spans):
             right = gates[last + 1][1]
         else:
             right = gates[last + 1][1] - clearance
+            between, _, _, boxes = placed.diffusions[last + 1]
+            if between.gap and boxes:
+                right = min(right, max(box[2] for box in boxes) + cell.kit.rule("Cnt_c"))
         low, high = spans[first]
         cell.rect("Activ.drawing", left, low, right, high)
 
