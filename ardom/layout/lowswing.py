@@ -1,6 +1,4 @@
-"""Low-swing OR gate: clock inverter and discharge devices left of the network, footer, E
-pull-down and output inverter right of it, and every p-device on a raised row between two
-poly lines (X below, CLK above), so that no metal line has to cross the network."""
+"""Low-swing OR gate: p-devices on a raised row between an X line and a CLK line in poly."""
 
 from .domino import FloorplanError, Measures, input_pads, pad_rows, track, up
 from .frame import SLICE, add_supply_ports, close
@@ -188,8 +186,9 @@ def lowswing(kit, sizing, name):
     for item, _, _, boxes in n_main.diffusions + pull_down.diffusions:
         if item.net == "VSS":
             _vss(cell, boxes)
-    vdd_columns = [_vdd(cell, boxes) for item, _, _, boxes in keeper.diffusions + pull_up.diffusions
-                   if item.net == "VDD"]
+    for item, _, _, boxes in keeper.diffusions + pull_up.diffusions:
+        if item.net == "VDD":
+            _vdd(cell, boxes)
 
     # D riser
     d_top = _diffusion(keeper, "D")[-1]
@@ -203,12 +202,12 @@ def lowswing(kit, sizing, name):
     e_pad_low = e_low - rule("Cnt_d")
     f_pad_low = mf_top + rule("Gat_b")
     bar_low = max(n_high + rule("Gat_d"), e_pad_low + pad_poly + rule("Gat_b"))
-    _, f_contact, f_metal = poly_pad(cell, "F", f_x, f_pad_low, metal_width=size, metal_height=size + 2 * cap)
+    _, _, f_metal = poly_pad(cell, "F", f_x, f_pad_low, metal_width=size, metal_height=size + 2 * cap)
     cell.rect("Metal1.drawing", f_x - size // 2, bottom_row[0], f_x + size // 2, f_metal.y1, net="F")
     cell.rect("GatPoly.drawing", f_x - half, f_pad_low, f_x + half, bar_low + poly, net="F")
     cell.rect("GatPoly.drawing", f_x - half, bar_low, pulldown[-1][2], bar_low + poly, net="F")
 
-    # E on MF's gate and along ME's drains
+    # E on MF's gate, along ME's drains and on to the output
     _, _, e_metal = poly_pad(cell, "E", e_x, e_pad_low)
     cell.rect("GatPoly.drawing", e_x - half, mf_top - rule("Gat_c"), e_x + half, e_pad_low, net="E")
     if not (mf[0] <= e_x - half and e_x + e_reach <= mf[1]):
@@ -231,7 +230,8 @@ def lowswing(kit, sizing, name):
     if e_out_x - half - pulldown[-1][2] < rule("Gat_b"):
         raise FloorplanError(f"{name}: the output's E contact is too close to the bar over ME")
     cell.rect("Metal1.drawing", bus_left, e_bus[0], e_out.x1, e_bus[1], net="E")
-    # MEP and MEH drain into E from a contact capped sideways, so that the VREF bar clears it
+
+    # MEP and MEH's drain, its contact capped sideways so that the VREF bar clears it
     hold_e = _diffusion(hold, "E")[0]
     cell.rect("Metal1.drawing", hold_e[0] - cap, hold_e[1], hold_e[2] + cap, hold_e[3], net="E")
     e_column = cell.rect("Metal1.drawing", hold_e[0], e_bus[0], hold_e[2], hold_e[3], net="E")
@@ -264,11 +264,9 @@ def lowswing(kit, sizing, name):
         cell.rect("GatPoly.drawing", x0, x_line[0], x1, placed.y0, net="X")
 
     # CLKB: MD2 and MD1 on one bar, tied to the inverter's drain
-    md2, md1 = _gate(n_main, "MD2"), _gate(n_main, "MD1")
-    bar_b = (max(n_low + s.output_discharge_width, n_low + s.discharge_width) + rule("Gat_d"),)
-    bar_b = (bar_b[0], bar_b[0] + poly)
-    cell.rect("GatPoly.drawing", clock_b_x - half, bar_b[0], md1[1], bar_b[1], net="CLKB")
-    _, _, clock_b_pad = poly_pad(cell, "CLKB", clock_b_x, bar_b[0])
+    bar_b = n_low + max(s.output_discharge_width, s.discharge_width) + rule("Gat_d")
+    cell.rect("GatPoly.drawing", clock_b_x - half, bar_b, _gate(n_main, "MD1")[1], bar_b + poly, net="CLKB")
+    _, _, clock_b_pad = poly_pad(cell, "CLKB", clock_b_x, bar_b)
     cell.rect("Metal1.drawing", clock_b.x0, clock_b_pad.y0, clock_b_pad.x1, clock_b_pad.y1, net="CLKB")
     if clock_b_pad.x1 + spacing > md2_column.x0:
         raise FloorplanError(f"{name}: CLKB contact runs into MD2's drain column")
@@ -303,10 +301,9 @@ def lowswing(kit, sizing, name):
         raise FloorplanError(f"{name}: no room left of the network for the KBIAS pin")
 
     # VREF bar over MEP and MEH
-    # VREF bar over MEP and MEH
-    # The bar runs parallel to the VDD rail for more than M1_e_cr, so it keeps M1_e from it.
+    # The bar runs along the VDD rail for more than M1_e_cr, so it keeps M1_e from it. Its pin
+    # is a taller piece no longer than M1_e_cr, which only has to keep M1_b.
     vref = [column(cell, "VREF", boxes) for item, _, _, boxes in hold.diffusions if item.net == "VREF"]
-    # Its pin is a taller piece no longer than M1_e_cr, which only has to keep M1_b.
     vref_low = hold_e[3] + spacing
     vref_bar = cell.rect("Metal1.drawing", vref[0].x0, vref_low, vref[-1].x1, vref_low + size, net="VREF")
     for v in vref:
@@ -316,9 +313,8 @@ def lowswing(kit, sizing, name):
     if vref_bar.y1 + rule("M1_e") > vdd_bottom or vref_pin.y1 + spacing > vdd_bottom:
         raise FloorplanError(f"{name}: no room for the VREF bar under the VDD rail (M1_e)")
 
-    # input pads
-    left_metal = md2_column.x1
-    pads = input_pads(cell, network, top, left_metal, name)
+    # input pads, clear of MD2's drain column
+    pads = input_pads(cell, network, top, md2_column.x1, name)
 
     # pins
     for index in range(s.fan_in):

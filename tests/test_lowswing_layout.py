@@ -1,0 +1,107 @@
+import dataclasses
+import math
+
+import pytest
+
+from ardom import schematic, sizing
+from ardom.layout.frame import SLICE
+from ardom.layout.lef import write_lef
+from ardom.layout.lowswing import FloorplanError, lowswing
+from ardom.layout.pins import assign_tracks, via_sites
+
+from conftest import ROOT, read_lef
+
+NAME = "ardom_or16_lowswing_1"
+
+# the area row's limit and how far the GDS bounding box reaches past the outline
+AREA_LIMIT_UM2 = 80
+SITES = 36
+
+
+@pytest.fixture(scope="module")
+def sized():
+    return sizing.lowswing(ROOT / "sizing" / "or16.toml")
+
+
+@pytest.fixture(scope="module")
+def cell(kit, sized):
+    return lowswing(kit, sized, NAME)
+
+
+def test_lef_against_the_shape_list(cell, sized, tmp_path):
+    path = tmp_path / "cell.lef"
+    write_lef(cell, path, "test")
+    text = path.read_text()
+    pins, obstruction, size = read_lef(text)
+    assert list(pins) == [f"A{i}" for i in range(16)] + ["CLK", "X", "KBIAS", "VREF", "VDD", "VSS"]
+    assert set(pins) == set(schematic.lowswing_ports(sized))
+    assert list(pins) == [port.name for port in cell.ports]
+    assert size == (cell.width / 1000, 3.78)
+    assert "SITE CoreSite ;" in text
+    for shape in cell.on("Metal1.drawing"):
+        box = (shape.x0, shape.y0, shape.x1, shape.y1)
+        under = [name for name, rects in pins.items() if box in rects]
+        if shape.net in pins:
+            assert under == [shape.net]
+            assert box not in obstruction
+        else:
+            assert shape.net in ("CLKB", "D", "E", "F")
+            assert under == [] and box in obstruction
+
+
+def test_every_pin_on_its_own_track(kit, cell):
+    tracks = assign_tracks(cell)
+    assert set(tracks) == {f"A{i}" for i in range(16)} | {"CLK", "X", "KBIAS", "VREF"}
+    assert len(set(tracks.values())) == len(tracks)
+    for name, x in tracks.items():
+        assert any(x in via_sites(kit, s) for s in cell.on("Metal1.pin", name))
+
+
+def test_width_fits_the_area_row(cell):
+    assert cell.width % SLICE["site"] == 0
+    assert cell.width <= SITES * SLICE["site"]
+    # signoff's area row reads the GDS bounding box: NWell past both sides, NWell above, VSS below
+    beyond_x = 2 * SLICE["nwell_beyond"]
+    beyond_y = SLICE["nwell"][1] - SLICE["row"] - SLICE["vss_rail"][0]
+    box_area = (cell.width + beyond_x) * (SLICE["row"] + beyond_y) / 1e6
+    assert box_area <= AREA_LIMIT_UM2
+    assert math.isclose(cell.area_um2, cell.width * 3.78 / 1000)
+
+
+def test_only_metal1_inside(cell):
+    layers = {shape.layer.split(".")[0] for shape in cell.shapes}
+    assert not {layer for layer in layers if layer.startswith(("Metal", "Via"))} - {"Metal1"}
+
+
+def test_narrow_devices_keep_their_width(cell, sized):
+    # MF and MEH are narrower than a contact: their Activ steps down to the finger under the gate
+    heights = {shape.y1 - shape.y0 for shape in cell.on("Activ.drawing")}
+    assert {sized.footer_width, sized.e_hold_width} <= heights
+
+
+@pytest.mark.parametrize("fingers", [2, 3, 4, 5, 6])
+@pytest.mark.parametrize("pull_up", [1, 2])
+def test_finger_counts_draw(kit, sized, fingers, pull_up):
+    probe = lowswing(kit, dataclasses.replace(sized, pulldown_fingers=fingers, output_p_fingers=pull_up),
+                     "probe")
+    assign_tracks(probe)
+    assert len([s for s in probe.on("GatPoly.drawing", "F")]) >= 1
+
+
+@pytest.mark.parametrize("length", [500, 1000, 1500, 2000, 2500])
+def test_long_device_lengths_draw(kit, sized, length):
+    probe = lowswing(kit, dataclasses.replace(sized, footer_length=length, e_hold_length=length), "probe")
+    assign_tracks(probe)
+    assert probe.width % SLICE["site"] == 0
+
+
+def test_keeper_too_wide_for_the_clock_line(kit, sized):
+    lowswing(kit, dataclasses.replace(sized, keeper_width=300), "probe")
+    with pytest.raises(FloorplanError, match="keeper width 305 nm"):
+        lowswing(kit, dataclasses.replace(sized, keeper_width=305), "probe")
+
+
+def test_footer_too_short_for_its_e_contact(kit, sized):
+    lowswing(kit, dataclasses.replace(sized, footer_length=300), "probe")
+    with pytest.raises(FloorplanError, match="footer length 295 nm"):
+        lowswing(kit, dataclasses.replace(sized, footer_length=295), "probe")
