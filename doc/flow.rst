@@ -94,6 +94,55 @@ seven (3 fingers of ``MFOOT`` and 2 each of ``MMIR`` and ``MDIODE``, for example
 sizings are still drawn, and the probes in ``runs/diode_drc_probes.csv`` passed drc, lvs,
 lef and abutment at 37 to 40 sites, but such a cell would fail the area row.
 
+The low-swing OR16 keeps the network and its input pads, with MD2 and MD1 in the same n-strip
+on the left and the footer ``MF`` and the E pull-down ``ME`` on the right. Its p-devices stand
+on a raised row between two poly lines: the X line just above the input pads and the CLK line
+just under the well tie. X and CLK reach every gate they drive along these lines, so no metal
+has to cross the network, the D riser or a VDD column.
+
+.. list-table::
+   :header-rows: 1
+
+   * - part
+     - how it is drawn
+   * - clock inverter
+     - ``MCN`` and ``MCP`` at the left edge with their CLKB column up the side. ``MCP``'s gate
+       rises into the CLK line
+   * - ``MD2`` and ``MD1``
+     - one gate bar, tied to CLKB left of ``MD2``'s drain. ``MD1`` drains into the network's
+       first F, and ``MD2``'s drain rises to the X line
+   * - footer
+     - ``MF`` shares the network's last F. The D riser, the F riser and ``MF``'s own E contact
+       stand over its gate, left to right. A footer too short for that (under about 1.2 µm) is
+       moved right, over a longer neck of its drain
+   * - narrow devices
+     - ``MF`` and ``MEH`` are narrower than a contact, so their diffusions get pads of their own
+       as wide as a contact needs, ``Gat_d`` clear of the gate
+   * - F to ``ME``
+     - the F riser ends in a poly pad, and a poly bar from it joins ``ME``'s gates
+   * - E
+     - a line from ``MF``'s contact along ``ME``'s drains, on to the output's gate contact, and
+       down from the drain that ``MEP`` and ``MEH`` share
+   * - p-row
+     - ``MK1``, ``MK2`` and ``MPRE`` in one strip with D on the riser, then ``MEP`` and ``MEH``.
+       The gates of ``MK2`` and ``MEH`` reach down to the X line, those of ``MPRE``, ``MEP`` and
+       ``MCP`` up to the CLK line
+   * - output
+     - ``MON`` and ``MOP`` at the right edge. ``MOP``'s inner drain holds the X line's contact
+       and the X pin
+   * - other pins
+     - every Metal2 track over the network belongs to an input, so the CLK and KBIAS pins sit
+       left of it. KBIAS reaches ``MK1`` through a poly line, and VREF is a bar over ``MEP``
+       and ``MEH``
+
+The sizing of the table draws in 34 sites. The floorplan takes 2 to 6 fingers of ``ME``, 1 or
+2 of ``MOP`` and ``MF`` and ``MEH`` lengths of 0.5 to 2.5 µm, and stays within 36 sites except
+where a long footer meets many ``ME`` fingers: 4 fingers with 2 of ``MOP`` and a 2.5 µm
+footer, 5 fingers with a 2.5 µm footer (2.0 µm with 2 of ``MOP``), and 6 fingers with a footer
+of 2.0 µm or more (1.5 µm with 2 of ``MOP``) take 37 to 39 sites. Probes of
+other sizings are in ``runs/lowswing_drc_probes.csv``. The keeper may be at most 0.30 µm
+wide, because ``MK1``'s gate reaches KBIAS over its top and the CLK line must stay above it.
+
 Sign-off
 --------
 
@@ -114,7 +163,7 @@ and 65.3 µm² by its outline, so its 36 sites are the most that pass the 80 µm
 pass, since 32 sites read about 69.5 µm² by the bounding box.
 
 The extracted wiring is 17.8 fF in the diode-footed OR16 against 11.7 fF in the footed
-gate (``pex``). D alone touches 8.6 fF of it against 4.3 fF, because it also runs over the
+gate (``pex``), and 17.2 fF in the low-swing OR16, which reads 73.8 µm² by its bounding box. D alone touches 8.6 fF of it against 4.3 fF, because it also runs over the
 input pads to the mirror, and the diode-footed gate's post-layout delay includes it.
 
 Models

@@ -69,8 +69,10 @@ def strip(cell, kind, x0, width, items, align="bottom", base=None):
     wider Activ stops Gat_d short of the narrower gate's poly, and the shared
     diffusion is contacted within the narrower finger. A diffusion with a width
     of its own is a pad for fingers too narrow for a contact: it stops Gat_d
-    short of their poly and holds its contacts Cnt_c inside that edge. Fingers
-    sit on the band's edge, or on base when it is given.
+    short of their poly and holds its contacts Cnt_c inside that edge. A gap
+    lengthens a diffusion between its contact and the next gate; Activ there is
+    the narrower finger's. Fingers sit on the band's edge, or on base when it
+    is given.
     """
     kit = cell.kit
     if kind not in ("n", "p"):

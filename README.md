@@ -16,7 +16,7 @@ rails, ties, well and implant edges, so they abut each other and the kit's own c
 |---|---|---|
 | `ardom_or16_footed_1` | drawn and characterised | footed domino OR16 with a feedback keeper |
 | `ardom_or16_diode_1` | drawn and characterised | diode-footed domino OR16 |
-| `ardom_or16_lowswing_1` | planned | low-swing OR16 with a mirrored keeper |
+| `ardom_or16_lowswing_1` | drawn, not characterised | low-swing OR16 with a mirrored keeper |
 | `ardom_keeper_bias` | planned | shared leakage-replica mirror and VREF source |
 
 | pin | direction | description |
@@ -24,6 +24,8 @@ rails, ties, well and implant edges, so they abut each other and the kit's own c
 | `A0` to `A15` | input | data, low for the whole precharge, rising at most once while `CLK` is high |
 | `CLK` | input | low precharges, high evaluates |
 | `X` | output | `CLK & (A0 \| ... \| A15)`, low during precharge; once high it stays high until `CLK` falls |
+| `KBIAS` | input | keeper bias from `ardom_keeper_bias` (low-swing gate only) |
+| `VREF` | input | level that E is precharged to, from `ardom_keeper_bias` (low-swing gate only) |
 | `VDD`, `VSS` | supply | 1.2 V rails on Metal1 at the cell's top and bottom edges |
 
 The diode-footed gate discharges its node S while `CLK` is low, and no gate is
@@ -31,8 +33,9 @@ specified for an input that is high during precharge. A read port must therefore
 wordline low for the whole precharge of the gates it drives.
 
 Every input pin is a Metal1 pad that a Metal2 track of its own reaches, so the router needs
-no Metal1 inside the cell. The footed gate measures 14.40 by 3.78 µm (54.4 µm², 30 sites)
-and the diode-footed gate 17.28 by 3.78 µm (65.3 µm², 36 sites), both from `make views`.
+no Metal1 inside the cell. The footed gate measures 14.40 by 3.78 µm (54.4 µm², 30 sites),
+the diode-footed gate 17.28 by 3.78 µm (65.3 µm², 36 sites) and the low-swing gate 16.32 by
+3.78 µm (61.7 µm², 34 sites), all from `make views`.
 
 The diode-footed gate is far slower than the footed one on this kit. Its D stalls near
 the level of S while the network conducts, just under the output stage's trip point, so
