@@ -10,6 +10,12 @@ also supplies the reference VREF. Our copy of the paper has no figures, so the
 netlist below is our reading of the text, and the study here is schematic only
 (no layout, no wiring).
 
+On this kit the low-swing sequence does not happen at any sizing we tried. E
+never falls during a read, so ``MF`` never turns off and D discharges fully.
+The cell we draw is our reading with ``MOP`` on D, which reads like a footed
+domino gate with a ratioed output stage. It meets the delay rows in schematic
+but not the swing and energy rows, and those stay pending.
+
 Circuit
 -------
 
@@ -72,8 +78,8 @@ The devices are written by ``lowswing_devices`` and ``bias_devices`` in
    * - ``MOP``
      - M3
      - p
-     - X, E, VDD
-     - output pull-up (gate on D in candidate c1)
+     - X, D, VDD
+     - output pull-up (gate on E in candidate c2)
    * - ``MON``
      - M4
      - n
@@ -125,6 +131,12 @@ neither the keeper nor the hold fights the read. With every input low, ``MK1``
 carries a multiple of the replica current and ``MK2`` passes it to D, which
 replaces what the network leaks.
 
+That is the intended sequence. In every run of the study F stayed under 0.3 V
+at tt while ``MF`` held it, so E stayed near VREF, ``MF`` stayed on and D went
+to 0. X then rises through ``MOP`` on D against ``MON``, whose gate E is still
+high, and settles a ratio below VDD (about 91% at tt). ``MON`` keeps drawing
+current until CLK falls, which is most of the energy in the table below.
+
 Departures from the paper
 -------------------------
 
@@ -143,10 +155,10 @@ Departures from the paper
    * - ``MCP`` and ``MCN`` make CLKB in the cell
      - ``MD1`` and ``MD2`` are n-devices that must be on while CLK is low, and
        the cell keeps a single clock pin
-   * - ``MOP`` on E in the committed schematic (c2), on D in our first reading (c1)
+   * - ``MOP`` on E was tried as candidate c2
      - with ``MOP`` on D, E never falls and D discharges fully (see below).
        On E, X becomes an inverter on E, which we hoped would run the
-       intended sequence
+       intended sequence. It did not, so the drawn cell keeps ``MOP`` on D
    * - VREF from a diode (``MSRC``) with no static bias
      - the paper takes VREF from a process-tracking generator that we do not
        have. A diode draws nothing at rest, but VREF floats up towards VDD when
@@ -236,10 +248,9 @@ Results
 Neither candidate meets every row. In 39 runs each, E never fell below
 1.0 V at tt in an evaluating cycle (``e_low_mV``), so ``MF`` never turned off
 and D discharged to 0 in every run that read at all. This is the failure the
-design review found as DR1, and the site budget is part of the reason. Our
-earlier tt probe with an ideal VREF saw E fall with ``MF`` at 0.15/1.0 µm and a
-3 µm ``ME``, which together take about 4.7 µm of n-band against the 3 µm
-that 36 sites leave.
+design review found as DR1. The site budget limits how weak ``MF`` and how
+strong ``ME`` can be, so the search did not reach a long ``MF`` with a wide
+``ME``.
 
 With ``MOP`` on D (c1), X still rises, through ``MOP`` once D is low, so the
 gate works as a slow footed domino gate with a full swing. With ``MOP`` on E
@@ -397,51 +408,136 @@ at the clock edge when idle and the lowest over the last five cycles when busy.
 
 Idle VREF with one gate was 92.7%, 99.1% and 97.9% of VDD for c1_014 at tt, ss
 and ff_hot, and 93.5%, 98.9% and 98.9% for c2_033. c1_014 scores best (4.45
-against 9.52), so its sizing is in ``sizing/or16.toml`` and ``MOP``'s gate is
-back on D in ``ardom/schematic.py``. It misses these rows, taking the worse of
-idle and busy:
+against 9.52), so ``MOP``'s gate is on D in ``ardom/schematic.py``.
+
+The floorplan cannot draw c1_014 as it stands. ``MK1`` at 0.83 µm and ``MEH`` at
+0.40 µm leave no room for the CLK line under the well tie, and ``MF`` at
+0.135 µm is too short for the D and F risers over its gate. The committed table
+therefore moves c1_014 to what the floorplan draws: ``MK1`` at 0.30/0.50 µm,
+``MF`` at 0.74/0.30 µm, which keeps its W/L, and ``MEH`` at 0.30/0.50 µm.
+That sizing was run once as row drawn_001 (``sizing/lowswing_start.py
+--drawn``) and scores 4.25. The narrower keeper lowers the keeper ratio to
+about 3, and the delay rows are met in schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - corner
+     - VREF
+     - VREF (% of VDD)
+     - lowest E (mV)
+     - lowest D (% of VDD)
+     - tpd (ps)
+     - energy (fJ)
+     - standby (nW)
+     - X in hold (mV)
+     - keeper ratio
+   * - drawn_001
+     - tt
+     - idle
+     - 92.3
+     - 1107.6
+     - -2.274
+     - 145.3
+     - 141.7
+     - 0.5724
+     - 2.803
+     - 2.826
+   * - drawn_001
+     - tt
+     - busy
+     - 89.2
+     - 1071.4
+     - -2.223
+     - 145.1
+     - 151.9
+     - 0.5645
+     - 2.616
+     - 2.726
+   * - drawn_001
+     - ss
+     - idle
+     - 99.1
+     - 1070.1
+     - -2.2
+     - 241.6
+     - 87.6
+     - 3.137
+     - 3.034
+     - 3.02
+   * - drawn_001
+     - ss
+     - busy
+     - 95.3
+     - 1030.0
+     - -2.156
+     - 242.3
+     - 92.9
+     - 3.128
+     - 2.861
+     - 2.979
+   * - drawn_001
+     - ff_hot
+     - idle
+     - 97.8
+     - 1290.7
+     - -2.018
+     - 106.8
+     - 216.4
+     - 173.6
+     - 2.811
+     - 3.045
+   * - drawn_001
+     - ff_hot
+     - busy
+     - 83.4
+     - 1120.7
+     - -1.976
+     - 107.2
+     - 207.2
+     - 171.7
+     - 2.699
+     - 3.049
+
+drawn_001 misses these rows in schematic, taking the worse of idle and busy:
 
 .. list-table::
    :header-rows: 1
 
    * - row
      - limit
-     - c1_014
+     - drawn_001
      - miss
-   * - tpd at tt
-     - 160 ps
-     - 176.9 ps
-     - 16.9 ps
-   * - tpd at ss
-     - 260 ps
-     - 283.0 ps
-     - 23.0 ps
    * - energy at tt
      - 80 fJ
-     - 155.3 fJ
-     - 75.3 fJ
+     - 151.9 fJ
+     - 71.9 fJ
    * - standby at ff_hot
      - 150 nW
-     - 159.9 nW
-     - 9.9 nW
+     - 173.6 nW
+     - 23.6 nW
    * - lowest D at tt, ss and ff_hot
      - 30 to 70%
-     - -2.3%, -2.1% and -2.0%
+     - -2.3%, -2.2% and -2.0%
      - about 32 points
    * - idle VREF at ss and ff_hot
      - 95%
-     - 99.1% and 97.9%
-     - 4.1 and 2.9 points
+     - 99.1% and 97.8%
+     - 4.1 and 2.8 points
 
-It meets the standby row at tt (0.48 nW), the hold rows (X below 3 mV), the
-keeper ratio (7.1 to 10.2) and the busy VREF (71.1% at ff_hot is the lowest).
-The energy row and the swing rows cannot be met while D discharges fully, so
-the sizing is a placeholder for the cell entries and not a result. UNA was not
-run. The rows stay pending with these figures.
+It meets the delay rows (145.3 ps at tt, 242.3 ps at ss), the standby row at tt
+(0.57 nW), the hold rows (X below 4 mV), the keeper ratio (2.7 to 3.0) and the
+busy VREF (83.4% at ff_hot is the lowest). The energy row and the swing rows
+cannot be met while D discharges fully. UNA was not run. These are schematic
+figures, and the rows are judged on the extracted cells by signoff, where they
+stay pending until their benches are written.
 
-The ways forward that the study suggests are a floorplan that gives ``MF``
-and ``ME`` more room than the estimate allows (the probe sizing needs about
-40 sites by the estimate), or a VREF source that stays below 95% of VDD at ss and ff_hot,
-which a diode with no static bias does not do here. The search is run again
-with ``.venv/bin/python sizing/lowswing_start.py`` (after ``make venv``), and
-``--candidates c2`` reruns one candidate and keeps the other's rows.
+Two ways forward remain open. The drawn floorplan holds ``MF`` up to 2.5 µm
+long with up to 6 ``ME`` fingers in 36 sites, more room than the study's site
+estimate gave, so a search over that range can test whether a weak ``MF`` with
+a wide ``ME`` lets E fall. The idle VREF row needs a source that stays below
+95% of VDD at ss and ff_hot, which a diode with no static bias does not do
+here. The search is run again with ``.venv/bin/python sizing/lowswing_start.py``
+(after ``make venv``), ``--candidates c2`` reruns one candidate and keeps the
+other's rows, and ``--drawn`` runs the committed table once.

@@ -10,6 +10,7 @@ import shutil
 import subprocess
 import threading
 import time
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -24,8 +25,24 @@ LEVELS = ["idle", "busy"]
 WORKERS = 4
 SEED = 7
 
-# MOP's gate: D as we read the paper, E so that X is an inverter on E
-CANDIDATES = {"c1": "D", "c2": "E"}
+# MOP's gate: D as we read the paper, E so that X is an inverter on E. The drawn row is the
+# committed table, run once and not searched.
+CANDIDATES = {"c1": "D", "c2": "E", "drawn": "D"}
+TABLE = SIZING / "or16.toml"
+TABLE_KEYS = {
+    "lowswing": dict(wnet="network_width", lnet="network_length", wpre="precharge_width",
+                     lpre="precharge_length", wk1="keeper_width", lk1="keeper_length",
+                     wk2="keeper_switch_width", wmf="footer_width", lmf="footer_length",
+                     wd1="discharge_width", wme="pulldown_width", nme="pulldown_fingers",
+                     wep="e_precharge_width", weh="e_hold_width", leh="e_hold_length",
+                     wop="output_p_width", nop="output_p_fingers", lop="output_length",
+                     won="output_n_width", wd2="output_discharge_width", wcp="clock_p_width",
+                     wcn="clock_n_width"),
+    "bias": dict(nrep="replica_fingers", wmir="mirror_width", lmir="mirror_length", wck="decap_width",
+                 lck="decap_length", nck="decap_fingers", wsrc="source_width", lsrc="source_length",
+                 nsrc="source_fingers", wcv="vref_cap_width", lcv="vref_cap_length",
+                 ncv="vref_cap_fingers"),
+}
 
 # widths and lengths in um, finger counts as integers
 START = dict(wnet=0.64, lnet=0.13, wpre=0.40, lpre=0.13, wk1=0.30, lk1=0.50, wk2=0.30,
@@ -71,6 +88,17 @@ COMMENT = [
     " tpd_ps is none where X does not rise in the 1 ns phase, and checks_failed counts refused precharges."
     " In busy columns vref_idle_pct repeats the forced VREF. run_s is the sum of the six decks' wall times, with four ngspice runs at a time.",
 ]
+
+
+def committed():
+    """The sizing of sizing/or16.toml in the study's keys."""
+    with open(TABLE, "rb") as file:
+        data = tomllib.load(file)
+    size = {key: data[table][name] for table, keys in TABLE_KEYS.items() for key, name in keys.items()}
+    missing = set(START) - set(size)
+    if missing:
+        raise SystemExit(f"{TABLE} gives no value for {', '.join(sorted(missing))}")
+    return size
 
 
 def snap(key, value):
@@ -226,12 +254,13 @@ class Study:
         self.rejected = 0
 
     def evaluate(self, sizes, candidate):
-        """Evaluate sizings in parallel; a sizing over the site estimate is scored without a run."""
+        """Evaluate sizings in parallel; a sizing over the site estimate is scored without a run,
+        except the drawn one, whose floorplan gives its sites."""
         scores = [None] * len(sizes)
         jobs = []
         for index, size in enumerate(sizes):
             gate, bias = sites(size, candidate)
-            if gate > GATE_SITES or bias > BIAS_SITES:
+            if candidate != "drawn" and (gate > GATE_SITES or bias > BIAS_SITES):
                 scores[index] = 100 + gate - GATE_SITES + bias - BIAS_SITES
                 self.rejected += 1
                 continue
@@ -342,6 +371,7 @@ def main():
     parser.add_argument("--popsize", type=int, default=1)
     parser.add_argument("--candidates", nargs="*", default=["c1", "c2"])
     parser.add_argument("--check", action="store_true", help="run each candidate's start only")
+    parser.add_argument("--drawn", action="store_true", help="run the committed table once, as row drawn_001")
     parser.add_argument("--una", metavar="ROW", help="print UNA of a row of the CSV at tt and ff_hot")
     arguments = parser.parse_args()
 
@@ -357,6 +387,8 @@ def main():
                       "checks_failed", tidy(figures["checks_failed"]), flush=True)
         return
     iterations = {"c1": 2, "c2": 2}
+    if arguments.drawn:
+        arguments.candidates = ["drawn"]
 
     kept = []
     if OUTPUT.exists():
@@ -368,7 +400,9 @@ def main():
         study.rows = kept
         for candidate in arguments.candidates:
             study.rejected = 0
-            if arguments.check:
+            if candidate == "drawn":
+                study.evaluate([committed()], candidate)
+            elif arguments.check:
                 study.evaluate([SEEDS[candidate]], candidate)
             else:
                 search(study, candidate, arguments.popsize, iterations[candidate])
