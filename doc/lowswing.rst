@@ -131,8 +131,8 @@ neither the keeper nor the hold fights the read. With every input low, ``MK1``
 carries a multiple of the replica current and ``MK2`` passes it to D, which
 replaces what the network leaks.
 
-That is the intended sequence. In every run of the study F stayed under 0.3 V
-at tt while ``MF`` held it, so E stayed near VREF, ``MF`` stayed on and D went
+That is the intended sequence. In every run of the study E stayed above 1.0 V
+at tt during a read, because ``MF`` held F down, so ``MF`` stayed on and D went
 to 0. X then rises through ``MOP`` on D against ``MON``, whose gate E is still
 high, and settles a ratio below VDD (about 91% at tt). ``MON`` keeps drawing
 current until CLK falls, which is most of the energy in the table below.
