@@ -13,14 +13,18 @@ from conftest import CASES, ROOT
 LIBRARY = ROOT / "lib" / "ardom_tt_1p20V_25C.lib"
 NETLISTS = ROOT / "build" / "extracted"
 VDD = 1.2
-CELLS = [group.args[0] for group in liberty.read(LIBRARY).get_groups("cell")]
+CELLS = [group.args[0] for group in liberty.read(LIBRARY).get_groups("cell") if group.get_groups("pin", "X")]
 
 # the conditions of each cell's Liberty at tt, in ns, as doc/flow.rst gives them: evaluation
 # time, and the settling time of X's rise with no load and per fF
 CONDITIONS = {
     "ardom_or16_footed_1": (0.5, 0.5, 0.02),
     "ardom_or16_diode_1": (1.3, 1.4, 0.035),
+    "ardom_or16_lowswing_1": (0.5, 0.5, 0.02),
 }
+
+# the low-swing gate runs with its bias cell on KBIAS and VREF, as in characterisation
+FIXTURES = {"ardom_or16_lowswing_1": ("KBIAS VREF", "ardom_keeper_bias", "Xbias KBIAS VREF VDD 0 ardom_keeper_bias")}
 CLOCK_HALF = 0.0833 / 2
 
 
@@ -42,7 +46,14 @@ def deck(name, cell, **values):
     models = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / spice.MODELS / "cornerMOSlv.lib"
     netlist = NETLISTS / f"{cell}.spice"
     assert netlist.is_file(), f"{netlist} is missing: run make extract first"
+    bias, fixture = "", "* no fixture"
+    if cell in FIXTURES:
+        bias, fixture_cell, instance = FIXTURES[cell]
+        fixture_netlist = NETLISTS / f"{fixture_cell}.spice"
+        assert fixture_netlist.is_file(), f"{fixture_netlist} is missing: run make extract first"
+        fixture = f".include \"{fixture_netlist}\"\n{instance}"
     fills = {"MODELS": f"{models} mos_tt", "NETLIST": str(netlist), "CELL": cell, "VDD": f"{VDD}",
+             "BIAS": bias, "FIXTURE": fixture,
              "TEMP": "25", "HALF": f"{VDD / 2}", "LOW": f"{0.2 * VDD}", "HIGH": f"{0.8 * VDD}", **values}
     for key, value in fills.items():
         text = text.replace(f"@{key}@", value)

@@ -6,7 +6,7 @@ import pytest
 
 from conftest import CASES, ROOT
 
-MODELS = sorted((ROOT / "verilog").glob("*.v"))
+MODELS = sorted((ROOT / "verilog").glob("ardom_or*.v"))
 
 
 def simulate(model, tmp_path):
@@ -25,6 +25,14 @@ def simulate(model, tmp_path):
 
 def test_every_cell_has_a_model():
     assert [model.stem for model in MODELS] == sorted(p.stem for p in (ROOT / "cells").glob("ardom_or*.spice"))
+    assert (ROOT / "verilog" / "ardom_keeper_bias.v").is_file()
+
+
+def test_the_bias_model_drives_both_levels_high():
+    text = (ROOT / "verilog" / "ardom_keeper_bias.v").read_text()
+    assert re.search(r"^module ardom_keeper_bias \(KBIAS, VREF\);$", text, re.MULTILINE)
+    for name in ("KBIAS", "VREF"):
+        assert f"\tassign {name} = 1'b1;" in text
 
 
 @pytest.mark.parametrize("model", MODELS, ids=lambda path: path.stem)

@@ -7,7 +7,8 @@
 .param vdd=@VDD@
 
 * A0 toggles, the other inputs are tied low
-Xdut A0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 CLK X VDD 0 @CELL@
+Xdut A0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 CLK X @BIAS@ VDD 0 @CELL@
+@FIXTURE@
 Vsupply VDD 0 {vdd}
 Cload X 0 {cl}
 

@@ -6,7 +6,8 @@
 .temp @TEMP@
 .param vdd=@VDD@
 
-Xdut A0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 CLK X VDD 0 @CELL@
+Xdut A0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 CLK X @BIAS@ VDD 0 @CELL@
+@FIXTURE@
 Vsupply VDD 0 {vdd}
 Cload X 0 5f
 
