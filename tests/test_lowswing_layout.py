@@ -73,6 +73,55 @@ def test_only_metal1_inside(cell):
     assert not {layer for layer in layers if layer.startswith(("Metal", "Via"))} - {"Metal1"}
 
 
+def _poly_groups(cell):
+    """GatPoly rectangles joined where they touch or overlap."""
+    shapes = cell.on("GatPoly.drawing")
+    parent = list(range(len(shapes)))
+
+    def root(index):
+        while parent[index] != index:
+            parent[index] = parent[parent[index]]
+            index = parent[index]
+        return index
+
+    for i, a in enumerate(shapes):
+        for j in range(i):
+            b = shapes[j]
+            if a.x0 <= b.x1 and b.x0 <= a.x1 and a.y0 <= b.y1 and b.y0 <= a.y1:
+                parent[root(i)] = root(j)
+    groups = {}
+    for index, shape in enumerate(shapes):
+        groups.setdefault(root(index), []).append(shape)
+    return list(groups.values())
+
+
+def test_poly_never_joins_two_nets(cell):
+    for group in _poly_groups(cell):
+        assert len({shape.net for shape in group}) == 1, sorted({shape.net for shape in group})
+
+
+def _gates(cell, net, band):
+    """Poly of the net over Activ inside the band, that is the net's transistor gates there."""
+    low, high = SLICE[band]
+    activ = [a for a in cell.on("Activ.drawing") if low <= a.y0 and a.y1 <= high]
+    return [s for s in cell.on("GatPoly.drawing", net)
+            if any(a.x0 < s.x1 and s.x0 < a.x1 and a.y0 < s.y1 and s.y0 < a.y1 for a in activ)]
+
+
+@pytest.mark.parametrize("pull_up", [1, 2])
+def test_pull_up_gates_on_d(kit, sized, pull_up):
+    probe = lowswing(kit, dataclasses.replace(sized, output_p_fingers=pull_up), "probe")
+    gates = _gates(probe, "D", "p_band")
+    assert len(gates) == pull_up
+    assert not _gates(probe, "E", "p_band")
+    # MF and MON
+    assert len(_gates(probe, "E", "n_band")) == 2
+    group = next(g for g in _poly_groups(probe) if gates[0] in g)
+    assert all(gate in group for gate in gates)
+    assert any(c.x0 >= s.x0 and c.x1 <= s.x1 and c.y0 >= s.y0 and c.y1 <= s.y1
+               for c in probe.on("Cont.drawing", "D") for s in group)
+
+
 def test_narrow_devices_keep_their_width(cell, sized):
     # MF and MEH are narrower than a contact: their Activ steps down to the finger under the gate
     heights = {shape.y1 - shape.y0 for shape in cell.on("Activ.drawing")}
@@ -99,6 +148,12 @@ def test_keeper_too_wide_for_the_clock_line(kit, sized):
     lowswing(kit, dataclasses.replace(sized, keeper_width=300), "probe")
     with pytest.raises(FloorplanError, match="keeper width 305 nm"):
         lowswing(kit, dataclasses.replace(sized, keeper_width=305), "probe")
+
+
+def test_pull_up_too_wide_for_the_p_band(kit, sized):
+    lowswing(kit, dataclasses.replace(sized, output_p_width=1115), "probe")
+    with pytest.raises(FloorplanError, match="MOP width 1120 nm"):
+        lowswing(kit, dataclasses.replace(sized, output_p_width=1120), "probe")
 
 
 def test_footer_too_short_for_its_e_contact(kit, sized):

@@ -2,7 +2,7 @@
 
 from .domino import FloorplanError, Measures, input_pads, pad_rows, track, up
 from .frame import SLICE, add_supply_ports, close
-from .mos import Diffusion, Gate, column, poly_pad, strip
+from .mos import Diffusion, Gate, column, contact_rows, poly_pad, strip
 from .pins import assign_tracks, pin
 from .shapes import Cell
 
@@ -141,7 +141,7 @@ def lowswing(kit, sizing, name):
     mf = _gate(n_main, "MF")
     pulldown = [g for g in n_main.gates if g[0].device.startswith("ME.")]
 
-    # p-row: keeper and precharge on the D riser, then MEP and MEH
+    # p-row: keeper and precharge on the D riser
     keeper_specs = [("VDD", "full"), Gate("MK1", "KBIAS", s.keeper_length, s.keeper_width), ("K", "none"),
                     Gate("MK2", "X", length, s.keeper_switch_width), ("D", "full"),
                     Gate("MPRE", "CLK", s.precharge_length, s.precharge_width), ("VDD", "full")]
@@ -149,29 +149,48 @@ def lowswing(kit, sizing, name):
     dry_keeper = strip(Cell(kit, name), "p", 0, s.keeper_width, keeper_items, base=p_base)
     keeper_x = riser - size // 2 - _diffusion(dry_keeper, "D")[0][0]
     keeper = strip(cell, "p", keeper_x, s.keeper_width, keeper_items, base=p_base)
-    hold_specs = [("VREF", "full"), Gate("MEP", "CLK", length, s.e_precharge_width), ("E", "bottom"),
-                  Gate("MEH", "X", s.e_hold_length, s.e_hold_width), ("VREF", "full")]
-    hold = strip(cell, "p", keeper.x1 + rule("Act_b"), s.e_precharge_width,
-                 _chain(kit, hold_specs, s.e_precharge_width), base=p_base)
 
-    # output inverter at the right edge, MOP's inner drain over MON's source
+    # D contact for MOP, just past ME
+    # D crosses the E column from MEH and MEP in poly, at the height of the bar over ME, so the
+    # contact sits Gat_b right of ME's last gate and MEH's drain is kept right of its metal.
+    d_x = up(pulldown[-1][2] + rule("Gat_b") + half, grid)
+    d_right = d_x + size // 2 + cap
+
+    # MEH and MEP, E between them
+    hold_specs = [("VREF", "full"), Gate("MEH", "X", s.e_hold_length, s.e_hold_width), ("E", "bottom"),
+                  Gate("MEP", "CLK", length, s.e_precharge_width), ("VREF", "full")]
+    hold_items = _chain(kit, hold_specs, s.e_precharge_width)
+    dry_hold = strip(Cell(kit, name), "p", 0, s.e_precharge_width, hold_items, base=p_base)
+    hold_x = max(keeper.x1 + rule("Act_b"), d_right + spacing - _diffusion(dry_hold, "E")[0][0])
+    hold = strip(cell, "p", hold_x, s.e_precharge_width, hold_items, base=p_base)
+
+    # output inverter at the right edge
+    # MOP stands Gat_d above the D lane, which runs Gat_b above MON's E contact, and high enough
+    # that its VDD contacts clear the X crossing underneath.
+    e_bus = (n_high + rule("Cnt_e"), n_high + rule("Cnt_e") + size)
+    x_cross = (e_bus[1] + spacing, e_bus[1] + spacing + size)
+    e_out_low = e_bus[0] - rule("Cnt_d")
+    d_lane = (e_out_low + pad_poly + rule("Gat_b"), e_out_low + pad_poly + rule("Gat_b") + poly)
+    d_pad_low = x_line[0] - rule("Gat_b") - pad_poly
+    if d_lane[1] > d_pad_low + pad_poly:
+        raise FloorplanError(f"{name}: no room for MOP's D lane between MON's E contact and the X line "
+                             "(Gat_b)")
+    first_row = contact_rows(kit, 0, s.output_p_width, "full")[0][0]
+    pull_base = up(max(d_lane[1] + rule("Gat_d"), x_cross[1] + spacing + cap - first_row), grid)
+    if pull_base + s.output_p_width > SLICE["p_band"][1]:
+        raise FloorplanError(f"{name}: MOP width {s.output_p_width} nm leaves the p-band over the D lane "
+                             "and the X crossing (Gat_d, M1_b)")
     out_x = max(hold.x1, n_main.x1) + rule("Act_b")
     pull_specs = [("X", "full")]
     for finger in range(s.output_p_fingers):
-        pull_specs += [Gate(f"MOP.{finger}", "E", s.output_length, s.output_p_width),
+        pull_specs += [Gate(f"MOP.{finger}", "D", s.output_length, s.output_p_width),
                        ("VDD", "full") if finger % 2 == 0 else ("X", "full")]
-    pull_up = strip(cell, "p", out_x, s.output_p_width, _chain(kit, pull_specs, s.output_p_width))
+    pull_up = strip(cell, "p", out_x, s.output_p_width, _chain(kit, pull_specs, s.output_p_width),
+                    base=pull_base)
     pull_down = strip(cell, "n", out_x, s.output_n_width,
                       _chain(kit, [("VSS", "full"), Gate("MON", "E", s.output_length, s.output_n_width),
                                    ("X", "full")], s.output_n_width))
     mon = _gate(pull_down, "MON")
-    if pull_up.gates[0][1:] != mon:
-        raise FloorplanError(f"{name}: MON and MOP gates are not aligned")
-    cell.rect("GatPoly.drawing", mon[0], pull_down.y1 + rule("Gat_c"), mon[1], pull_up.y0 - rule("Gat_c"),
-              net="E")
-    if s.output_p_fingers > 1:
-        cell.rect("GatPoly.drawing", mon[0], pull_up.y0 - rule("Gat_c") - poly, pull_up.gates[-1][2],
-                  pull_up.y0 - rule("Gat_c"), net="E")
 
     # straps over the network
     bottom_row = (n_low + rule("Cnt_c"), n_low + rule("Cnt_c") + size)
@@ -206,6 +225,8 @@ def lowswing(kit, sizing, name):
     cell.rect("Metal1.drawing", f_x - size // 2, bottom_row[0], f_x + size // 2, f_metal.y1, net="F")
     cell.rect("GatPoly.drawing", f_x - half, f_pad_low, f_x + half, bar_low + poly, net="F")
     cell.rect("GatPoly.drawing", f_x - half, bar_low, pulldown[-1][2], bar_low + poly, net="F")
+    for _, x0, x1 in pulldown:
+        cell.rect("GatPoly.drawing", x0, n_low + s.pulldown_width, x1, bar_low + poly, net="F")
 
     # E on MF's gate, along ME's drains and on to the output
     _, _, e_metal = poly_pad(cell, "E", e_x, e_pad_low)
@@ -216,31 +237,38 @@ def lowswing(kit, sizing, name):
     cell.rect("Metal1.drawing", e_metal.x0, e_metal.y0, e_drains[0][2], e_metal.y1, net="E")
     cell.rect("Metal1.drawing", e_drains[0][0] - cap, e_drains[0][1], e_drains[-1][2] + cap, e_drains[0][3],
               net="E")
-    e_bus = (n_high + rule("Cnt_e"), n_high + rule("Cnt_e") + size)
     bus_left = f_x + size // 2 + spacing
     drop = e_drains[-1]
     cell.rect("Metal1.drawing", drop[0], drop[1], drop[2], e_bus[1], net="E")
 
-    # E pad on the output gate, clear of MON's drain column
+    # E pad on MON's gate, clear of its drain column
     x_drain = _diffusion(pull_down, "X")[0]
     e_out_x = (x_drain[0] - spacing - (size + 2 * cap) // 2) // grid * grid
-    _, _, e_out = poly_pad(cell, "E", e_out_x, e_bus[0] - rule("Cnt_d"))
-    cell.rect("GatPoly.drawing", e_out_x - half, e_bus[0] - rule("Cnt_d"), mon[1],
-              e_bus[0] - rule("Cnt_d") + pad_poly, net="E")
-    if e_out_x - half - pulldown[-1][2] < rule("Gat_b"):
-        raise FloorplanError(f"{name}: the output's E contact is too close to the bar over ME")
+    _, _, e_out = poly_pad(cell, "E", e_out_x, e_out_low)
+    cell.rect("GatPoly.drawing", e_out_x - half, e_out_low, mon[1], e_out_low + pad_poly, net="E")
+    cell.rect("GatPoly.drawing", mon[0], n_low + s.output_n_width, mon[1], e_out_low, net="E")
+    if e_out_x - half - (d_x + half) < rule("Gat_b"):
+        raise FloorplanError(f"{name}: MON's E contact is too close to MOP's D contact (Gat_b)")
     cell.rect("Metal1.drawing", bus_left, e_bus[0], e_out.x1, e_bus[1], net="E")
 
-    # MEP and MEH's drain, its contact capped sideways so that the VREF bar clears it
+    # MEH and MEP's drain, its contact capped sideways so that the VREF bar clears it
     hold_e = _diffusion(hold, "E")[0]
     cell.rect("Metal1.drawing", hold_e[0] - cap, hold_e[1], hold_e[2] + cap, hold_e[3], net="E")
     e_column = cell.rect("Metal1.drawing", hold_e[0], e_bus[0], hold_e[2], hold_e[3], net="E")
     if not (bus_left <= e_column.x0 and e_column.x1 <= e_out.x1):
         raise FloorplanError(f"{name}: MEP's drain is off the E line")
 
+    # D line over the F pad, down to MOP's contact, and the lane along MOP's gate ends
+    d_low = f_metal.y1 + spacing
+    if d_low + size + spacing > p_base + rule("Cnt_c") - cap:
+        raise FloorplanError(f"{name}: footer width {s.footer_width} nm leaves no room for the D line "
+                             "under the p-row (M1_b)")
+    _, _, d_pad = poly_pad(cell, "D", d_x, d_pad_low)
+    cell.rect("Metal1.drawing", riser - size // 2, d_low, d_right, d_low + size, net="D")
+    cell.rect("Metal1.drawing", d_pad.x0, d_pad.y0, d_pad.x1, d_low + size, net="D")
+    cell.rect("GatPoly.drawing", d_x - half, d_lane[0], pull_up.gates[-1][2], d_lane[1], net="D")
+
     # output column and crossing
-    x_low = e_bus[1] + spacing
-    x_cross = (x_low, x_low + size)
     out_x_drain = column(cell, "X", _diffusion(pull_down, "X"))
     cell.rect("Metal1.drawing", out_x_drain.x0, out_x_drain.y0, out_x_drain.x1, x_cross[1], net="X")
     up_drains = [column(cell, "X", boxes) for item, _, _, boxes in pull_up.diffusions if item.net == "X"]
