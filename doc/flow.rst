@@ -151,32 +151,62 @@ has to cross the network, the D riser or a VDD column.
        stand over its gate, left to right. A footer too short for that (under about 1.2 µm) is
        moved right, over a longer neck of its drain
    * - narrow devices
-     - ``MF`` and ``MEH`` are narrower than a contact, so their diffusions get pads of their own
-       as wide as a contact needs, ``Gat_d`` clear of the gate
+     - a device narrower than a contact (``MON`` at 0.215 µm) gets diffusion pads of its own as
+       wide as a contact needs, ``Gat_d`` clear of the gate
    * - F to ``ME``
-     - the F riser ends in a poly pad, and a poly bar from it joins ``ME``'s gates
+     - the F riser ends in a poly pad, and a poly bar from it joins ``ME``'s gates, which rise
+       to it from the n-band
    * - E
-     - a line from ``MF``'s contact along ``ME``'s drains, on to the output's gate contact, and
-       down from the drain that ``MEP`` and ``MEH`` share
+     - a line from ``MF``'s contact along ``ME``'s drains, on to ``MON``'s gate contact, and
+       down from the drain that ``MEH`` and ``MEP`` share
    * - p-row
-     - ``MK1``, ``MK2`` and ``MPRE`` in one strip with D on the riser, then ``MEP`` and ``MEH``.
-       The gates of ``MK2`` and ``MEH`` reach down to the X line, those of ``MPRE``, ``MEP`` and
-       ``MCP`` up to the CLK line
+     - ``MK1``, ``MK2`` and ``MPRE`` in one strip with D on the riser, then ``MEH`` and
+       ``MEP``. The gates of ``MK2`` and ``MEH`` reach down to the X line, those of ``MPRE``,
+       ``MEP`` and ``MCP`` up to the CLK line
+   * - D to ``MOP``
+     - a Metal1 line from the riser over the F pad to a poly contact just past ``ME``'s last
+       gate, then a poly lane at the height of the F bar along the lower ends of ``MOP``'s
+       gates. The lane carries only ``MOP``'s gate charge
    * - output
-     - ``MON`` and ``MOP`` at the right edge. ``MOP``'s inner drain holds the X line's contact
-       and the X pin
-   * - other pins
-     - every Metal2 track over the network belongs to an input, so the CLK and KBIAS pins sit
-       left of it. KBIAS reaches ``MK1`` through a poly line, and VREF is a bar over ``MEP``
-       and ``MEH``
+     - ``MON`` and ``MOP`` at the right edge. ``MOP`` stands ``Gat_d`` above the D lane and
+       high enough that its VDD contacts clear the X crossing underneath. ``MOP``'s inner drain
+       holds the X line's contact and the X pin
 
-The sizing of the table draws in 34 sites. The floorplan takes 2 to 6 fingers of ``ME``, 1 or
-2 of ``MOP`` and ``MF`` and ``MEH`` lengths of 0.5 to 2.5 µm, and stays within 36 sites except
-where a long footer meets many ``ME`` fingers: 4 fingers with 2 of ``MOP`` and a 2.5 µm
-footer, 5 fingers with a 2.5 µm footer (2.0 µm with 2 of ``MOP``), and 6 fingers with a footer
-of 2.0 µm or more (1.5 µm with 2 of ``MOP``) take 37 to 39 sites. Probes of
-other sizings are in ``runs/lowswing_drc_probes.csv``. The keeper may be at most 0.30 µm
-wide, because ``MK1``'s gate reaches KBIAS over its top and the CLK line must stay above it.
+The D line cannot pass the E column that drops from ``MEH`` and ``MEP`` to the E line, and
+under the p-row the X line and the F bar already take both poly lanes. We therefore end the
+D line in a poly contact right of the F bar and cross under the E column in poly, and the
+strip of ``MEH`` and ``MEP`` is pushed right until its E column keeps ``M1_b`` from that
+contact. ``MEH`` comes first in that strip, so that its length stays left of the E column.
+
+The sizing of the table draws in 34 sites, and the GDS bounding box reads 73.8 µm². The
+floorplan takes 2 to 6 fingers of ``ME``, 1 or 2 of ``MOP``, ``MEH`` lengths of 0.5 to
+2.5 µm and ``MF`` lengths of 0.30 to 2.5 µm. ``MEH``'s length does not change the width.
+With ``MF`` at 0.74 µm wide, these are the most ``ME`` fingers that stay within 36 sites.
+
+.. list-table::
+   :header-rows: 1
+
+   * - ``MF`` length
+     - 1 finger of ``MOP``
+     - 2 fingers of ``MOP``
+   * - 0.30 to 1.0 µm
+     - 5
+     - 4
+   * - 1.5 µm
+     - 4
+     - 3
+   * - 2.0 µm
+     - 3
+     - 2
+   * - 2.5 µm
+     - 2
+     - 2
+
+Every further ``ME`` finger adds one or two sites, up to 41 sites for 6 fingers, 2 of ``MOP``
+and a 2.5 µm footer. Probes of other sizings are in ``runs/lowswing_drc_probes.csv``. The
+keeper may be at most 0.30 µm wide, because ``MK1``'s gate reaches KBIAS over its top and the
+CLK line must stay above it. ``MOP`` may be at most 1.115 µm wide, where it reaches the top of
+the p-band.
 
 Sign-off
 --------
@@ -198,7 +228,7 @@ and 65.3 µm² by its outline, so its 36 sites are the most that pass the 80 µm
 bias cell's row (60 µm²) allows at most 27 sites by the bounding box.
 
 The extracted wiring is 17.8 fF in the diode-footed OR16 against 11.7 fF in the footed
-gate (``pex``), and 17.2 fF in the low-swing OR16, which reads 73.8 µm² by its bounding box. D alone touches 8.6 fF of it against 4.3 fF, because it also runs over the
+gate (``pex``), and 17.4 fF in the low-swing OR16. D alone touches 8.6 fF of it against 4.3 fF, because it also runs over the
 input pads to the mirror, and the diode-footed gate's post-layout delay includes it.
 
 Models

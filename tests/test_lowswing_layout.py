@@ -123,9 +123,10 @@ def test_pull_up_gates_on_d(kit, sized, pull_up):
 
 
 def test_narrow_devices_keep_their_width(cell, sized):
-    # MF and MEH are narrower than a contact: their Activ steps down to the finger under the gate
+    # MON is narrower than a contact, so its Activ steps down to the finger under the gate
+    assert sized.output_n_width < cell.kit.rule("Cnt_a") + 2 * cell.kit.rule("Cnt_c")
     heights = {shape.y1 - shape.y0 for shape in cell.on("Activ.drawing")}
-    assert {sized.footer_width, sized.e_hold_width} <= heights
+    assert {sized.output_n_width, sized.footer_width, sized.e_hold_width} <= heights
 
 
 @pytest.mark.parametrize("fingers", [2, 3, 4, 5, 6])

@@ -151,8 +151,9 @@ def lowswing(kit, sizing, name):
     keeper = strip(cell, "p", keeper_x, s.keeper_width, keeper_items, base=p_base)
 
     # D contact for MOP, just past ME
-    # D crosses the E column from MEH and MEP in poly, at the height of the bar over ME, so the
-    # contact sits Gat_b right of ME's last gate and MEH's drain is kept right of its metal.
+    # D passes under the E column of MEH and MEP in poly, at the height of the F bar, because
+    # the X line takes the only other lane under the p-row. The contact therefore sits Gat_b
+    # past ME's last gate, and the E column is kept M1_b right of its metal.
     d_x = up(pulldown[-1][2] + rule("Gat_b") + half, grid)
     d_right = d_x + size // 2 + cap
 
@@ -172,9 +173,9 @@ def lowswing(kit, sizing, name):
     e_out_low = e_bus[0] - rule("Cnt_d")
     d_lane = (e_out_low + pad_poly + rule("Gat_b"), e_out_low + pad_poly + rule("Gat_b") + poly)
     d_pad_low = x_line[0] - rule("Gat_b") - pad_poly
-    if d_lane[1] > d_pad_low + pad_poly:
-        raise FloorplanError(f"{name}: no room for MOP's D lane between MON's E contact and the X line "
-                             "(Gat_b)")
+    if not d_pad_low <= d_lane[0] < d_lane[1] <= d_pad_low + pad_poly:
+        raise FloorplanError(f"{name}: MOP's D lane misses its contact between MON's E contact and the "
+                             "X line (Gat_b)")
     first_row = contact_rows(kit, 0, s.output_p_width, "full")[0][0]
     pull_base = up(max(d_lane[1] + rule("Gat_d"), x_cross[1] + spacing + cap - first_row), grid)
     if pull_base + s.output_p_width > SLICE["p_band"][1]:
@@ -256,7 +257,7 @@ def lowswing(kit, sizing, name):
     cell.rect("Metal1.drawing", hold_e[0] - cap, hold_e[1], hold_e[2] + cap, hold_e[3], net="E")
     e_column = cell.rect("Metal1.drawing", hold_e[0], e_bus[0], hold_e[2], hold_e[3], net="E")
     if not (bus_left <= e_column.x0 and e_column.x1 <= e_out.x1):
-        raise FloorplanError(f"{name}: MEP's drain is off the E line")
+        raise FloorplanError(f"{name}: the drain of MEH and MEP is off the E line")
 
     # D line over the F pad, down to MOP's contact, and the lane along MOP's gate ends
     d_low = f_metal.y1 + spacing
