@@ -122,8 +122,8 @@ reads about twice the leakage.
      - each strap is its net's pin, 0.21 µm high, so a Via1 fits on any Metal2 track that
        crosses it
 
-The placeholder sizing draws at 24 sites (11.52 µm), and the GDS bounding box reads
-52.7 µm² against the row's 60 µm². The floorplan grows rather than fails for longer
+The placeholder sizing draws at 26 sites (12.48 µm), and the GDS bounding box reads
+56.9 µm² against the row's 60 µm². The floorplan grows rather than fails for longer
 devices. If ``MCK``'s gates would reach over ``MCV``'s, the capacitors move right onto a
 strip of their own, and ``MSRC`` moves right whenever its metal would come within ``M1_b``
 of the KBIAS strap. The generator refuses a width larger than its band, and ``MPR`` and

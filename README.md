@@ -35,7 +35,7 @@ wordline low for the whole precharge of the gates it drives.
 Every input pin is a Metal1 pad that a Metal2 track of its own reaches, so the router needs
 no Metal1 inside the cell. The footed gate measures 14.40 by 3.78 µm (54.4 µm², 30 sites),
 the diode-footed gate 17.28 by 3.78 µm (65.3 µm², 36 sites), the low-swing gate 16.32 by
-3.78 µm (61.7 µm², 34 sites) and the bias cell 11.52 by 3.78 µm (43.5 µm², 24 sites), all
+3.78 µm (61.7 µm², 34 sites) and the bias cell 12.48 by 3.78 µm (47.2 µm², 26 sites), all
 from `make views`.
 
 The bias cell `ardom_keeper_bias` serves up to 16 low-swing gates.
