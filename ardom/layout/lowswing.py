@@ -236,11 +236,14 @@ def lowswing(kit, sizing, name):
         raise FloorplanError(f"{name}: MF's gate does not hold its E contact")
     e_drains = [boxes[0] for item, _, _, boxes in n_main.diffusions if item.net == "E"]
     cell.rect("Metal1.drawing", e_metal.x0, e_metal.y0, e_drains[0][2], e_metal.y1, net="E")
-    cell.rect("Metal1.drawing", e_drains[0][0] - cap, e_drains[0][1], e_drains[-1][2] + cap, e_drains[0][3],
-              net="E")
     bus_left = f_x + size // 2 + spacing
-    drop = e_drains[-1]
-    cell.rect("Metal1.drawing", drop[0], drop[1], drop[2], e_bus[1], net="E")
+
+    # every ME drain up to the E line
+    # An ME narrower than the network leaves no M1_b between its top and bottom contact rows, so
+    # each drain rises on its own instead of sharing a strap over the VSS contacts.
+    for drain in e_drains:
+        cell.rect("Metal1.drawing", drain[0] - cap, drain[1], drain[2] + cap, drain[3], net="E")
+        cell.rect("Metal1.drawing", drain[0], drain[1], drain[2], e_bus[1], net="E")
 
     # E pad on MON's gate, clear of its drain column
     x_drain = _diffusion(pull_down, "X")[0]
