@@ -157,8 +157,8 @@ has to cross the network, the D riser or a VDD column.
      - the F riser ends in a poly pad, and a poly bar from it joins ``ME``'s gates, which rise
        to it from the n-band
    * - E
-     - a line from ``MF``'s contact along ``ME``'s drains, on to ``MON``'s gate contact, and
-       down from the drain that ``MEH`` and ``MEP`` share
+     - a line from ``MF``'s contact over ``ME``, on to ``MON``'s gate contact. Every drain of
+       ``ME`` rises to it, and so does the drain that ``MEH`` and ``MEP`` share
    * - p-row
      - ``MK1``, ``MK2`` and ``MPRE`` in one strip with D on the riser, then ``MEH`` and
        ``MEP``. The gates of ``MK2`` and ``MEH`` reach down to the X line, those of ``MPRE``,
