@@ -534,7 +534,7 @@ figures, and the rows are judged on the extracted cells by signoff, where they
 stay pending until their benches are written.
 
 Two ways forward remain open. The drawn floorplan holds ``MF`` up to 1.0 µm
-long with 4 or 5 ``ME`` fingers in 36 sites (*ARDOM flow*, the low-swing
+long with 4 or 5 ``ME`` fingers in 36 sites (*Flow*, the low-swing
 floorplan), more room than the study's site estimate gave, so a search over
 that range can test whether a weak ``MF`` with a wide ``ME`` lets E fall. The idle VREF row needs a source that stays below
 95% of VDD at ss and ff_hot, which a diode with no static bias does not do
