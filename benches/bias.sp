@@ -9,7 +9,8 @@ Vab ab 0 pulse(0 {vdd} 1.2n 50p 50p 750p 2n 20)
 * keeper tracking
 * The keeper is measured while it works: D of xkeep is pulled 0.3 V below VDD from outside after
 * a precharge, xopen repeats that with its keeper cut off at KBIAS, and xleak holds D at VDD to
-* give the network's standby leakage.
+* give the network's standby leakage. Pulling D down kicks KBIAS through MK1, and KBIAS takes
+* tens of us to settle on the replica's leakage, so the currents are read after 38 us.
 Xbias kbias vref vdd 0 ardom_keeper_bias
 Xkeep 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 clk xkeep kbias vref vdd 0 ardom_or16_lowswing_1
 Xopen 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 clk xopen vdd vref vdd 0 ardom_or16_lowswing_1
@@ -50,14 +51,15 @@ Xbusy15 ab 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 clkb xbusy15 kbias_b vref_b vdd 0 ardom
 .control
 set num_threads=1
 save v(vdd) v(vref_i) v(vref_b) v(kbias) v(xkeep) i(vdkeep) i(vdopen) i(vdleak) i(bnr) i(bpr)
-tran 10p 5u 0 10n
+tran 10p 40u 0 100n
 meas tran vref_idle avg v(vref_i) from=38n to=40n
 meas tran vref_busy min v(vref_b) from=30n to=40n
-meas tran keep avg i(vdkeep) from=4.5u to=5u
-meas tran open avg i(vdopen) from=4.5u to=5u
-meas tran leak avg i(vdleak) from=4.5u to=5u
-meas tran mnr avg i(bnr) from=4.5u to=5u
-meas tran mpr avg i(bpr) from=4.5u to=5u
+meas tran keep avg i(vdkeep) from=38u to=40u
+meas tran open avg i(vdopen) from=38u to=40u
+meas tran leak avg i(vdleak) from=38u to=40u
+meas tran mnr avg i(bnr) from=38u to=40u
+meas tran mpr avg i(bpr) from=38u to=40u
+meas tran kbias avg v(kbias) from=38u to=40u
 let supply = v(vdd)[0]
 let vref_idle_pct = 100 * vref_idle / supply
 let vref_busy_min_pct = 100 * vref_busy / supply
@@ -65,12 +67,14 @@ let keeper_ratio = (keep - open) / (-leak)
 let mnr_pA = -1e12 * mnr
 let mpr_pA = 1e12 * mpr
 let mirror_mismatch_pct = 100 * abs(mpr_pA - mnr_pA) / mnr_pA
+let kbias_mV = 1000 * kbias
 echo "vref_idle_pct = $&vref_idle_pct"
 echo "vref_busy_min_pct = $&vref_busy_min_pct"
 echo "keeper_ratio = $&keeper_ratio"
 echo "mnr_pA = $&mnr_pA"
 echo "mpr_pA = $&mpr_pA"
 echo "mirror_mismatch_pct = $&mirror_mismatch_pct"
+echo "kbias_mV = $&kbias_mV"
 rusage all
 .endc
 .end

@@ -43,10 +43,10 @@ def wrapped(vdd=1.2, temp=25):
     return "\n".join(lines)
 
 
-def off_current_per_um(tmp_path, width_nm, length_nm):
+def off_current_per_um(tmp_path, width_nm, length_nm, drain=1.2):
     deck = "\n".join(["ardom off current of one lv n-device finger"] + spice.model_lines("tt") + [
         ".temp 25",
-        "Vd d 0 1.2",
+        f"Vd d 0 {drain}",
         f"Xn d 0 0 0 sg13_lv_nmos w={width_nm}n l={length_nm}n ng=1",
         ".control", "set num_threads=1", "op",
         f"let off_pA = -1e12 * i(vd) / {width_nm / 1000}",
@@ -55,11 +55,24 @@ def off_current_per_um(tmp_path, width_nm, length_nm):
     return spice.run(deck, tmp_path / "off", "off", ["off_pA"])["off_pA"]
 
 
-def test_replica_current_against_a_hand_calculation(tmp_path):
-    # Off current per um of one network finger with its drain at VDD. MNR's drains sit at KBIAS,
-    # about 0.2 V lower, where DIBL takes some 14% off at tt.
+@pytest.fixture(scope="module")
+def bench(tmp_path_factory):
+    return spice.run(wrapped(), tmp_path_factory.mktemp("bias") / "bench", "bias",
+                     ["mnr_pA", "mpr_pA", "keeper_ratio", "kbias_mV"])
+
+
+def test_replica_current_against_the_off_current_at_vdd(tmp_path, bench):
     sized = sizing.bias(ROOT / "sizing" / "or16.toml")
     per_um = off_current_per_um(tmp_path, sized.replica_width, sized.replica_length)
     hand = per_um * sized.replica_fingers * sized.replica_width / 1000
-    figures = spice.run(wrapped(), tmp_path / "bench", "bias", ["mnr_pA", "mpr_pA", "keeper_ratio"])
-    assert figures["mnr_pA"] == pytest.approx(hand, rel=0.2)
+    assert bench["mnr_pA"] == pytest.approx(hand, rel=0.2)
+
+
+def test_replica_current_against_the_off_current_at_kbias(tmp_path, bench):
+    # one network finger's off current per um with its drain at the bias cell's KBIAS, times
+    # the replica's 16 fingers
+    sized = sizing.bias(ROOT / "sizing" / "or16.toml")
+    per_um = off_current_per_um(tmp_path, sized.replica_width, sized.replica_length,
+                                drain=bench["kbias_mV"] / 1000)
+    hand = per_um * sized.replica_fingers * sized.replica_width / 1000
+    assert bench["mnr_pA"] == pytest.approx(hand, rel=0.2)
