@@ -55,6 +55,7 @@ class Target:
     dynamic: str = "d"          # the dynamic node's name in the extracted netlist
     bias_pins: tuple = ()       # ports driven by the fixture, not by the decks
     fixture: tuple = ()         # (netlist, instance line) of each cell around the gate
+    leakage_us: float = LEAKAGE_US
 
     @property
     def pins(self):
@@ -512,7 +513,7 @@ def leakage_deck(target, corner):
     vdd = c.vdd
     active = target.inputs[0]
     lines = _header(target, corner, "leakage", active)
-    never = 1e-3
+    never = 10 * target.leakage_us * 1e-6     # later than the run ends
     states = (("precharge", {"tcr": never, "ta": 2 * never}),
               ("evaluate", {"tcr": 0.1e-9, "ta": 2 * never}),
               ("discharged", {"tcr": 0.1e-9, "ta": 0.3e-9}))
@@ -520,10 +521,10 @@ def leakage_deck(target, corner):
     for name, values in states:
         lines += _params({"tcf": 3 * never, "tnext": 4 * never, "tfa": 5 * never,
                           "ra": DATA_SLEW_PS * RAMP * 1e-12, **values})
-        lines += ["reset", f"tran 10p {LEAKAGE_US}u 0 100n",
+        lines += ["reset", f"tran 10p {target.leakage_us:g}u 0 {target.leakage_us:g}n",
                   f"let p_all = -(v(vdd)*i(vvdd) + v(clk)*i(vclk) + v({active.lower()})*i(v{active.lower()}))",
-                  f"meas tran l_{name} avg p_all from={0.8 * LEAKAGE_US:g}u to={LEAKAGE_US}u",
-                  f"meas tran l_{name}_d find v(xdut.{target.dynamic}) at={LEAKAGE_US}u",
+                  f"meas tran l_{name} avg p_all from={0.8 * target.leakage_us:g}u to={target.leakage_us:g}u",
+                  f"meas tran l_{name}_d find v(xdut.{target.dynamic}) at={target.leakage_us:g}u",
                   f"echo \"l_{name} = $&l_{name}\"",
                   f"echo \"l_{name}_d = $&l_{name}_d\""]
         expect += [f"l_{name}", f"l_{name}_d"]

@@ -24,6 +24,7 @@ class Style:
                         # None for a cell with no logic
     bias_pins: tuple = ()
     fixture: tuple = ()     # (cell, instance line) around the gate in every deck
+    leakage_us: float = characterize.LEAKAGE_US
 
 
 CELLS = {
@@ -31,10 +32,13 @@ CELLS = {
                                  schematic.footed_devices, schematic.footed_ports, (0.5, 0.5, 0.02, 1.6)),
     "ardom_or16_diode_1": Style("sizing/or16.toml", 16, sizing.diode, diode,
                                 schematic.diode_devices, schematic.diode_ports, (1.3, 1.4, 0.035, 2.0)),
+    # After a read the low-swing gate's E floats and drifts down for about a millisecond at
+    # tt, so its leakage runs are 3 ms long.
     "ardom_or16_lowswing_1": Style("sizing/or16.toml", 16, sizing.lowswing, lowswing,
                                    schematic.lowswing_devices, schematic.lowswing_ports,
                                    (0.5, 0.5, 0.02, 1.6), ("KBIAS", "VREF"),
-                                   (("ardom_keeper_bias", "Xbias kbias vref vdd vss ardom_keeper_bias"),)),
+                                   (("ardom_keeper_bias", "Xbias kbias vref vdd vss ardom_keeper_bias"),),
+                                   3000),
     "ardom_keeper_bias": Style("sizing/or16.toml", 16, sizing.bias, bias,
                                schematic.bias_devices, schematic.bias_ports, None),
 }
@@ -79,7 +83,8 @@ def targets(netlists, names=None, kit=None):
         fixture = tuple((Path(netlists) / f"{cell_name}.spice", line) for cell_name, line in style.fixture)
         found.append(characterize.Target(name, tuple(f"A{i}" for i in range(style.fan_in)),
                                          Path(netlists) / f"{name}.spice", cell.area_um2, *style.pace,
-                                         bias_pins=style.bias_pins, fixture=fixture))
+                                         bias_pins=style.bias_pins, fixture=fixture,
+                                         leakage_us=style.leakage_us))
     return found
 
 

@@ -9,10 +9,11 @@ fix is given below. We keep every finding here with the test or run that is to
 check it, and with the part of the work (as named in the order of work of *ARDOM
 architecture*) in which that test will be built.
 
-Two parts of the work are built: the frame and the footed OR16 through layout,
-extraction and the drawn checks, then the diode-footed OR16 with the Liberty and
-Verilog models of both domino gates. DR6 is covered and DR2 partly, DR9 is
-accepted, and the other findings are open.
+Three parts of the work are built: the frame and the footed OR16 through layout,
+extraction and the drawn checks, the diode-footed OR16 with the Liberty and
+Verilog models of both domino gates, and the low-swing OR16 with its keeper bias
+cell. DR1, DR3, DR5, DR6 and DR8 are covered and DR2 partly, DR9 is accepted,
+and DR4 and DR7 are open.
 
 .. list-table::
    :header-rows: 1
@@ -38,7 +39,14 @@ accepted, and the other findings are open.
      - A feasibility bench that prints the lowest E, the lowest D and tpd at
        each corner, against E below 10% of VDD, D within 30 to 70% and tpd
        within the delay rows.
-     - Open. The low-swing gate and the keeper bias cell.
+     - Covered, and the finding stands. ``sizing/lowswing_start.py`` runs the
+       schematic bench ``sizing/lowswing_start.sp`` at tt, ss and ff_hot from a
+       precharge, with the bias cell at its idle and busy VREF, and searched
+       both candidates with scipy (39 runs each, ``runs/lowswing_start.csv``).
+       E never fell below 1.0 V at tt in any run, so D discharged fully. The
+       drawn cell keeps ``MOP`` on D (row drawn_001: 147.3 ps at tt, 247.9 ps
+       at ss, lowest D -2.3% of VDD, 134.2 fJ), and its swing and energy rows
+       stay pending with those figures (*Low-swing OR16*, Results).
    * - DR2
      - The read port changed its select on the falling edge, so a selected 1
        held its input high through precharge. D then sat at 0.69 to 0.84 V and
@@ -54,9 +62,10 @@ accepted, and the other findings are open.
      - Partly covered. The input rule is given to signoff as ``legal`` with
        ``precharge = "!CLK"``, the Liberty of the footed and diode-footed gates
        has no CLK-to-X rise arc, and signoff's liberty check finds none
-       missing under the rule (``make test``). The logic check on the
-       low-swing gate waits for that gate, and the structural check for the
-       routed read port.
+       missing under the rule (``make test``). signoff's logic check passes
+       on the low-swing gate at tt and ss with the same rule and its bias
+       cell as the fixture. The structural check waits for the routed read
+       port.
    * - DR3
      - In settled standby ``MK1`` carries exactly what the network leaks. With
        ``MK1`` at 2, 5 and 20 times ``MPR`` the keeper ratio was 0.93 to 1.04
@@ -68,7 +77,14 @@ accepted, and the other findings are open.
        5 times ``MPR`` this gives 4.3 at tt and 4.35 at ff_hot.
      - The bias bench prints the ratio on the extracted gate, and the
        ``MK1``-cut fault must drop it to near zero.
-     - Open. The low-swing gate and the keeper bias cell.
+     - Covered by ``benches/bias.sp``, which signoff runs on its own extraction
+       at every corner as the row ``lowswing_keeper_ratio``. D is held 0.3 V
+       below VDD from the bench through the inner node after a precharge, and
+       the network's own current at that level is taken from a second gate
+       whose keeper is cut off at KBIAS. The ratio reads 2.62 at tt, 2.87 at ss and 3.04 at ff_hot with ``MK1``
+       at 0.30/0.50 µm against ``MPR`` at 0.30/2.5 µm. The planted fault
+       ``tests/faults/cut_keeper_gate_lowswing.patch`` drops it to about 0 at
+       every corner and fails the row (``signoff run``, faults).
    * - DR4
      - The plan's 27 nW at ff_hot came from an operating point in the
        discharged state (20 nW). Entered from a precharge, the footed OR16
@@ -94,7 +110,13 @@ accepted, and the other findings are open.
        high.
      - The bias bench at tt, where the currents of ``MPR`` and ``MNR`` must
        agree within 10%.
-     - Open. The low-swing gate and the keeper bias cell.
+     - Covered. KBIAS is decoupled only by the p-devices ``MCK`` to VDD, and
+       ``MNR`` is 16 fingers of the network's width. The bias bench reads both
+       devices' currents at the bias cell's own KBIAS, and our row
+       ``bias_mirror_match`` in ``signoff/ardom.toml`` bounds their difference
+       at 10% at tt, where it reads 1.0%. ``tests/test_bias_bench.py``
+       compares ``MNR``'s current with the off current per µm of one network
+       finger times its 10.24 µm, within 20%.
    * - DR6
      - Characterisation was planned at 0.1 s a point. A footed gate took 2.4 s
        a point at a 1 ps step, 0.57 s at 5 ps and 0.35 s at 10 ps, and a 20 ps
@@ -133,7 +155,15 @@ accepted, and the other findings are open.
        to 40 µA, and the bias cell may take 32 sites (60 µm²).
      - The VREF bench at ss with 16 extracted low-swing gates, and the VREF
        line of every low-swing bench.
-     - Open. The low-swing gate and the keeper bias cell.
+     - Covered by the bias bench, which runs one idle gate and 16 gates reading
+       every 2 ns cycle on their own bias cells, all extracted, at every
+       corner. A diode with no static bias rose to 99.4% of VDD at ss with the
+       study's source, so the source is now 2 fingers of 0.75/2.0 µm, chosen in
+       ``runs/vref_source.csv`` (``sizing/vref_source.py``). VREF reads 86.1%, 93.7% and 90.7% of VDD with one idle gate at tt, ss and
+       ff_hot, and its lowest level with 16 busy gates 81.6%, 85.1% and
+       54.5%
+       (``signoff run``). The study's bench prints the VREF of every run, and
+       the gate's own benches wait for the benches issue.
    * - DR9
      - The pending list holds the 128-input slice and the corner sweeps of the
        next release, and no release is cut while any row stands.

@@ -308,6 +308,17 @@ takes the factor in the last column.
      - 1.3 ns
      - 1.4 ns + 0.035 ns/fF
      - 2.0
+   * - ``ardom_or16_lowswing_1``
+     - 0.5 ns
+     - 0.5 ns + 0.02 ns/fF
+     - 1.6
+
+The low-swing gate is run with a keeper bias cell on KBIAS and VREF in every deck, the
+same fixture that the sign-off command is given, so its leakage states include the whole
+bias cell's standby. KBIAS and VREF are Liberty inputs with no arcs. Their capacitance is
+the charge drawn as each is ramped from 0 to VDD in precharge, with the bias cell left
+out. The bias cell itself is written into the Liberty with its area, its two outputs and
+its standby power with the outputs unloaded, and marked ``dont_touch`` and ``dont_use``.
 
 CLK rises at 0.1 ns. In the rise runs the input rises at 0.4 ns and the energy is taken
 until X's rise has settled. In the precharge runs the input rises at 0.3 ns, falls 0.2 ns

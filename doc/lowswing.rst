@@ -415,9 +415,12 @@ The floorplan cannot draw c1_014 as it stands. ``MK1`` at 0.83 µm and ``MEH`` a
 0.135 µm is too short for the D and F risers over its gate. The committed table
 therefore moves c1_014 to what the floorplan draws: ``MK1`` at 0.30/0.50 µm,
 ``MF`` at 0.74/0.30 µm, which keeps its W/L, and ``MEH`` at 0.30/0.50 µm.
-That sizing was run once as row drawn_001 (``sizing/lowswing_start.py
---drawn``) and scores 4.25. The narrower keeper lowers the keeper ratio to
-about 3, and the delay rows are met in schematic.
+The VREF source is 2 fingers of 0.75/2.0 µm, because the study's source let
+the idle VREF rise to 99.4% of VDD at ss on the extracted gate. The sweep that
+chose it is ``runs/vref_source.csv`` (``sizing/vref_source.py``). That sizing
+was run once as row drawn_001 (``sizing/lowswing_start.py --drawn``) and
+scores 3.95. The narrower keeper lowers the keeper ratio to about 3, and the
+delay rows are met in schematic.
 
 .. list-table::
    :header-rows: 1
@@ -436,68 +439,68 @@ about 3, and the delay rows are met in schematic.
    * - drawn_001
      - tt
      - idle
-     - 92.3
-     - 1107.6
-     - -2.274
-     - 145.3
-     - 141.7
-     - 0.5724
-     - 2.803
-     - 2.826
+     - 85.7
+     - 1028.3
+     - -2.286
+     - 147.3
+     - 126.5
+     - 0.5237
+     - 2.906
+     - 2.816
    * - drawn_001
      - tt
      - busy
-     - 89.2
-     - 1071.4
-     - -2.223
-     - 145.1
-     - 151.9
-     - 0.5645
-     - 2.616
+     - 82.7
+     - 992.9
+     - -2.236
+     - 147.1
+     - 134.2
+     - 0.5233
      - 2.726
+     - 2.717
    * - drawn_001
      - ss
      - idle
-     - 99.1
-     - 1070.1
-     - -2.2
-     - 241.6
-     - 87.6
-     - 3.137
-     - 3.034
-     - 3.02
+     - 93.3
+     - 1008.2
+     - -2.195
+     - 244.4
+     - 80.9
+     - 3.111
+     - 3.106
+     - 3.019
    * - drawn_001
      - ss
      - busy
-     - 95.3
-     - 1030.0
-     - -2.156
-     - 242.3
-     - 92.9
-     - 3.128
-     - 2.861
-     - 2.979
+     - 85.7
+     - 926.7
+     - -2.148
+     - 247.9
+     - 79.7
+     - 3.105
+     - 2.985
+     - 2.977
    * - drawn_001
      - ff_hot
      - idle
-     - 97.8
-     - 1290.7
-     - -2.018
-     - 106.8
-     - 216.4
-     - 173.6
-     - 2.811
+     - 90.4
+     - 1193.8
+     - -2.019
+     - 107.4
+     - 199.4
+     - 172.2
+     - 2.889
      - 3.045
    * - drawn_001
      - ff_hot
      - busy
-     - 83.4
-     - 1120.7
-     - -1.976
-     - 107.2
-     - 207.2
-     - 171.7
-     - 2.699
+     - 70.4
+     - 956.8
+     - -2.005
+     - 109.4
+     - 162.3
+     - 170.2
+     - 2.897
      - 3.049
 
 drawn_001 misses these rows in schematic, taking the worse of idle and busy:
@@ -511,33 +514,29 @@ drawn_001 misses these rows in schematic, taking the worse of idle and busy:
      - miss
    * - energy at tt
      - 80 fJ
-     - 151.9 fJ
-     - 71.9 fJ
+     - 134.2 fJ
+     - 54.2 fJ
    * - standby at ff_hot
      - 150 nW
-     - 173.6 nW
-     - 23.6 nW
+     - 172.2 nW
+     - 22.2 nW
    * - lowest D at tt, ss and ff_hot
      - 30 to 70%
      - -2.3%, -2.2% and -2.0%
      - about 32 points
-   * - idle VREF at ss and ff_hot
-     - 95%
-     - 99.1% and 97.8%
-     - 4.1 and 2.8 points
 
-It meets the delay rows (145.3 ps at tt, 242.3 ps at ss), the standby row at tt
-(0.57 nW), the hold rows (X below 4 mV), the keeper ratio (2.7 to 3.0) and the
-busy VREF (83.4% at ff_hot is the lowest). The energy row and the swing rows
+It meets the delay rows (147.3 ps at tt, 247.9 ps at ss), the standby row at tt
+(0.52 nW), the hold rows (X below 4 mV), the keeper ratio (2.7 to 3.0), the idle
+VREF (93.7% at ss is the highest) and the busy VREF (70.4% at ff_hot is the
+lowest). The energy row and the swing rows
 cannot be met while D discharges fully. UNA was not run. These are schematic
 figures, and the rows are judged on the extracted cells by signoff, where they
 stay pending until their benches are written.
 
-Two ways forward remain open. The drawn floorplan holds ``MF`` up to 1.0 µm
+One way forward remains open. The drawn floorplan holds ``MF`` up to 1.0 µm
 long with 4 or 5 ``ME`` fingers in 36 sites (*Flow*, the low-swing
 floorplan), more room than the study's site estimate gave, so a search over
-that range can test whether a weak ``MF`` with a wide ``ME`` lets E fall. The idle VREF row needs a source that stays below
-95% of VDD at ss and ff_hot, which a diode with no static bias does not do
-here. The search is run again with ``.venv/bin/python sizing/lowswing_start.py``
-(after ``make venv``), ``--candidates c2`` reruns one candidate and keeps the
-other's rows, and ``--drawn`` runs the committed table once.
+that range can test whether a weak ``MF`` with a wide ``ME`` lets E fall. The
+search is run again with ``.venv/bin/python sizing/lowswing_start.py`` (after
+``make venv``), ``--candidates c2`` reruns one candidate and keeps the other's
+rows, and ``--drawn`` runs the committed table once.

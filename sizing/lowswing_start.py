@@ -94,10 +94,15 @@ def committed():
     """The sizing of sizing/or16.toml in the study's keys."""
     with open(TABLE, "rb") as file:
         data = tomllib.load(file)
-    size = {key: data[table][name] for table, keys in TABLE_KEYS.items() for key, name in keys.items()}
-    missing = set(START) - set(size)
-    if missing:
-        raise SystemExit(f"{TABLE} gives no value for {', '.join(sorted(missing))}")
+    size, missing = {}, []
+    for table, keys in TABLE_KEYS.items():
+        for key, name in keys.items():
+            if name in data.get(table, {}):
+                size[key] = data[table][name]
+            else:
+                missing.append(f"[{table}] {name}")
+    if missing or set(START) - set(size):
+        raise SystemExit(f"{TABLE} gives no value for {', '.join(missing or sorted(set(START) - set(size)))}")
     return size
 
 

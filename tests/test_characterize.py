@@ -1,4 +1,6 @@
+import dataclasses
 import re
+from pathlib import Path
 
 import pytest
 
@@ -85,3 +87,48 @@ def test_slowest_side_needs_one_full_table():
     falls["A15"] = falls["A0"]
     with pytest.raises(CharacterizeError, match="found 2"):
         characterizer.slowest_side(falls)
+
+
+# the fixture around a gate
+
+def test_missing_fixture_netlist(tmp_path):
+    netlist = tmp_path / "ardom_or2.spice"
+    netlist.write_text("* extracted\n.subckt ardom_or2 A B CLK X KBIAS vdd vss\n.ends\n")
+    fixture = tmp_path / "ardom_bias.spice"
+    target = dataclasses.replace(_target(netlist), bias_pins=("KBIAS",),
+                                 fixture=((fixture, "Xbias kbias vdd vss ardom_bias"),))
+    with pytest.raises(CharacterizeError, match=re.escape(f"fixture's netlist {fixture} is missing")):
+        characterize([target], ["tt"], tmp_path / "runs", lambda target: ["A"])
+
+
+def test_decks_carry_the_fixture_and_the_bias_pins(tmp_path):
+    netlist = tmp_path / "ardom_or2.spice"
+    fixture = tmp_path / "ardom_bias.spice"
+    target = dataclasses.replace(_target(netlist), bias_pins=("KBIAS",),
+                                 fixture=((fixture, "Xbias kbias vdd vss ardom_bias"),))
+    deck, _ = characterizer.clock_deck(characterizer.Job(target, "tt", "clock", "CLK"))
+    assert f".include \"{fixture.resolve()}\"" in deck
+    assert "Xdut a b clk x kbias vdd vss ardom_or2" in deck
+    assert "Xbias kbias vdd vss ardom_bias" in deck
+    bias, expect = characterizer.bias_deck(characterizer.Job(target, "tt", "bias", "bias"))
+    assert "Xbias" not in bias and "ardom_bias.spice" not in bias
+    assert "Vkbias kbias 0 pwl(" in bias and expect == ["b_kbias"]
+
+
+def test_a_gate_with_bias_pins_needs_their_run():
+    target = dataclasses.replace(_target(Path("ardom_or2.spice")), bias_pins=("KBIAS",))
+    with pytest.raises(CharacterizeError, match="runs missing for A, B, the bias pins"):
+        characterizer.assemble(target, "tt", [(characterizer.Job(target, "tt", "clock", "CLK"), {}, 0.0)], [])
+
+
+def test_long_leakage_runs_keep_their_later_events_past_the_end(tmp_path):
+    target = dataclasses.replace(_target(tmp_path / "ardom_or2.spice"), leakage_us=3000)
+    deck, _ = characterizer.leakage_deck(target, "tt")
+    assert "tran 10p 3000u 0 3000n" in deck
+    assert "alterparam tcf = 0.09" in deck
+
+
+def test_bias_cell_without_a_netlist(tmp_path):
+    with pytest.raises(CharacterizeError, match="is missing"):
+        characterizer.bias_cell_leakage("ardom_bias", ["KBIAS", "VDD", "VSS"], tmp_path / "none.spice", "tt",
+                                        tmp_path)

@@ -36,10 +36,13 @@ def test_footed_table_alone_has_no_diode():
 
 
 def _with(tmp_path, key, value):
-    head, table = TABLE.read_text().split("\n[diode]\n")
+    """The committed table with KEY of [diode] set to VALUE; the tables after it are kept."""
+    head, rest = TABLE.read_text().split("\n[diode]\n")
+    table, _, after = rest.partition("\n[")
     lines = [line for line in table.splitlines() if not line.startswith(key + " ")]
     path = tmp_path / "or16.toml"
-    path.write_text(head + "\n[diode]\n" + "\n".join(lines + [f"{key} = {str(value).lower()}"]) + "\n")
+    text = head + "\n[diode]\n" + "\n".join(lines + [f"{key} = {str(value).lower()}"]) + "\n"
+    path.write_text(text + ("\n[" + after if after else ""))
     return path
 
 

@@ -199,3 +199,49 @@ def test_verilog_specify_lines(written, tmp_path):
         "$setup(posedge B, negedge CLK, 0.0350);",
         "// A, B may fall after CLK falls, as the Liberty's setup says",
     ]
+
+
+# bias pins and the bias cell
+
+def test_bias_pins_are_inputs_with_a_capacitance_and_no_arc(tmp_path):
+    cell = model()
+    cell.bias_pins = ["KBIAS"]
+    cell.capacitance["KBIAS"] = (0.0027, 0.0027)
+    path = tmp_path / "bias.lib"
+    liberty.write(path, CORNER, [cell], "pytest")
+    pin = _pin(_cell(path), "KBIAS")
+    assert pin["direction"] == "input"
+    assert float(pin["capacitance"]) == pytest.approx(0.0027)
+    assert not pin.get_groups("timing")
+    related = [t["related_pin"].value for t in _pin(_cell(path), "X").get_groups("timing")]
+    assert "KBIAS" not in related
+
+
+def test_a_bias_pin_without_a_capacitance_is_refused(tmp_path):
+    cell = model()
+    cell.bias_pins = ["VREF"]
+    with pytest.raises(LibertyError, match="bias pin VREF has no capacitance"):
+        liberty.write(tmp_path / "bad.lib", CORNER, [cell], "pytest")
+
+
+def test_bias_cell_outputs_and_standby(tmp_path):
+    path = tmp_path / "bias.lib"
+    liberty.write(path, CORNER, [model(), liberty.BiasModel("ardom_bias", 43.5, ["KBIAS", "VREF"], 830.0)],
+                  "pytest")
+    cell = liberty.read(path).get_groups("cell", "ardom_bias")[0]
+    assert float(cell["cell_leakage_power"]) == pytest.approx(830.0)
+    assert [pin["direction"] for pin in cell.get_groups("pin")] == ["output", "output"]
+    assert not any(pin.get_groups("timing") for pin in cell.get_groups("pin"))
+
+
+@pytest.mark.parametrize("standby", [0.0, -5.0, float("nan")])
+def test_bias_cell_without_a_standby_power_is_refused(tmp_path, standby):
+    with pytest.raises(LibertyError, match="standby power"):
+        liberty.write(tmp_path / "bad.lib", CORNER, [model(), liberty.BiasModel("ardom_bias", 43.5, ["KBIAS"], standby)],
+                      "pytest")
+
+
+def test_a_library_of_bias_cells_alone_is_refused(tmp_path):
+    with pytest.raises(LibertyError, match="no gate"):
+        liberty.write(tmp_path / "bad.lib", CORNER, [liberty.BiasModel("ardom_bias", 43.5, ["KBIAS"], 1.0)],
+                      "pytest")

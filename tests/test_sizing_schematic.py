@@ -36,12 +36,52 @@ def test_missing_table(tmp_path):
 @pytest.mark.parametrize("key, value", [("footer_fingers", 0), ("network_width", -0.1),
                                         ("footer_fingers", 1.5), ("keeper_length", True)])
 def test_bad_values(tmp_path, key, value):
-    text = (ROOT / "sizing" / "or16.toml").read_text()
-    lines = [line for line in text.splitlines() if not line.startswith(key + " ")]
-    path = tmp_path / "or16.toml"
-    path.write_text("\n".join(lines + [f"{key} = {str(value).lower()}"]) + "\n")
-    with pytest.raises(SizingError, match=key):
+    path = _with(tmp_path, "footed", key, value)
+    with pytest.raises(SizingError, match=f"\\[footed\\] {key} in .* must be"):
         sizing.footed(path)
+
+
+def _with(tmp_path, table, key, value):
+    """The committed sizing file with KEY of TABLE set to VALUE, the other tables kept."""
+    lines = (ROOT / "sizing" / "or16.toml").read_text().splitlines()
+    start = lines.index(f"[{table}]")
+    end = next((k for k in range(start + 1, len(lines)) if lines[k].startswith("[")), len(lines))
+    body = [line for line in lines[start + 1:end] if not line.startswith(key + " ")]
+    lines[start + 1:end] = [f"{key} = {str(value).lower()}"] + body
+    path = tmp_path / "or16.toml"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_low_swing_and_bias_tables_read():
+    gate = sizing.lowswing(ROOT / "sizing" / "or16.toml")
+    bias = sizing.bias(ROOT / "sizing" / "or16.toml")
+    assert (gate.footer_width, gate.footer_length, gate.pulldown_fingers) == (740, 300, 2)
+    assert (bias.replica_width, bias.replica_length) == (gate.network_width, gate.network_length)
+
+
+@pytest.mark.parametrize("reader, table, key, value", [
+    (sizing.lowswing, "lowswing", "pulldown_fingers", 0), (sizing.lowswing, "lowswing", "footer_length", -0.3),
+    (sizing.bias, "bias", "source_fingers", 2.5), (sizing.bias, "bias", "mirror_length", True)])
+def test_bad_low_swing_and_bias_values(tmp_path, reader, table, key, value):
+    with pytest.raises(SizingError, match=f"\\[{table}\\] {key} in .* must be"):
+        reader(_with(tmp_path, table, key, value))
+
+
+def test_bias_table_without_a_source_width(tmp_path):
+    text = (ROOT / "sizing" / "or16.toml").read_text().replace("source_width = 0.75\n", "")
+    path = tmp_path / "or16.toml"
+    path.write_text(text)
+    with pytest.raises(SizingError, match="\\[bias\\] in .* lacks source_width"):
+        sizing.bias(path)
+
+
+def test_bias_needs_the_low_swing_table(tmp_path):
+    text = (ROOT / "sizing" / "or16.toml").read_text().replace("[lowswing]", "[lowswing_old]")
+    path = tmp_path / "or16.toml"
+    path.write_text(text)
+    with pytest.raises(SizingError, match="has no \\[lowswing\\] table"):
+        sizing.bias(path)
 
 
 def test_schematic_devices_and_ports(tmp_path):
@@ -63,3 +103,16 @@ def test_keeper_ratio_is_a_ratio_of_w_over_l():
     sized = sizing.footed(ROOT / "sizing" / "or16.toml")
     expected = (sized.keeper_width / sized.keeper_length) / (sized.network_width / sized.network_length)
     assert sized.keeper_ratio == pytest.approx(expected)
+
+
+def test_low_swing_and_bias_schematics(tmp_path):
+    gate = sizing.lowswing(ROOT / "sizing" / "or16.toml")
+    devices = {device[0]: device for device in schematic.lowswing_devices(gate)}
+    assert devices["MOP"][2:5] == ("X", "D", "VDD") and devices["MON"][2:5] == ("X", "E", "VSS")
+    assert devices["MK1"][2:5] == ("K", "KBIAS", "VDD") and devices["MF"][2:5] == ("F", "E", "VSS")
+    assert schematic.lowswing_ports(gate)[-4:] == ["KBIAS", "VREF", "VDD", "VSS"]
+    bias = {device[0]: device for device in schematic.bias_devices(sizing.bias(ROOT / "sizing" / "or16.toml"))}
+    replica = bias["MNR"]
+    assert replica[2:5] == ("KBIAS", "VSS", "VSS") and replica[7] == 16
+    assert replica[5] == 16 * gate.network_width and replica[6] == gate.network_length
+    assert bias["MCK"][1] == "p" and bias["MCK"][2:5] == ("VDD", "KBIAS", "VDD")

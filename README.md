@@ -16,7 +16,7 @@ rails, ties, well and implant edges, so they abut each other and the kit's own c
 |---|---|---|
 | `ardom_or16_footed_1` | drawn and characterised | footed domino OR16 with a feedback keeper |
 | `ardom_or16_diode_1` | drawn and characterised | diode-footed domino OR16 |
-| `ardom_or16_lowswing_1` | drawn | low-swing OR16 with a mirrored keeper |
+| `ardom_or16_lowswing_1` | drawn and characterised | low-swing OR16 with a mirrored keeper, which on this kit discharges D fully (`doc/lowswing.rst`) |
 | `ardom_keeper_bias` | drawn | shared leakage-replica mirror and VREF source |
 
 | pin | direction | description |
@@ -46,6 +46,12 @@ The bias cell `ardom_keeper_bias` serves up to 16 low-swing gates.
 | `VREF` | output | low-swing reference, one p-diode below `VDD` |
 | `VDD`, `VSS` | supply | as in the gates |
 
+The low-swing gate was meant to stop D near half of VDD. On this kit its E node never
+falls during a read, so its footer stays on, D discharges fully and X rises through `MOP`
+against `MON`. It settles a ratio below VDD and draws a static current while X is high and
+CLK stays high. The schematic feasibility study, the chosen sizing and the rows it misses
+are in `doc/lowswing.rst`.
+
 The diode-footed gate is far slower than the footed one on this kit. Its D stalls near
 the level of S while the network conducts, just under the output stage's trip point, so
 its extracted rise delay is about 1.0 ns at tt against 0.14 ns for the footed gate (60 ps
@@ -71,8 +77,9 @@ time in `runs/characterize.csv`. `.ci/run` is what CI runs: it makes a fresh
 
 - The IHP SG13G2 kit under `$PDK_ROOT`, which must be set. Rule values are read from the
   kit's DRC rule table and layer numbers from its KLayout layer properties, at run time.
-- Python 3.11 with `gdstk`, `liberty-parser` and `pytest`, which `make` installs into
-  `.venv`. Liberty is written and read with liberty-parser.
+- Python 3.11 with `gdstk`, `liberty-parser`, `numpy`, `scipy` and `pytest`, which `make`
+  installs into `.venv`. Liberty is written and read with liberty-parser, and the
+  feasibility study's search uses scipy.
 - `signoff`, the sign-off command. It judges what the project builds: the kit's DRC, LVS
   against the schematic, extraction, the LEF, abutment with the kit's cells, and the
   specification's limits. Only its last line `SIGNOFF PASS` means that a library is signed
@@ -92,7 +99,8 @@ time in `runs/characterize.csv`. `.ci/run` is what CI runs: it makes a fresh
 | `lib/`, `verilog/` | the committed Liberty (tt and ss) and Verilog models, generated |
 | `signoff/` | `ardom.toml`, the locked `ardom.limits.toml`, and `pending` |
 | `tests/` | pytest, with `cases/` for inputs we wrote and `faults/` for planted bugs |
-| `doc/` | `flow.rst` (how the views are made and judged), `design_review.rst` |
+| `benches/` | decks that the sign-off command runs on its own extraction (`bias.sp`) |
+| `doc/` | `flow.rst` (how the views are made and judged), `lowswing.rst` (the low-swing study), `design_review.rst` |
 | `runs/` | short CSV records of runs |
 
 `signoff/pending` is the one list of what is not met or not built. No release is cut while
