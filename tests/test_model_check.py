@@ -159,3 +159,22 @@ def test_fall_setup_bounds_the_precharge(cell, tmp_path):
     if fall > -0.5:
         late = run_setup(cell, tmp_path / "late", 0.35, edge - fall + 0.03, "xfall_s")
         assert disturbed(late, reference)
+
+
+def pin_capacitance(cell, pin):
+    return float(liberty.read(LIBRARY).get_group("cell", cell).get_group("pin", pin)["capacitance"])
+
+
+@pytest.mark.parametrize("cell", [cell for cell in CELLS if cell in FIXTURES])
+def test_bias_pins_and_the_bias_cell_standby(cell, tmp_path):
+    # each bias pin ramped alone here, both at once in the characteriser; 25% catches a factor of 2
+    _, bias_cell, _ = FIXTURES[cell]
+    bias_netlist = NETLISTS / f"{bias_cell}.spice"
+    assert bias_netlist.is_file(), f"{bias_netlist} is missing: run make extract first"
+    text = deck("bias_pins.sp", cell, BIASNETLIST=str(bias_netlist))
+    figures = spice.run(text, tmp_path, "bias_pins", ["kbias_ff", "vref_ff", "bias_pw"])
+    for pin in ("KBIAS", "VREF"):
+        table = pin_capacitance(cell, pin) * 1e3
+        assert close(table, figures[f"{pin.lower()}_ff"], 25, 0.1), (pin, table, figures)
+    standby = float(liberty.read(LIBRARY).get_group("cell", bias_cell)["cell_leakage_power"])
+    assert close(standby, figures["bias_pw"], 10, 1), (standby, figures["bias_pw"])
