@@ -347,3 +347,20 @@ energies within 10%, the rise setup holding at its value and failing 30% short o
 the fall setup keeping the slowdown within 10% while 30 ps later exceeds it. The Verilog
 model's hold of X after an early input fall is tested in ``tests/test_verilog_hold.py``,
 since the sign-off command does not compare the steps marked ``?``.
+
+The low-swing gate is given to the command with KBIAS and VREF as bias ports and a keeper
+bias cell around it as its fixture, so its logic and arcs run on the same circuit as the
+characteriser's decks. After a read that leaves CLK high, its E node floats and drifts down
+for about a millisecond at tt, until ``MON`` lets go and the gate stops drawing current
+through ``MOP`` and ``MON``. The command solves that leakage state as an operating point,
+which is the settled state, so the characteriser's leakage runs for this gate last 3 ms.
+
+The bias cell has no logic. ``benches/bias.sp`` stands in for its logic and arcs checks,
+and the command runs it at every corner on its own extraction of the bias cell and the
+low-swing gate. It prints the keeper ratio (D held 0.3 V below VDD from the bench through
+the gate's inner node D, after a precharge), VREF with one idle gate, VREF's lowest level
+with 16 gates reading every 2 ns cycle, and the currents of ``MPR`` and ``MNR`` at the bias
+cell's KBIAS. Pulling D down kicks KBIAS through ``MK1``, and KBIAS settles on the
+replica's leakage over tens of microseconds, so the currents are read after 38 µs. The bias
+pins' capacitances and the bias cell's standby in the Liberty are compared with a second
+simulation in ``tests/test_model_check.py``.
