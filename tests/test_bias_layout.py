@@ -5,10 +5,9 @@ import pytest
 from ardom import sizing
 from ardom.layout.bias import FloorplanError, bias
 from ardom.layout.frame import SLICE
-from ardom.layout.lef import write_lef
-from ardom.layout.pins import assign_tracks, via_sites
+from ardom.layout.pins import assign_tracks
 
-from conftest import ROOT, read_lef
+from conftest import ROOT, bounding_box_um2, check_lef, check_only_metal1, check_tracks
 
 NAME = "ardom_keeper_bias"
 
@@ -35,26 +34,12 @@ def _gates(kit, cell, net, width, length):
 
 
 def test_lef_against_the_shape_list(cell, tmp_path):
-    path = tmp_path / "cell.lef"
-    write_lef(cell, path, "test")
-    text = path.read_text()
-    pins, obstruction, size = read_lef(text)
-    assert list(pins) == ["KBIAS", "VREF", "VDD", "VSS"]
-    assert list(pins) == [port.name for port in cell.ports]
-    assert size == (cell.width / 1000, 3.78)
-    assert "SITE CoreSite ;" in text
-    assert obstruction == []
-    for shape in cell.on("Metal1.drawing"):
-        box = (shape.x0, shape.y0, shape.x1, shape.y1)
-        assert [name for name, rects in pins.items() if box in rects] == [shape.net]
+    # every Metal1 shape of the bias cell is on a pin's net, so the LEF has no OBS
+    assert list(check_lef(cell, tmp_path)) == ["KBIAS", "VREF", "VDD", "VSS"]
 
 
 def test_every_pin_on_its_own_track(kit, cell):
-    tracks = assign_tracks(cell)
-    assert set(tracks) == {"KBIAS", "VREF"}
-    assert len(set(tracks.values())) == 2
-    for name, x in tracks.items():
-        assert any(x in via_sites(kit, s) for s in cell.on("Metal1.pin", name))
+    check_tracks(kit, cell, {"KBIAS", "VREF"})
     directions = {port.name: port.direction for port in cell.ports}
     assert directions["KBIAS"] == directions["VREF"] == "OUTPUT"
 
@@ -62,14 +47,11 @@ def test_every_pin_on_its_own_track(kit, cell):
 def test_width_fits_the_area_row(cell):
     assert cell.width % SLICE["site"] == 0
     assert cell.width <= SITES * SLICE["site"]
-    beyond_x = 2 * SLICE["nwell_beyond"]
-    beyond_y = SLICE["nwell"][1] - SLICE["row"] - SLICE["vss_rail"][0]
-    assert (cell.width + beyond_x) * (SLICE["row"] + beyond_y) / 1e6 <= AREA_LIMIT_UM2
+    assert bounding_box_um2(cell) <= AREA_LIMIT_UM2
 
 
 def test_only_metal1_inside(cell):
-    layers = {shape.layer.split(".")[0] for shape in cell.shapes}
-    assert not {layer for layer in layers if layer.startswith(("Metal", "Via"))} - {"Metal1"}
+    check_only_metal1(cell)
 
 
 def test_replica_is_sixteen_network_fingers(kit, cell, sized):

@@ -9,7 +9,7 @@ from ardom.layout.pins import PinError, assign_tracks, pin
 from ardom.layout.shapes import Cell
 from ardom.views import write_views
 
-from conftest import ROOT, read_lef
+from conftest import ROOT, check_lef, read_lef
 
 NAME = "ardom_or16_footed_1"
 
@@ -25,22 +25,9 @@ def cell(kit, sized):
 
 
 def test_lef_against_the_shape_list(cell, tmp_path):
-    path = tmp_path / "cell.lef"
-    write_lef(cell, path, "test")
-    pins, obstruction, size = read_lef(path.read_text())
-    assert list(pins) == [port.name for port in cell.ports]
+    pins = check_lef(cell, tmp_path, ("D", "F"))
     assert len(pins) == 20
-    assert size == (cell.width / 1000, 3.78)
-    assert "SITE CoreSite ;" in path.read_text()
-    assert "CLASS CORE ;" in path.read_text()
-    for shape in cell.on("Metal1.drawing"):
-        box = (shape.x0, shape.y0, shape.x1, shape.y1)
-        under = [name for name, rects in pins.items() if box in rects]
-        if shape.net in pins:
-            assert under == [shape.net]
-            assert box not in obstruction
-        else:
-            assert under == [] and box in obstruction
+    assert "CLASS CORE ;" in (tmp_path / "cell.lef").read_text()
 
 
 def test_area_by_hand(cell, tmp_path):

@@ -5,11 +5,10 @@ import pytest
 
 from ardom import schematic, sizing
 from ardom.layout.frame import SLICE
-from ardom.layout.lef import write_lef
 from ardom.layout.lowswing import FloorplanError, lowswing
-from ardom.layout.pins import assign_tracks, via_sites
+from ardom.layout.pins import assign_tracks
 
-from conftest import ROOT, read_lef
+from conftest import ROOT, bounding_box_um2, check_lef, check_only_metal1, check_tracks
 
 NAME = "ardom_or16_lowswing_1"
 
@@ -29,48 +28,24 @@ def cell(kit, sized):
 
 
 def test_lef_against_the_shape_list(cell, sized, tmp_path):
-    path = tmp_path / "cell.lef"
-    write_lef(cell, path, "test")
-    text = path.read_text()
-    pins, obstruction, size = read_lef(text)
+    pins = check_lef(cell, tmp_path, ("CLKB", "D", "E", "F"))
     assert list(pins) == [f"A{i}" for i in range(16)] + ["CLK", "X", "KBIAS", "VREF", "VDD", "VSS"]
     assert set(pins) == set(schematic.lowswing_ports(sized))
-    assert list(pins) == [port.name for port in cell.ports]
-    assert size == (cell.width / 1000, 3.78)
-    assert "SITE CoreSite ;" in text
-    for shape in cell.on("Metal1.drawing"):
-        box = (shape.x0, shape.y0, shape.x1, shape.y1)
-        under = [name for name, rects in pins.items() if box in rects]
-        if shape.net in pins:
-            assert under == [shape.net]
-            assert box not in obstruction
-        else:
-            assert shape.net in ("CLKB", "D", "E", "F")
-            assert under == [] and box in obstruction
 
 
 def test_every_pin_on_its_own_track(kit, cell):
-    tracks = assign_tracks(cell)
-    assert set(tracks) == {f"A{i}" for i in range(16)} | {"CLK", "X", "KBIAS", "VREF"}
-    assert len(set(tracks.values())) == len(tracks)
-    for name, x in tracks.items():
-        assert any(x in via_sites(kit, s) for s in cell.on("Metal1.pin", name))
+    check_tracks(kit, cell, {f"A{i}" for i in range(16)} | {"CLK", "X", "KBIAS", "VREF"})
 
 
 def test_width_fits_the_area_row(cell):
     assert cell.width % SLICE["site"] == 0
     assert cell.width <= SITES * SLICE["site"]
-    # signoff's area row reads the GDS bounding box: NWell past both sides, NWell above, VSS below
-    beyond_x = 2 * SLICE["nwell_beyond"]
-    beyond_y = SLICE["nwell"][1] - SLICE["row"] - SLICE["vss_rail"][0]
-    box_area = (cell.width + beyond_x) * (SLICE["row"] + beyond_y) / 1e6
-    assert box_area <= AREA_LIMIT_UM2
+    assert bounding_box_um2(cell) <= AREA_LIMIT_UM2
     assert math.isclose(cell.area_um2, cell.width * 3.78 / 1000)
 
 
 def test_only_metal1_inside(cell):
-    layers = {shape.layer.split(".")[0] for shape in cell.shapes}
-    assert not {layer for layer in layers if layer.startswith(("Metal", "Via"))} - {"Metal1"}
+    check_only_metal1(cell)
 
 
 def _poly_groups(cell):
