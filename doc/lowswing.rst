@@ -134,8 +134,8 @@ replaces what the network leaks.
 That is the intended sequence. In every run of the study E stayed above 1.0 V
 at tt during a read, because ``MF`` held F down, so ``MF`` stayed on and D went
 to 0. X then rises through ``MOP`` on D against ``MON``, whose gate E is still
-high, and settles a ratio below VDD (about 91% at tt). ``MON`` keeps drawing
-current until CLK falls, which is most of the energy in the table below.
+high, and settles a ratio below VDD. ``MON`` keeps drawing current until CLK
+falls, which is most of the energy in the table below.
 
 Departures from the paper
 -------------------------

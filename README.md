@@ -48,9 +48,9 @@ The bias cell `ardom_keeper_bias` serves up to 16 low-swing gates.
 
 The low-swing gate was meant to stop D near half of VDD. On this kit its E node never
 falls during a read, so its footer stays on, D discharges fully and X rises through `MOP`
-against `MON`. It settles a ratio below VDD and draws a static current while X is high and
-CLK stays high. The schematic feasibility study, the chosen sizing and the rows it misses
-are in `doc/lowswing.rst`.
+against `MON`, whose gate is still high. X settles a ratio below VDD, and the gate draws
+current through both devices until CLK falls. The schematic feasibility study, the chosen
+sizing and the rows it misses are in `doc/lowswing.rst`.
 
 The diode-footed gate is far slower than the footed one on this kit. Its D stalls near
 the level of S while the network conducts, just under the output stage's trip point, so
