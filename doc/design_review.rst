@@ -131,9 +131,10 @@ and DR4 and DR7 are open.
      - Covered by ``ardom characterize`` (``make lib``), which prints the
        seconds per point and writes ``runs/characterize.csv``. The maximum step
        is 10 ps, and 2 ps for loads up to 5 fF, where 10 ps read a 30 ps edge
-       2.5 ps slow. Two cells at two corners, 580 points, took 331 s on a clean
-       clone under ``taskset -c 0,1`` (``runs/ci_times.csv``), against the
-       6 minutes allowed for them.
+       2.5 ps slow. Three gates at two corners, 872 points with the low-swing
+       gate's 3 ms leakage runs, took 421 s on a clean clone under
+       ``taskset -c 0,1`` (``runs/ci_times.csv``, commit 8f4a73e), against the
+       12 minutes allowed.
    * - DR7
      - A footed OR16 with a 1 µm footer solved with ``.op`` at CLK high landed
        in the discharged state (D at 0.12 V, X at 1.2 V, 0.20 nW), while a
