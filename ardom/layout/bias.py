@@ -3,26 +3,14 @@ decoupling and the VREF source in the p-band, with KBIAS and VREF on straps betw
 
 from .domino import FloorplanError, Measures, up
 from .frame import SLICE, add_supply_ports, close
-from .mos import Diffusion, Gate, column, poly_pad, strip
+from .mos import Diffusion, column, device_of, fingers, poly_pad, strip
 from .pins import assign_tracks, pin
 from .shapes import Cell
-
-
-def _fingers(items, device, gate_net, length, width, count, nets):
-    """Append count fingers of one device, its diffusions alternating between the two nets."""
-    for finger in range(count):
-        after = nets[1] if items[-1].net == nets[0] else nets[0]
-        items += [Gate(f"{device}.{finger}", gate_net, length, width), Diffusion(after)]
-    return items
 
 
 def _measure(kit, kind, items, x0):
     """A strip drawn into a scratch cell, for its measures."""
     return strip(Cell(kit, "scratch"), kind, x0, None, items)
-
-
-def _device(gate):
-    return gate.device.split(".")[0]
 
 
 def _too_close(cell, shape):
@@ -80,8 +68,8 @@ def bias(kit, sizing, name):
 
     # mirror and decoupling
     items = [Diffusion("KBIAS")]
-    _fingers(items, "MPR", "KBIAS", s.mirror_length, s.mirror_width, 1, ("KBIAS", "VDD"))
-    _fingers(items, "MCK", "KBIAS", s.decap_length, s.decap_width, s.decap_fingers, ("VDD", "VDD"))
+    fingers(items, "MPR", "KBIAS", s.mirror_length, s.mirror_width, 1, ("KBIAS", "VDD"))
+    fingers(items, "MCK", "KBIAS", s.decap_length, s.decap_width, s.decap_fingers, ("VDD", "VDD"))
     mirror = strip(cell, "p", left, s.mirror_width, items)
     kbias_gates = [g for g in mirror.gates if g[0].net == "KBIAS"]
     vref_from = kbias_gates[-1][2] + rule("Gat_b")
@@ -89,9 +77,9 @@ def bias(kit, sizing, name):
     # replica and VREF capacitors
     # The capacitors share the replica's last VSS diffusion unless their gates would then come
     # under the KBIAS gate bar. Then they move right on a strip of their own.
-    replica_items = _fingers([Diffusion("VSS")], "MNR", "VSS", s.replica_length, s.replica_width,
+    replica_items = fingers([Diffusion("VSS")], "MNR", "VSS", s.replica_length, s.replica_width,
                              s.replica_fingers, ("VSS", "KBIAS"))
-    capacitor_items = _fingers([Diffusion("VSS")], "MCV", "VREF", s.vref_cap_length, s.vref_cap_width,
+    capacitor_items = fingers([Diffusion("VSS")], "MCV", "VREF", s.vref_cap_length, s.vref_cap_width,
                                s.vref_cap_fingers, ("VSS", "VSS"))
     shared = replica_items + capacitor_items[1:]
     if (replica_items[-1].net == "VSS"
@@ -116,7 +104,7 @@ def bias(kit, sizing, name):
                              "under the p-band")
 
     # VREF source, right-aligned with the n-band if the straps allow
-    items = _fingers([Diffusion("VDD")], "MSRC", "VREF", s.source_length, s.source_width,
+    items = fingers([Diffusion("VDD")], "MSRC", "VREF", s.source_length, s.source_width,
                      s.source_fingers, ("VDD", "VREF"))
     probe = _measure(kit, "p", items, 0)
     first_vref = next(boxes[0] for item, _, _, boxes in probe.diffusions if item.net == "VREF")
@@ -128,7 +116,7 @@ def bias(kit, sizing, name):
     vref_gates = [g for g in n_gates if g[0].net == "VREF"] + source.gates
 
     # gate bars
-    replica_gates = [g for g in n_gates if _device(g[0]) == "MNR"]
+    replica_gates = [g for g in n_gates if device_of(g[0]) == "MNR"]
     cell.rect("GatPoly.drawing", replica_gates[0][1], vss_bar[0], replica_gates[-1][2], vss_bar[1], net="VSS")
     cell.rect("GatPoly.drawing", kbias_gates[0][1], gate_bar[0], kbias_gates[-1][2], gate_bar[1], net="KBIAS")
     cell.rect("GatPoly.drawing", min(g[1] for g in vref_gates), gate_bar[0], max(g[2] for g in vref_gates),

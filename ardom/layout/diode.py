@@ -4,21 +4,9 @@ precharge, keeper and output stage right of it as in the footed gate."""
 from .domino import (FloorplanError, Measures, clock_line, input_pads, network, pad_span,
                      precharge_keeper_output, strap_rows, up)
 from .frame import SLICE, add_supply_ports, close
-from .mos import Diffusion, Gate, column, poly_pad, strip
+from .mos import Diffusion, Gate, column, device_of, fingers, poly_pad, strip
 from .pins import assign_tracks, pin
 from .shapes import Cell
-
-
-def _fingers(items, device, gate_net, length, width, count, nets):
-    """Append count fingers of one device, its diffusions alternating between the two nets."""
-    for finger in range(count):
-        after = nets[1] if items[-1].net == nets[0] else nets[0]
-        items += [Gate(f"{device}.{finger}", gate_net, length, width), Diffusion(after, "top")]
-    return items
-
-
-def _device(gate):
-    return gate.device.split(".")[0]
 
 
 def diode(kit, sizing, name):
@@ -56,12 +44,12 @@ def diode(kit, sizing, name):
     strips = [[Diffusion("CLKB", "top"), Gate("MCN", "CLK", length, s.clock_n_width), Diffusion("VSS", "top")]]
     if s.footer_fingers % 2 == 0:
         strips.append([Diffusion("F", "top")])
-    _fingers(strips[-1], "MFOOT", "CLK", length, s.footer_width, s.footer_fingers, ("VSS", "F"))
-    _fingers(strips[-1], "MMIR", "S", length, s.mirror_width, s.mirror_fingers, ("F", "D"))
+    fingers(strips[-1], "MFOOT", "CLK", length, s.footer_width, s.footer_fingers, ("VSS", "F"), "top")
+    fingers(strips[-1], "MMIR", "S", length, s.mirror_width, s.mirror_fingers, ("F", "D"), "top")
     if strips[-1][-1].net == "D":
         strips.append([Diffusion("F", "top")])
-    _fingers(strips[-1], "MDIODE", "S", length, s.diode_width, s.diode_fingers, ("F", "S"))
-    _fingers(strips[-1], "MSD", "CLKB", length, s.discharge_width, 1, ("F", "S"))
+    fingers(strips[-1], "MDIODE", "S", length, s.diode_width, s.diode_fingers, ("F", "S"), "top")
+    fingers(strips[-1], "MSD", "CLKB", length, s.discharge_width, 1, ("F", "S"), "top")
     placed = []
     x = left
     for items in strips:
@@ -73,7 +61,7 @@ def diode(kit, sizing, name):
     for p in placed:
         for index, diffusion in enumerate(p.diffusions):
             near = [p.gates[k][0] for k in (index - 1, index) if 0 <= k < len(p.gates)]
-            neighbours.append((diffusion, {_device(g) for g in near}))
+            neighbours.append((diffusion, {device_of(g) for g in near}))
 
     # MCP above MCN
     clock_p = strip(cell, "p", left, s.clock_p_width,
@@ -118,12 +106,12 @@ def diode(kit, sizing, name):
         cell.rect("Metal1.drawing", boxes[0][0], level[0], boxes[-1][2], level[1], net="F")
 
     # gate bars
-    clocked = [g for g in gates if _device(g[0]) in ("MCN", "MFOOT")]
-    mirrored = [g for g in gates if _device(g[0]) in ("MMIR", "MDIODE")]
+    clocked = [g for g in gates if device_of(g[0]) in ("MCN", "MFOOT")]
+    mirrored = [g for g in gates if device_of(g[0]) in ("MMIR", "MDIODE")]
     cell.rect("GatPoly.drawing", clocked[0][1], bar[0], clocked[-1][2], bar[1], net="CLK")
 
     # diode gate contact
-    first_diode = next(g for g in gates if _device(g[0]) == "MDIODE")
+    first_diode = next(g for g in gates if device_of(g[0]) == "MDIODE")
     after = gates[gates.index(first_diode) + 1]
     s_pad_x = (after[1] - rule("Gat_b") - pad_poly // 2) // grid * grid
     s_box = next(b for b in sources if b[0] > first_diode[2])
@@ -144,7 +132,7 @@ def diode(kit, sizing, name):
     clock_b = cell.rect("Metal1.drawing", clock_b_box[0], clock_b_box[1] - cap, clock_b_box[2],
                         clock_b_top[3] + cap, net="CLKB")
     poly_pad(cell, "CLKB", clock_b_x, clock_b_pad_low, metal=False)
-    discharge = next(g for g in gates if _device(g[0]) == "MSD")
+    discharge = next(g for g in gates if device_of(g[0]) == "MSD")
     cell.rect("GatPoly.drawing", clock_b_x, clock_b_line[0], discharge[2], clock_b_line[1], net="CLKB")
     cell.rect("GatPoly.drawing", discharge[1], n_high, discharge[2], clock_b_line[1], net="CLKB")
 

@@ -43,10 +43,6 @@ def _diffusion(placed, net, nth=0):
     return [boxes for item, _, _, boxes in placed.diffusions if item.net == net][nth]
 
 
-def _gate(placed, device):
-    return next((x0, x1) for gate, x0, x1 in placed.gates if gate.device == device)
-
-
 def lowswing(kit, sizing, name):
     s = sizing
     rule = kit.rule
@@ -86,7 +82,7 @@ def lowswing(kit, sizing, name):
                     [Diffusion("CLKB"), Gate("MCN", "CLK", length), Diffusion("VSS")])
     clock_p = strip(cell, "p", left, s.clock_p_width,
                     [Diffusion("CLKB"), Gate("MCP", "CLK", length), Diffusion("VDD")], base=p_base)
-    mcn = _gate(clock_n, "MCN")
+    mcn = clock_n.gate("MCN")
     _vss(cell, _diffusion(clock_n, "VSS"))
     _vdd(cell, _diffusion(clock_p, "VDD"))
     cell.rect("GatPoly.drawing", mcn[0], clock_n.y1 + rule("Gat_c"), mcn[1], clock_p.y0 - rule("Gat_c"),
@@ -135,10 +131,10 @@ def lowswing(kit, sizing, name):
     if s.footer_length < e_reach + half:
         raise FloorplanError(f"{name}: footer length {s.footer_length} nm is too short for its E contact "
                              "(Cnt_d, Cnt_e)")
-    mf = _gate(dry, "MF")
+    mf = dry.gate("MF")
     gap = max(0, e_x + e_reach - mf[1])
     n_main = n_strip(cell, gap)
-    mf = _gate(n_main, "MF")
+    mf = n_main.gate("MF")
     pulldown = [g for g in n_main.gates if g[0].device.startswith("ME.")]
 
     # p-row: keeper and precharge on the D riser
@@ -191,7 +187,7 @@ def lowswing(kit, sizing, name):
     pull_down = strip(cell, "n", out_x, s.output_n_width,
                       _chain(kit, [("VSS", "full"), Gate("MON", "E", s.output_length, s.output_n_width),
                                    ("X", "full")], s.output_n_width))
-    mon = _gate(pull_down, "MON")
+    mon = pull_down.gate("MON")
 
     # straps over the network
     bottom_row = (n_low + rule("Cnt_c"), n_low + rule("Cnt_c") + size)
@@ -292,21 +288,21 @@ def lowswing(kit, sizing, name):
     md2_column = column(cell, "X", md2_drain)
     cell.rect("Metal1.drawing", md2_column.x0, md2_column.y1, md2_column.x1, left_pad.y1, net="X")
     for placed, device in ((keeper, "MK2"), (hold, "MEH")):
-        x0, x1 = _gate(placed, device)
+        x0, x1 = placed.gate(device)
         cell.rect("GatPoly.drawing", x0, x_line[0], x1, placed.y0, net="X")
 
     # CLKB: MD2 and MD1 on one bar, tied to the inverter's drain
     bar_b = n_low + max(s.output_discharge_width, s.discharge_width) + rule("Gat_d")
-    cell.rect("GatPoly.drawing", clock_b_x - half, bar_b, _gate(n_main, "MD1")[1], bar_b + poly, net="CLKB")
+    cell.rect("GatPoly.drawing", clock_b_x - half, bar_b, n_main.gate("MD1")[1], bar_b + poly, net="CLKB")
     _, _, clock_b_pad = poly_pad(cell, "CLKB", clock_b_x, bar_b)
     cell.rect("Metal1.drawing", clock_b.x0, clock_b_pad.y0, clock_b_pad.x1, clock_b_pad.y1, net="CLKB")
     if clock_b_pad.x1 + spacing > md2_column.x0:
         raise FloorplanError(f"{name}: CLKB contact runs into MD2's drain column")
 
     # CLK line over the p-row
-    mpre, mep = _gate(keeper, "MPRE"), _gate(hold, "MEP")
+    mpre, mep = keeper.gate("MPRE"), hold.gate("MEP")
     cell.rect("GatPoly.drawing", mcn[0], clock_line[0], mep[1], clock_line[1], net="CLK")
-    for placed, (x0, x1) in ((clock_p, _gate(clock_p, "MCP")), (keeper, mpre), (hold, mep)):
+    for placed, (x0, x1) in ((clock_p, clock_p.gate("MCP")), (keeper, mpre), (hold, mep)):
         cell.rect("GatPoly.drawing", x0, placed.y1, x1, clock_line[1], net="CLK")
 
     # CLK and KBIAS pins at the left end
@@ -322,7 +318,7 @@ def lowswing(kit, sizing, name):
     clock_pin = cell.rect("Metal1.drawing", clock_x - pin_side // 2, vdd_bottom - spacing - pin_height,
                           clock_x + pin_side // 2, vdd_bottom - spacing, net="CLK")
     cell.rect("GatPoly.drawing", clock_x - half, clock_pad_low + pad_poly, clock_x + half, clock_line[1], net="CLK")
-    mk1 = _gate(keeper, "MK1")
+    mk1 = keeper.gate("MK1")
     cell.rect("GatPoly.drawing", kbias_x, kbias_stub[0], mk1[1], kbias_stub[1], net="KBIAS")
     cell.rect("GatPoly.drawing", mk1[0], keeper.y1, mk1[1], kbias_stub[1], net="KBIAS")
     _, kbias_contact, _ = poly_pad(cell, "KBIAS", kbias_x, kbias_stub[1] - pad_poly, metal=False)

@@ -40,6 +40,19 @@ class Placed:
         return self.diffusions[index]
 
 
+def fingers(items, device, gate_net, length, width, count, nets, contacts="full"):
+    """Append count fingers of one device, its diffusions alternating between the two nets."""
+    for finger in range(count):
+        after = nets[1] if items[-1].net == nets[0] else nets[0]
+        items += [Gate(f"{device}.{finger}", gate_net, length, width), Diffusion(after, contacts)]
+    return items
+
+
+def device_of(gate):
+    """The device a finger belongs to: MMIR for MMIR.1."""
+    return gate.device.split(".")[0]
+
+
 def contact_rows(kit, y0, y1, where):
     size = kit.rule("Cnt_a")
     enclosure = kit.rule("Cnt_c")
