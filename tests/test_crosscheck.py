@@ -11,9 +11,17 @@ from conftest import CASES
 
 @pytest.fixture
 def case(tmp_path):
-    shutil.copytree(CASES / "crosscheck", tmp_path, dirs_exist_ok=True)
-    return SimpleNamespace(measured=tmp_path / "measure.csv", signoff=tmp_path / "signoff",
-                           pending=tmp_path / "pending")
+    source = CASES / "crosscheck"
+    signoff = tmp_path / "signoff"
+    signoff.mkdir()
+    shutil.copy(source / "report.json", signoff)
+    for deck in (source / "decks").glob("*.txt"):
+        bench, corner = deck.stem.split(".")
+        (signoff / "spec" / bench / corner).mkdir(parents=True)
+        shutil.copy(deck, signoff / "spec" / bench / corner / "run.log")
+    shutil.copy(source / "measure.csv", tmp_path)
+    shutil.copy(source / "pending", tmp_path)
+    return SimpleNamespace(measured=tmp_path / "measure.csv", signoff=signoff, pending=tmp_path / "pending")
 
 
 def run(case, capsys):
