@@ -5,7 +5,7 @@ VENV := .venv
 PY := $(VENV)/bin/python
 CONFIG := signoff/ardom.toml
 
-.PHONY: all venv views extract lib update test signoff clean
+.PHONY: all venv views extract kit lib measure update test signoff clean
 
 all: lib
 	@echo "comparison with the kit's OR tree: not measured yet (signoff/pending, plan:kit_compare)"
@@ -23,6 +23,15 @@ views: venv
 
 extract: views
 	signoff extract $(CONFIG)
+
+# the kit's nor4 and nand4, for the comparison tree
+KIT_CELLS := sg13g2_nor4_1 sg13g2_nand4_1
+kit:
+	signoff extract $(CONFIG) $(KIT_CELLS) --out build/kit/log --to build/kit
+
+# delay, energy, standby, UNA and hold at tt, ss and ff_hot, into runs/
+measure: extract kit
+	$(PY) -m ardom measure --kit build/kit
 
 # Liberty at tt and ss and the Verilog models, from the extracted netlists
 lib: extract
@@ -43,9 +52,13 @@ TIMED := scripts/timed
 test: venv
 	$(TIMED) views $(PY) -m ardom views --out build
 	$(TIMED) extract signoff extract $(CONFIG)
+	$(TIMED) extract_kit signoff extract $(CONFIG) $(KIT_CELLS) --out build/kit/log --to build/kit
 	$(TIMED) characterize $(PY) -m ardom characterize --out build
+	$(TIMED) measure $(PY) -m ardom measure --kit build/kit --record build/measure/measure.csv \
+		--kit-record build/measure/measure_kit.csv
 	$(TIMED) pytest $(PY) -m pytest -q
 	$(TIMED) signoff $(MAKE) --no-print-directory signoff
+	$(TIMED) crosscheck $(PY) -m ardom crosscheck
 
 signoff:
 	signoff run $(CONFIG); status=$$?; \

@@ -2,14 +2,19 @@ import argparse
 import sys
 from pathlib import Path
 
+from . import benches, crosscheck
+from .benches import MeasureError
 from .characterize import CharacterizeError
 from .kit import KitError
 from .liberty import LibertyError
 from .spice import SpiceError
-from .views import write_models, write_views
+from .views import CELLS, gates, write_models, write_views
 
 
 def main(argv=None):
+    argv = sys.argv[1:] if argv is None else list(argv)
+    if argv[:1] == ["crosscheck"]:
+        return crosscheck.main(argv[1:])
     parser = argparse.ArgumentParser(prog="ardom", description="Wide dynamic OR gates for IHP SG13G2")
     commands = parser.add_subparsers(dest="command", required=True)
     views = commands.add_parser("views", help="write schematics, GDS and LEF into a build folder")
@@ -22,6 +27,18 @@ def main(argv=None):
     models.add_argument("--jobs", type=int, default=None, help="ngspice runs at once (default: every core)")
     models.add_argument("--record", default="runs/characterize.csv")
     models.add_argument("cells", nargs="*")
+    measure = commands.add_parser("measure", help="delay, energy, standby, UNA and hold of the gates")
+    measure.add_argument("--corner", action="append", choices=list(benches.CORNERS),
+                         help="repeat for more corners (default: tt, ss and ff_hot)")
+    measure.add_argument("--netlists", default="build/extracted")
+    measure.add_argument("--out", default="build/measure", help="run folders")
+    measure.add_argument("--record", default="runs/measure.csv")
+    measure.add_argument("--kit", default="build/kit", help="the kit's extracted nor4 and nand4")
+    measure.add_argument("--kit-record", default="runs/measure_kit.csv")
+    measure.add_argument("--jobs", type=int, default=None, help="ngspice runs at once (default: every core)")
+    measure.add_argument("cells", nargs="*", help="gates, and kit_or16_tree for the kit's tree (default: all)")
+    commands.add_parser("crosscheck", add_help=False,
+                        help="hold the figures of ardom measure against signoff's decks")
     args = parser.parse_args(argv)
 
     try:
@@ -32,10 +49,28 @@ def main(argv=None):
         elif args.command == "characterize":
             write_models(args.out, Path(args.netlists), args.corners, args.record,
                          names=args.cells or None, jobs=args.jobs)
-    except (KitError, ValueError, CharacterizeError, SpiceError, LibertyError) as error:
+        elif args.command == "measure":
+            run_measure(args)
+    except (KitError, ValueError, CharacterizeError, SpiceError, LibertyError, MeasureError) as error:
         print(f"ardom: {error}", file=sys.stderr)
         return 1
     return 0
+
+
+def run_measure(args):
+    corners = args.corner or list(benches.CORNERS)
+    names = args.cells or list(CELLS) + [benches.KIT_TREE]
+    chosen = gates(args.netlists, [name for name in names if name != benches.KIT_TREE])
+    if chosen:
+        rows, _, wall = benches.measure(chosen, corners, args.out, args.jobs)
+        print(benches.table(rows))
+        benches.write_record(args.record, rows, f"ardom measure in {wall:.0f} s, on the netlists of "
+                             "signoff extract")
+    if benches.KIT_TREE in names:
+        rows, _, wall = benches.measure([benches.kit_tree(args.kit)], corners, args.out, args.jobs)
+        print(benches.table(rows))
+        benches.write_record(args.kit_record, rows, f"ardom measure {benches.KIT_TREE} in {wall:.0f} s, "
+                             "on the kit cells' netlists of signoff extract")
 
 
 if __name__ == "__main__":

@@ -3,7 +3,7 @@
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import characterize, liberty, schematic, sizing, verilog
+from . import benches, characterize, liberty, schematic, sizing, verilog
 from .kit import Kit
 from .layout.bias import bias
 from .layout.diode import diode
@@ -25,20 +25,22 @@ class Style:
     bias_pins: tuple = ()
     fixture: tuple = ()     # (cell, instance line) around the gate in every deck
     leakage_us: float = characterize.LEAKAGE_US
+    standby_us: float = 10      # ardom measure: long enough for the standby current to settle
 
 
 CELLS = {
     "ardom_or16_footed_1": Style("sizing/or16.toml", 16, sizing.footed, footed,
                                  schematic.footed_devices, schematic.footed_ports, (0.5, 0.5, 0.02, 1.6)),
     "ardom_or16_diode_1": Style("sizing/or16.toml", 16, sizing.diode, diode,
-                                schematic.diode_devices, schematic.diode_ports, (1.3, 1.4, 0.035, 2.0)),
+                                schematic.diode_devices, schematic.diode_ports, (1.3, 1.4, 0.035, 2.0),
+                                standby_us=200),
     # After a read the low-swing gate's E floats and drifts down for about a millisecond at
     # tt, so its leakage runs are 3 ms long.
     "ardom_or16_lowswing_1": Style("sizing/or16.toml", 16, sizing.lowswing, lowswing,
                                    schematic.lowswing_devices, schematic.lowswing_ports,
                                    (0.5, 0.5, 0.02, 1.6), ("KBIAS", "VREF"),
                                    (("ardom_keeper_bias", "Xbias kbias vref vdd vss ardom_keeper_bias"),),
-                                   3000),
+                                   3000, 100),
     "ardom_keeper_bias": Style("sizing/or16.toml", 16, sizing.bias, bias,
                                schematic.bias_devices, schematic.bias_ports, None),
 }
@@ -85,6 +87,19 @@ def targets(netlists, names=None, kit=None):
                                          Path(netlists) / f"{name}.spice", cell.area_um2, *style.pace,
                                          bias_pins=style.bias_pins, fixture=fixture,
                                          leakage_us=style.leakage_us))
+    return found
+
+
+def gates(netlists, names=None):
+    """The logic cells as ardom measure sees them, on the extracted netlists."""
+    found = []
+    for name in names or CELLS:
+        style = CELLS[name]
+        if style.pace is None:
+            continue
+        bias = Path(netlists) / f"{style.fixture[0][0]}.spice" if style.fixture else None
+        found.append(benches.domino(name, Path(netlists) / f"{name}.spice", style.fan_in, bias,
+                                    style.standby_us))
     return found
 
 
