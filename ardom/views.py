@@ -93,7 +93,9 @@ def targets(netlists, names=None, kit=None):
 def gates(netlists, names=None):
     """The logic cells as ardom measure sees them, on the extracted netlists."""
     found = []
-    for name in names or CELLS:
+    for name in CELLS if names is None else names:
+        if name not in CELLS:
+            raise ValueError(f"unknown cell {name}, known: {', '.join(CELLS)}")
         style = CELLS[name]
         if style.pace is None:
             continue
