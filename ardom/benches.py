@@ -25,7 +25,11 @@ STEP_PS = 2                  # edges of 30 to 50 ps read 2.5 ps slow at a 10 ps 
 PRECHARGED_D = 0.9
 PRECHARGED_X = 0.1
 BUSY_GATES = 15              # with the gate measured, 16 on one bias cell
-WARM_CYCLES = 2              # VREF reaches its busy cycle within one or two cycles
+WARM_CYCLES = 2              # after a start at the settled busy VREF
+SETTLE_CYCLES = 40           # at ff_hot VREF falls for about 24 cycles before it settles
+SETTLE_STEP_PS = 20
+SETTLED_VREF = 0.01          # lowest VREF of a cycle against four cycles earlier
+BUSY_VREF = 0.02             # lowest VREF before a measured cycle against the settled one
 UNA_PULSE_PS = 250           # between the 50% points
 UNA_EDGE_PS = 20
 UNA_TOLERANCE_V = 0.005
@@ -39,6 +43,13 @@ SETTLED = 0.02               # the standby current's last two tenths of a run ma
 
 class MeasureError(RuntimeError):
     pass
+
+
+@dataclass(frozen=True)
+class Busy:
+    """The low-swing gate's VREF with 15 more gates reading every cycle, once settled."""
+    start: float        # at the end of a precharge, in V
+    floor: float        # lowest over a cycle, in V
 
 
 @dataclass(frozen=True)
@@ -108,6 +119,42 @@ def rise_of(cycle):
     return 1.0 + cycle * PERIOD_NS
 
 
+def within(value, reference, fraction):
+    return abs(value - reference) <= fraction * abs(reference)
+
+
+def settled_busy(gate, corner, folder):
+    """Run the gate idle beside 15 busy gates until VREF settles, and return its level."""
+    deck = Deck(gate, corner, "busy VREF")
+    deck.source("clk", "clk", _clock(deck.vdd))
+    deck.copy("dut", busy=True)
+    last = rise_of(SETTLE_CYCLES)
+    deck.measure("start", f"find v(vref_dut) at={_ns(last - 0.01)}")
+    deck.measure("floor", f"min v(vref_dut) from={_ns(last - PERIOD_NS)} to={_ns(last)}")
+    earlier = last - 4 * PERIOD_NS
+    deck.measure("floor_before", f"min v(vref_dut) from={_ns(earlier - PERIOD_NS)} to={_ns(earlier)}")
+    deck.tran(last, step_ps=SETTLE_STEP_PS)
+    figures = deck.run(folder, "busy_vref")
+    floor, before = figures["floor"], figures["floor_before"]
+    if not within(floor, before, SETTLED_VREF):
+        raise MeasureError(f"{gate.cell} {corner}: the busy VREF still moves from {before:.3f} V to "
+                           f"{floor:.3f} V after {SETTLE_CYCLES} cycles")
+    return Busy(figures["start"], floor)
+
+
+def _busy_check(deck, busy, first):
+    """Before the measured cycle: the lowest VREF of the cycle before it."""
+    if isinstance(busy, Busy):
+        deck.measure("vref_warm", f"min v(vref_dut) from={_ns(first - PERIOD_NS)} to={_ns(first)}")
+
+
+def _judge_busy(figures, busy, deck):
+    if isinstance(busy, Busy):
+        if not within(figures["vref_warm"], busy.floor, BUSY_VREF):
+            raise MeasureError(f"{deck}: VREF's lowest level before the measured cycle is "
+                               f"{figures['vref_warm']:.3f} V, not the settled {busy.floor:.3f} V")
+
+
 def _instance(gate, name, inputs, clock, output, supply, bias_nets=None):
     nets = list(inputs)
     if gate.clock:
@@ -146,6 +193,8 @@ class Deck:
         self.lines.append(_instance(gate, name, nets, clock, f"x_{name}", supply, bias_nets))
         self.lines.append(f"Cload_{name} x_{name} 0 {LOAD_FF}f")
         if busy:
+            if isinstance(busy, Busy):
+                self.lines.append(f".ic v(vref_{name})={busy.start:.6g}")
             busy_clock = f"clk_busy_{name}"
             self.lines.append(f"Vclk_busy_{name} {busy_clock} 0 {_clock(vdd)}")
             reads = f"a_busy_{name}"
@@ -258,6 +307,7 @@ def delay(gate, corner, folder, busy=False):
     if gate.clock:
         deck.source("clk", "clk", _clock(vdd, start=first, high=DELAY_HIGH_NS, period=DELAY_PERIOD_NS))
     deck.copy("dut", sources, busy=busy)
+    _busy_check(deck, busy, first)
     half = vdd / 2
     for pin, read in zip(pins, reads):
         deck.check(pin.lower(), "dut", read)
@@ -274,6 +324,7 @@ def delay(gate, corner, folder, busy=False):
         deck.measure("vref", f"min v(vref_dut) from={_ns(first)} to={_ns(stop)}", 100 / vdd)
     deck.tran(stop)
     figures = deck.run(folder, f"delay{'_busy' if busy else ''}")
+    _judge_busy(figures, busy, "delay")
     result = {"tpd_ps": max(figures[f"rise_{pin.lower()}"] for pin in pins)}
     if not gate.clock:
         result = {"tpd_rise_ps": result["tpd_ps"],
@@ -369,6 +420,7 @@ def una_point(gate, corner, folder, amplitude, busy=False):
                                   f"{_ns(start + edge + flat)} {amplitude:.6g} {_ns(start + 2 * edge + flat)} 0)")
     deck.source("clk", "clk", _clock(vdd))
     deck.copy("dut", {pin: "noise" for pin in gate.inputs}, busy=busy)
+    _busy_check(deck, busy, cycle)
     deck.check("noise", "dut", cycle)
     window = f"from={_ns(cycle)} to={_ns(cycle + PERIOD_NS / 2)}"
     deck.measure("x_avg", f"avg v(x_dut) {window}")
@@ -377,6 +429,7 @@ def una_point(gate, corner, folder, amplitude, busy=False):
         deck.measure("vref", f"min v(vref_dut) {window}", 100 / vdd)
     deck.tran(cycle + PERIOD_NS / 2 + 0.01, step_ps=UNA_STEP_PS)
     figures = deck.run(folder, f"una_{amplitude * 1e3:.1f}mV{'_busy' if busy else ''}")
+    _judge_busy(figures, busy, f"una {amplitude * 1e3:.1f} mV")
     return figures["x_avg"] - figures["in_avg"], figures.get("vref")
 
 
@@ -409,15 +462,18 @@ def hold(gate, corner, folder, busy=False):
     """CLK held high for 100 ns after a precharge, every input low: the highest level of X."""
     deck = Deck(gate, corner, f"hold{' busy' if busy else ''}")
     vdd = deck.vdd
-    deck.source("clk", "clk", _clock(vdd, held=True))
+    first = rise_of(WARM_CYCLES if busy else 0)
+    deck.source("clk", "clk", _clock(vdd, held=True, start=first))
     deck.copy("dut", busy=busy)
-    deck.check("hold", "dut", 1.0)
-    window = f"from=1n to={_ns(1 + HOLD_NS)}"
+    _busy_check(deck, busy, first)
+    deck.check("hold", "dut", first)
+    window = f"from={_ns(first)} to={_ns(first + HOLD_NS)}"
     deck.measure("xmax", f"max v(x_dut) {window}", 1e3)
     if gate.bias:
         deck.measure("vref", f"min v(vref_dut) {window}", 100 / vdd)
-    deck.tran(1 + HOLD_NS + 0.1, step_ps=50)
+    deck.tran(first + HOLD_NS + 0.1, step_ps=50)
     figures = deck.run(folder, f"hold{'_busy' if busy else ''}")
+    _judge_busy(figures, busy, "hold")
     result = {"droop_mV": figures["xmax"]}
     if gate.bias:
         result["vref_pct"] = figures["vref"]
@@ -496,7 +552,13 @@ def measure(gates, corners, folder, jobs=None, log=print):
     workers = jobs or len(os.sched_getaffinity(0)) or 1
     began = time.perf_counter()
     with ProcessPoolExecutor(max_workers=workers) as pool:
-        futures = [pool.submit(_job, *job, folder) for job in work]
+        settling = {(gate.cell, corner): pool.submit(settled_busy, gate, corner,
+                                                     Path(folder) / gate.cell / corner / "busy" / "settle")
+                    for gate in gates if gate.bias for corner in corners}
+        futures = [pool.submit(_job, *job, folder) for job in work if not job[3]]
+        settled = {key: future.result() for key, future in settling.items()}
+        futures += [pool.submit(_job, kind, gate, corner, settled[(gate.cell, corner)], folder)
+                    for kind, gate, corner, busy in work if busy]
         done = [future.result() for future in futures]
     wall = time.perf_counter() - began
 

@@ -189,3 +189,21 @@ def test_fast_hot_standby_started_discharged_is_refused(tmp_path, monkeypatch):
     with pytest.raises(MeasureError, match=r"standby\.sp: not precharged before end_high .*refusing"):
         benches.standby(gate, "ff_hot", tmp_path / "discharged")
     assert entered["standby_high_nW"] > 50
+
+
+# the busy VREF
+
+@pytest.mark.parametrize("fraction", [benches.SETTLED_VREF, benches.BUSY_VREF])
+def test_vref_just_inside_and_just_past_in_both_orders(fraction):
+    floor = 0.41
+    assert benches.within(floor * (1 + 0.99 * fraction), floor, fraction)
+    assert benches.within(floor * (1 - 0.99 * fraction), floor, fraction)
+    assert not benches.within(floor * (1 + 1.01 * fraction), floor, fraction)
+    assert not benches.within(floor * (1 - 1.01 * fraction), floor, fraction)
+
+
+def test_measured_cycle_away_from_the_settled_vref_is_refused():
+    busy = benches.Busy(start=0.45, floor=0.41)
+    benches._judge_busy({"vref_warm": 0.41 * 1.019}, busy, "delay")
+    with pytest.raises(MeasureError, match="delay: VREF's lowest level .* not the settled 0.410 V"):
+        benches._judge_busy({"vref_warm": 0.41 * 1.021}, busy, "delay")
