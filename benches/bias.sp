@@ -3,8 +3,8 @@ ARDOM keeper bias cell: keeper tracking, VREF and the mirror's currents
 * supply and clocks
 Vdd vdd 0 {vdd}
 Vclk clk 0 pwl(0 0 1n 0 1.05n {vdd})
-Vclkb clkb 0 pulse(0 {vdd} 1n 50p 50p 950p 2n 20)
-Vab ab 0 pulse(0 {vdd} 1.2n 50p 50p 750p 2n 20)
+Vclkb clkb 0 pulse(0 {vdd} 1n 50p 50p 950p 2n 60)
+Vab ab 0 pulse(0 {vdd} 1.2n 50p 50p 750p 2n 60)
 
 * keeper tracking
 * The keeper is measured while it works: D of xkeep is pulled 0.3 V below VDD from outside after
@@ -30,30 +30,16 @@ Xpr pr pr vdd vdd sg13_lv_pmos w={mirror_width} l={mirror_length} ng=1
 Xbias_i kbias_i vref_i vdd 0 ardom_keeper_bias
 Xidle 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 clkb xidle kbias_i vref_i vdd 0 ardom_or16_lowswing_1
 
-* VREF with 16 gates reading every cycle
+* VREF with 16 gates reading every cycle, as one instance
+* At ff_hot VREF falls for about 24 cycles before it settles, so it is read over 110 to 120 ns.
 Xbias_b kbias_b vref_b vdd 0 ardom_keeper_bias
-Xbusy0 ab 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 clkb xbusy0 kbias_b vref_b vdd 0 ardom_or16_lowswing_1
-Xbusy1 ab 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 clkb xbusy1 kbias_b vref_b vdd 0 ardom_or16_lowswing_1
-Xbusy2 ab 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 clkb xbusy2 kbias_b vref_b vdd 0 ardom_or16_lowswing_1
-Xbusy3 ab 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 clkb xbusy3 kbias_b vref_b vdd 0 ardom_or16_lowswing_1
-Xbusy4 ab 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 clkb xbusy4 kbias_b vref_b vdd 0 ardom_or16_lowswing_1
-Xbusy5 ab 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 clkb xbusy5 kbias_b vref_b vdd 0 ardom_or16_lowswing_1
-Xbusy6 ab 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 clkb xbusy6 kbias_b vref_b vdd 0 ardom_or16_lowswing_1
-Xbusy7 ab 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 clkb xbusy7 kbias_b vref_b vdd 0 ardom_or16_lowswing_1
-Xbusy8 ab 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 clkb xbusy8 kbias_b vref_b vdd 0 ardom_or16_lowswing_1
-Xbusy9 ab 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 clkb xbusy9 kbias_b vref_b vdd 0 ardom_or16_lowswing_1
-Xbusy10 ab 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 clkb xbusy10 kbias_b vref_b vdd 0 ardom_or16_lowswing_1
-Xbusy11 ab 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 clkb xbusy11 kbias_b vref_b vdd 0 ardom_or16_lowswing_1
-Xbusy12 ab 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 clkb xbusy12 kbias_b vref_b vdd 0 ardom_or16_lowswing_1
-Xbusy13 ab 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 clkb xbusy13 kbias_b vref_b vdd 0 ardom_or16_lowswing_1
-Xbusy14 ab 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 clkb xbusy14 kbias_b vref_b vdd 0 ardom_or16_lowswing_1
-Xbusy15 ab 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 clkb xbusy15 kbias_b vref_b vdd 0 ardom_or16_lowswing_1
+Xbusy ab 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 clkb xbusy kbias_b vref_b vdd 0 ardom_or16_lowswing_1 m=16
 .control
 set num_threads=1
 save v(vdd) v(vref_i) v(vref_b) v(kbias) v(xkeep) i(vdkeep) i(vdopen) i(vdleak) i(bnr) i(bpr)
 tran 10p 40u 0 100n
 meas tran vref_idle avg v(vref_i) from=38n to=40n
-meas tran vref_busy min v(vref_b) from=30n to=40n
+meas tran vref_busy min v(vref_b) from=110n to=120n
 meas tran keep avg i(vdkeep) from=38u to=40u
 meas tran open avg i(vdopen) from=38u to=40u
 meas tran leak avg i(vdleak) from=38u to=40u

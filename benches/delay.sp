@@ -3,12 +3,14 @@ ARDOM OR16 delay, one input rising 200 ps into evaluation, A0 and A15 read apart
 * supply and clock
 Vdd vdd 0 {vdd}
 Vclk clk 0 pulse(0 {vdd} 1n 50p 50p 950p 2n)
+* The diode-footed gate takes about 1.1 ns at tt and 2.5 ns at ss, so its CLK stays high for 4 ns.
+Vclk_long clk_long 0 pwl(0 0 1n 0 1.05n {vdd} 5n {vdd} 5.05n 0)
 
 * reads in the first cycle
 Vfooted_a0 in_footed_a0 0 pwl(0 0 1.2n 0 1.25n {vdd} 2n {vdd} 2.05n 0)
 Vfooted_a15 in_footed_a15 0 pwl(0 0 1.2n 0 1.25n {vdd} 2n {vdd} 2.05n 0)
-Vdiode_a0 in_diode_a0 0 pwl(0 0 1.2n 0 1.25n {vdd} 2n {vdd} 2.05n 0)
-Vdiode_a15 in_diode_a15 0 pwl(0 0 1.2n 0 1.25n {vdd} 2n {vdd} 2.05n 0)
+Vdiode_a0 in_diode_a0 0 pwl(0 0 1.2n 0 1.25n {vdd} 5n {vdd} 5.05n 0)
+Vdiode_a15 in_diode_a15 0 pwl(0 0 1.2n 0 1.25n {vdd} 5n {vdd} 5.05n 0)
 Vidle_a0 in_idle_a0 0 pwl(0 0 1.2n 0 1.25n {vdd} 2n {vdd} 2.05n 0)
 Vidle_a15 in_idle_a15 0 pwl(0 0 1.2n 0 1.25n {vdd} 2n {vdd} 2.05n 0)
 
@@ -24,8 +26,8 @@ Cfooted_a0 out_footed_a0 0 5f
 Cfooted_a15 out_footed_a15 0 5f
 
 * diode
-Xdiode_a0 in_diode_a0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 clk out_diode_a0 vdd 0 ardom_or16_diode_1
-Xdiode_a15 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 in_diode_a15 clk out_diode_a15 vdd 0 ardom_or16_diode_1
+Xdiode_a0 in_diode_a0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 clk_long out_diode_a0 vdd 0 ardom_or16_diode_1
+Xdiode_a15 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 in_diode_a15 clk_long out_diode_a15 vdd 0 ardom_or16_diode_1
 Cdiode_a0 out_diode_a0 0 5f
 Cdiode_a15 out_diode_a15 0 5f
 
@@ -62,10 +64,11 @@ let low = 0.1 * supply
 * A read whose gate was not precharged or whose X never crossed keeps tpd at -1 and is not printed.
 * $read[0] ends the variable's name, which ngspice would otherwise run on into .d.
 compose starts values 1n 1n 1n 1n 1n 1n 5n 5n
+compose windows values 2n 2n 5n 5n 2n 2n 2n 2n
 let index = 0
 foreach read footed_a0 footed_a15 diode_a0 diode_a15 idle_a0 idle_a15 busy_a0 busy_a15
   let start = starts[index]
-  let stop = start + 2n
+  let stop = start + windows[index]
   let index = index + 1
   meas tran dstart_$read find v(x$read[0].d) at=$&start
   meas tran xstart_$read find v(out_$read) at=$&start

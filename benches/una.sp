@@ -152,6 +152,11 @@ end
 if $ready_diode and $flipped_diode
   echo "diode_una_mV = $&diode"
 end
+* too slow to follow a full pulse at all, so only a bound
+if $ready_diode and $flipped_diode = 0
+  let above = 1000 * supply
+  echo "diode_una_above_mV = $&above"
+end
 if $ready_idle and $flipped_idle
   echo "lowswing_una_idle_mV = $&idle"
 end

@@ -9,11 +9,12 @@ fix is given below. We keep every finding here with the test or run that is to
 check it, and with the part of the work (as named in the order of work of *ARDOM
 architecture*) in which that test will be built.
 
-Three parts of the work are built: the frame and the footed OR16 through layout,
+Four parts of the work are built: the frame and the footed OR16 through layout,
 extraction and the drawn checks, the diode-footed OR16 with the Liberty and
-Verilog models of both domino gates, and the low-swing OR16 with its keeper bias
-cell. DR1, DR3, DR5, DR6 and DR8 are covered and DR2 partly, DR9 is accepted,
-and DR4 and DR7 are open.
+Verilog models of both domino gates, the low-swing OR16 with its keeper bias
+cell, and the measurements with their independent decks. DR1, DR3, DR5, DR6,
+DR7, DR8, DR12 and DR13 are covered, DR2 and DR4 partly, and DR9 is accepted.
+DR10, DR11 and DR14 wait for the sizing loop and the routed read port.
 
 .. list-table::
    :header-rows: 1
@@ -98,7 +99,14 @@ and DR4 and DR7 are open.
      - The ff_hot leakage bench with and without a precharge (152 nW against
        20 nW), where the bench must refuse the second, and the sizing log
        showing leakage against each variable.
-     - Open. The benches and measurements, then the sizing loop.
+     - Partly covered. ``ardom measure`` enters both stopped-clock states from
+       a precharge and refuses a run in which D is at or below 90% or X at or
+       above 10% of VDD at the end. ``tests/test_measure.py`` starts the footed
+       gate at ff_hot with CLK high from time zero and D set low, and the
+       routine must refuse it. Entered from a precharge, the extracted footed
+       gate leaks 108.5 nW at ff_hot against the 150 nW row
+       (``runs/measure.csv``, ``make measure`` at c69cbf9), and the leakage
+       deck reads the same within 0.1%. The sizing log waits for the loop.
    * - DR5
      - A 10 µm² n-device capacitor from KBIAS to VSS leaks 1.5 nA at tt and
        21 nA at ff_hot, against a replica current of about 0.15 nA. The keeper
@@ -144,7 +152,11 @@ and DR4 and DR7 are open.
        X below 10% of VDD before it measures.
      - The 1 µm footer case through ARDOM's standby routine must report the
        precharged state.
-     - Open. The benches and measurements, then the sizing loop.
+     - Covered. ``tests/test_measure.py`` redraws the footed schematic's
+       footer as one 1 µm device and runs ARDOM's standby routine at tt, which
+       must end with D above 90% of VDD in the CLK-high state. Every routine
+       checks D and X before each measured cycle, and the decks print no figure
+       whose check fails.
    * - DR8
      - With no static bias, VREF was 90% of VDD with one idle gate, 84% with
        16 idle gates and 49% at a 25 µA load. The row asked for 55 to 85% at
@@ -163,8 +175,13 @@ and DR4 and DR7 are open.
        ``runs/vref_source.csv`` (``sizing/vref_source.py``). VREF reads 86.1%, 93.7% and 90.7% of VDD with one idle gate at tt, ss and
        ff_hot, and its lowest level with 16 busy gates 81.6%, 85.1% and
        54.5%
-       (``signoff run``). The study's bench prints the VREF of every run, and
-       the gate's own benches wait for the benches issue.
+       (``signoff run``). The study's bench prints the VREF of every run.
+       Every low-swing figure of ``ardom measure`` and of the decks is taken
+       at both VREFs and prints the VREF it ran at. Those runs found that at
+       ff_hot the busy VREF does not settle within the 40 ns that the bias
+       bench waited, and falls for about 24 cycles to a third of VDD, so the
+       bias bench now reads it once settled and its row is pending with that
+       figure (*OR16 datasheet*, Low-swing gate at both VREFs).
    * - DR9
      - The pending list holds the 128-input slice and the corner sweeps of the
        next release, and no release is cut while any row stands.
@@ -204,7 +221,10 @@ below runs it.
        1.7 mV and D at 1.30 V in the following all-low evaluation (row d52 of
        ``runs/diode_start.csv``), and the characteriser's fall setup finds no
        false discharge of D for an input falling up to 0.5 ns after CLK at
-       tt and ss. The bench on the extracted gate waits for the benches.
+       tt and ss. On the extracted gate the late read leaves X at 12.8 mV
+       and costs D 33 mV at ff_hot (``runs/measure.csv``), and our row
+       ``diode_late_read`` holds X under 250 mV at every corner
+       (``benches/lateread.sp``).
    * - 2
      - The read port breaks the input rule at every read of a 1. A wordline
        (select AND CLK) falls after CLK, so the low-swing gate sees its input
@@ -223,3 +243,94 @@ below runs it.
      - Covered by ``tests/test_verilog_hold.py``, which runs every Verilog
        model in Icarus with inputs that fall early, and fails a copy of the
        model that drops X.
+
+Review of the changed parts
+---------------------------
+
+A later review took the requirements, the plan as changed for the three cases
+above and the project as it had landed, and hunted faults in the measurements,
+the sizing loop, the routed block and the diode-footed gate with schematic
+decks and OpenSTA on a skeleton read port.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 7 25 23 13
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test
+     - Status
+   * - DR10
+     - The diode-footed gate cannot reach the delay rows. ``MMIR``'s gate S
+       follows D down, so D stalls at 0.32 to 0.44 V, and 17 schematic sizings
+       gave no tt delay under 295 ps (512 ps at ss). A wider mirror is faster
+       but copies the network's leakage by the width ratio (1.17 nW at tt and
+       322 nW at ff_hot at 4:1).
+     - serious
+     - Where the common delay is out of reach the sizing loop minimises the
+       delay within every other row, from the fastest point of a coarse
+       schematic grid over the mirror and diode widths. The delay rows stay
+       pending with the figure reached, and take ``out_of_reach`` after three
+       recorded attempts. No limit is eased.
+     - ``runs/size_diode.csv`` and the datasheet's leakage against delay of
+       the diode-footed gate beside the footed one.
+     - Open. The sizing loop. The drawn gate's delay rows are pending with
+       their measured figures (*OR16 datasheet*).
+   * - DR11
+     - Each loop evaluation ran the tt and ff_hot benches only, while the ss
+       delay is a constraint. The ss to tt ratio grows from 1.62 to 1.69 as the
+       footed network narrows from 0.64 to 0.30 µm, so 155 ps at tt gives about
+       265 ps at ss. The low-swing footer moves the swing and its keeper the
+       tracking ratio, and neither was a constraint.
+     - serious
+     - Every evaluation runs every bench its constraints name at tt, ss and
+       ff_hot, an evaluation that lacks a constraint's figure fails, and the
+       low-swing loop also takes the swing, tracking and VREF rows.
+     - A loop test with a point just past each constraint, and one with a
+       missing figure, which must stop the run.
+     - Open. The sizing loop. ``ardom measure`` already gives every figure at
+       all three corners in one run.
+   * - DR12
+     - With CLK held low the first reading of ``MSD`` held S at 0 V, so every
+       network device leaked with the full VDD across it (0.359 nW at tt
+       against the footed gate's 0.320 nW, 115 nW at ff_hot).
+     - serious
+     - ``MSD`` goes from S to F, so S and F float together above the off
+       ``MFOOT`` with CLK low.
+     - The diode-footed gate's standby in both stopped-clock states, and the
+       late-falling read at ff_hot against the UNA row.
+     - Covered. ``MSD`` is drawn from S to F. ``ardom measure`` and the
+       leakage deck give both stopped-clock states of every gate at every
+       corner (the diode-footed gate reads 0.126 nW with CLK low and 0.383 nW with CLK
+       high at tt, 32.1 and 123.6 nW at ff_hot, ``runs/measure.csv``). The late read is our
+       row ``diode_late_read`` (``benches/lateread.sp``): X must stay under
+       the UNA row's 250 mV at every corner, and reads at most 15.3 mV.
+   * - DR13
+     - The integral of v(CLK)·i(CLK) on the footed gate at tt was +3.44 fJ on
+       the rising edge and −3.06 fJ on the falling one, 0.62 fJ a cycle, while
+       the pin draws 5.10 fC a rise, so a real driver spends 6.1 fJ.
+     - serious
+     - The clock's share is the charge drawn into CLK on its rising edge times
+       VDD, in ARDOM and in the independent deck.
+     - A capacitor on a clock pin must read C·VDD² through the energy
+       routine, and ARDOM's energy is held against the deck's.
+     - Covered. Both ``ardom measure`` and ``benches/energy.sp`` take VDD
+       times the charge into CLK while it is high. ``tests/test_measure.py``
+       runs the energy routine on 20 fF on a clock pin and reads C·VDD² a
+       cycle within 2% at tt and ff_hot, and ``ardom crosscheck`` holds the
+       two energies within 5% at every corner.
+   * - DR14
+     - Each gate input is its wordline ANDed with the stored bit, and a kit
+       ``sg13g2_and2_1`` adds 75 to 79 ps at tt and 121 to 127 ps at ss, so a
+       wordline margin of +60 ps at ss leaves the input falling 67 ps after
+       CLKG.
+     - serious
+     - Both CLKG margins are reported at the gates' own ``Ai`` and ``CLK``
+       pins, and each must cover the cell's characterised constraint of an
+       input falling against ``CLK`` falling.
+     - The block's margin report at tt and ss, the check's own tests, and the
+       structural check that every input passes through the clock-qualified
+       AND.
+     - Open. The routed read port.

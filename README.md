@@ -14,9 +14,9 @@ rails, ties, well and implant edges, so they abut each other and the kit's own c
 
 | cell | state | what it is |
 |---|---|---|
-| `ardom_or16_footed_1` | drawn and characterised | footed domino OR16 with a feedback keeper |
-| `ardom_or16_diode_1` | drawn and characterised | diode-footed domino OR16 |
-| `ardom_or16_lowswing_1` | drawn and characterised | low-swing OR16 with a mirrored keeper, which on this kit discharges D fully (`doc/lowswing.rst`) |
+| `ardom_or16_footed_1` | drawn, characterised and measured; meets every row | footed domino OR16 with a feedback keeper |
+| `ardom_or16_diode_1` | drawn, characterised and measured; misses the delay rows | diode-footed domino OR16 |
+| `ardom_or16_lowswing_1` | drawn, characterised and measured; misses ss delay, energy, fast-hot standby and swing | low-swing OR16 with a mirrored keeper, which on this kit discharges D fully (`doc/lowswing.rst`) |
 | `ardom_keeper_bias` | drawn | shared leakage-replica mirror and VREF source |
 
 | pin | direction | description |
@@ -35,7 +35,7 @@ wordline low for the whole precharge of the gates it drives.
 Every input pin is a Metal1 pad that a Metal2 track of its own reaches, so the router needs
 no Metal1 inside the cell. The footed gate measures 14.40 by 3.78 µm (54.4 µm², 30 sites),
 the diode-footed gate 17.28 by 3.78 µm (65.3 µm², 36 sites), the low-swing gate 16.32 by
-3.78 µm (61.7 µm², 34 sites) and the bias cell 12.48 by 3.78 µm (47.2 µm², 26 sites), all
+3.78 µm (61.7 µm², 34 sites) and the bias cell 11.52 by 3.78 µm (43.5 µm², 24 sites), all
 from `make views`.
 
 The bias cell `ardom_keeper_bias` serves up to 16 low-swing gates.
@@ -62,7 +62,8 @@ ss. Its sizing is the fastest of a schematic study that the floorplan holds in 3
 ## Commands
 
     make          set up .venv, build every view into build/
-    make test     build everything from source, run pytest, then `signoff run` whole, and print the pending list
+    make test     build everything from source, measure the gates, run pytest, then `signoff run`
+                  whole, print the pending list, and hold the measured figures against signoff's decks
 
 Other targets: `make views` writes schematics, GDS and LEF into `build/`, `make extract`
 writes the extracted netlists into `build/extracted/`, `make lib` characterises them into
@@ -72,6 +73,13 @@ copies the fresh LEF, schematics, Liberty and Verilog over the committed ones in
 the characteriser). The characteriser prints its seconds per point and records each deck's
 time in `runs/characterize.csv`. `.ci/run` is what CI runs: it makes a fresh
 `.venv` and calls `make test`, printing the time of each step.
+
+`make measure` runs `ardom measure`, which gives the delay, energy, standby, UNA and hold of
+every gate, and the kit's nor4 and nand4 tree, at tt, ss and ff_hot on the extracted
+netlists, prints one table and writes `runs/measure.csv` and `runs/measure_kit.csv`. The
+figures, their definitions and the limits they meet or miss are in `doc/datasheet.rst`.
+`ardom crosscheck` holds them against the same figures printed by the decks in `benches/`,
+which signoff runs on its own extraction; `make test` runs it after `signoff run`.
 
 ## What it needs
 
@@ -99,8 +107,8 @@ time in `runs/characterize.csv`. `.ci/run` is what CI runs: it makes a fresh
 | `lib/`, `verilog/` | the committed Liberty (tt and ss) and Verilog models, generated |
 | `signoff/` | `ardom.toml`, the locked `ardom.limits.toml`, and `pending` |
 | `tests/` | pytest, with `cases/` for inputs we wrote and `faults/` for planted bugs |
-| `benches/` | decks that the sign-off command runs on its own extraction (`bias.sp`) |
-| `doc/` | `flow.rst` (how the views are made and judged), `lowswing.rst` (the low-swing study), `design_review.rst` |
+| `benches/` | decks that the sign-off command runs on its own extraction, one per kind of figure, and the bias cell's |
+| `doc/` | `datasheet.rst` (measured figures), `flow.rst` (how the views are made and judged), `lowswing.rst` (the low-swing study), `design_review.rst` |
 | `runs/` | short CSV records of runs |
 
 `signoff/pending` is the one list of what is not met or not built. No release is cut while
