@@ -211,12 +211,16 @@ def main(argv=None):
     # deck values
     # Every log problem is gathered before we stop, because a fresh set of decks tends to lack
     # many names at once.
-    logs, errors, compared = {}, [], []
+    logs, errors, compared, unrun = {}, [], [], set()
     for row in rows:
         kind = kind_of(row.figure)
         if kind is None:
             continue
         path = folder / "spec" / kind.bench / row.corner / "run.log"
+        if (folder / "spec" / kind.bench).is_dir() and not path.parent.exists():
+            # signoff runs a deck only at the corners of its rows
+            unrun.add((kind.bench, row.corner))
+            continue
         try:
             # a missing log is reported once
             if path not in logs:
@@ -236,7 +240,11 @@ def main(argv=None):
     lines, missed, listed_misses, used = [], 0, 0, set()
     for row in rows:
         if row.line not in decks:
-            lines.append((row.cell, row.corner, row.figure, row.text, "-", "-", "-", "not compared"))
+            kind = kind_of(row.figure)
+            status = "not compared"
+            if kind and (kind.bench, row.corner) in unrun:
+                status = f"not compared, signoff ran no {kind.bench} deck at {row.corner}"
+            lines.append((row.cell, row.corner, row.figure, row.text, "-", "-", "-", status))
             continue
         kind, deck = decks[row.line]
         difference = row.value - deck

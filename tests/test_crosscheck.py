@@ -276,3 +276,9 @@ def test_missing_pending_list(case, capsys):
     code, _, err = run(case, capsys)
     assert code == 1
     assert str(case.pending) in err
+
+
+def test_corner_that_signoff_did_not_run_is_named(case, capsys):
+    shutil.rmtree(log(case, "hold", "tt").parent)
+    _, out, _ = run(case, capsys)
+    assert "signoff ran no hold deck at tt" in out
