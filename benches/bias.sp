@@ -1,10 +1,16 @@
 ARDOM keeper bias cell: keeper tracking, VREF and the mirror's currents
 
-* supply and clocks
+* The deck runs twice. The first pass is the 40 us run for the keeper and the mirror, the second
+* holds the bias cell with 16 gates reading, alone and on a fine step, for its lowest VREF.
+.param pass=1
+
 Vdd vdd 0 {vdd}
+
+.if (pass == 1)
+
+* clocks
 Vclk clk 0 pwl(0 0 1n 0 1.05n {vdd})
 Vclkb clkb 0 pulse(0 {vdd} 1n 50p 50p 950p 2n 20)
-Vab ab 0 pulse(0 {vdd} 1.2n 50p 50p 750p 2n 20)
 
 * keeper tracking
 * The keeper is measured while it works: D of xkeep is pulled 0.3 V below VDD from outside after
@@ -30,30 +36,24 @@ Xpr pr pr vdd vdd sg13_lv_pmos w={mirror_width} l={mirror_length} ng=1
 Xbias_i kbias_i vref_i vdd 0 ardom_keeper_bias
 Xidle 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 clkb xidle kbias_i vref_i vdd 0 ardom_or16_lowswing_1
 
+.else
+
 * VREF with 16 gates reading every cycle
+* One instance with m=16 stands for the 16 gates, so its X carries 16 loads of 5 fF. They read
+* for 41 cycles, and the figure is the lowest VREF of the last one.
+Vclkb_busy clkb_busy 0 pulse(0 {vdd} 1n 50p 50p 950p 2n)
+Vab ab 0 pulse(0 {vdd} 1.2n 50p 50p 750p 2n)
 Xbias_b kbias_b vref_b vdd 0 ardom_keeper_bias
-Xbusy0 ab 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 clkb xbusy0 kbias_b vref_b vdd 0 ardom_or16_lowswing_1
-Xbusy1 ab 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 clkb xbusy1 kbias_b vref_b vdd 0 ardom_or16_lowswing_1
-Xbusy2 ab 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 clkb xbusy2 kbias_b vref_b vdd 0 ardom_or16_lowswing_1
-Xbusy3 ab 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 clkb xbusy3 kbias_b vref_b vdd 0 ardom_or16_lowswing_1
-Xbusy4 ab 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 clkb xbusy4 kbias_b vref_b vdd 0 ardom_or16_lowswing_1
-Xbusy5 ab 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 clkb xbusy5 kbias_b vref_b vdd 0 ardom_or16_lowswing_1
-Xbusy6 ab 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 clkb xbusy6 kbias_b vref_b vdd 0 ardom_or16_lowswing_1
-Xbusy7 ab 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 clkb xbusy7 kbias_b vref_b vdd 0 ardom_or16_lowswing_1
-Xbusy8 ab 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 clkb xbusy8 kbias_b vref_b vdd 0 ardom_or16_lowswing_1
-Xbusy9 ab 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 clkb xbusy9 kbias_b vref_b vdd 0 ardom_or16_lowswing_1
-Xbusy10 ab 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 clkb xbusy10 kbias_b vref_b vdd 0 ardom_or16_lowswing_1
-Xbusy11 ab 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 clkb xbusy11 kbias_b vref_b vdd 0 ardom_or16_lowswing_1
-Xbusy12 ab 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 clkb xbusy12 kbias_b vref_b vdd 0 ardom_or16_lowswing_1
-Xbusy13 ab 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 clkb xbusy13 kbias_b vref_b vdd 0 ardom_or16_lowswing_1
-Xbusy14 ab 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 clkb xbusy14 kbias_b vref_b vdd 0 ardom_or16_lowswing_1
-Xbusy15 ab 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 clkb xbusy15 kbias_b vref_b vdd 0 ardom_or16_lowswing_1
+Xbusy ab 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 clkb_busy xbusy kbias_b vref_b vdd 0 ardom_or16_lowswing_1 m=16
+Cbusy xbusy 0 80f
+
+.endif
+
 .control
 set num_threads=1
-save v(vdd) v(vref_i) v(vref_b) v(kbias) v(xkeep) i(vdkeep) i(vdopen) i(vdleak) i(bnr) i(bpr)
+save v(vdd) v(vref_i) v(kbias) v(xkeep) i(vdkeep) i(vdopen) i(vdleak) i(bnr) i(bpr)
 tran 10p 40u 0 100n
 meas tran vref_idle avg v(vref_i) from=38n to=40n
-meas tran vref_busy min v(vref_b) from=30n to=40n
 meas tran keep avg i(vdkeep) from=38u to=40u
 meas tran open avg i(vdopen) from=38u to=40u
 meas tran leak avg i(vdleak) from=38u to=40u
@@ -62,19 +62,33 @@ meas tran mpr avg i(bpr) from=38u to=40u
 meas tran kbias avg v(kbias) from=38u to=40u
 let supply = v(vdd)[0]
 let vref_idle_pct = 100 * vref_idle / supply
-let vref_busy_min_pct = 100 * vref_busy / supply
 let keeper_ratio = (keep - open) / (-leak)
 let mnr_pA = -1e12 * mnr
 let mpr_pA = 1e12 * mpr
 let mirror_mismatch_pct = 100 * abs(mpr_pA - mnr_pA) / mnr_pA
 let kbias_mV = 1000 * kbias
 echo "vref_idle_pct = $&vref_idle_pct"
-echo "vref_busy_min_pct = $&vref_busy_min_pct"
 echo "keeper_ratio = $&keeper_ratio"
 echo "mnr_pA = $&mnr_pA"
 echo "mpr_pA = $&mpr_pA"
 echo "mirror_mismatch_pct = $&mirror_mismatch_pct"
 echo "kbias_mV = $&kbias_mV"
+
+* second pass, VREF with 16 gates reading
+* The lowest VREF of the last cycle before the measured one must be within 1% of that four
+* cycles earlier. At ff_hot VREF falls for about 25 cycles before it repeats.
+alterparam pass = 2
+reset
+save v(vdd) v(vref_b)
+tran 10p 83n
+let supply = v(vdd)[0]
+meas tran vref_busy min v(vref_b) from=81n to=83n
+meas tran vref_last min v(vref_b) from=79n to=81n
+meas tran vref_earlier min v(vref_b) from=71n to=73n
+let vref_busy_min_pct = 100 * vref_busy / supply
+if abs(vref_last - vref_earlier) lt 0.01 * vref_last
+  echo "vref_busy_min_pct = $&vref_busy_min_pct"
+end
 rusage all
 .endc
 .end
