@@ -10,12 +10,7 @@ Vdd vdd 0 {vdd}
 
 * clocks
 Vclk clk 0 pwl(0 0 1n 0 1.05n {vdd})
-<<<<<<< HEAD
-Vclkb clkb 0 pulse(0 {vdd} 1n 50p 50p 950p 2n 60)
-Vab ab 0 pulse(0 {vdd} 1.2n 50p 50p 750p 2n 60)
-=======
 Vclkb clkb 0 pulse(0 {vdd} 1n 50p 50p 950p 2n 20)
->>>>>>> decks2
 
 * keeper tracking
 * The keeper is measured while it works: D of xkeep is pulled 0.3 V below VDD from outside after
@@ -41,12 +36,6 @@ Xpr pr pr vdd vdd sg13_lv_pmos w={mirror_width} l={mirror_length} ng=1
 Xbias_i kbias_i vref_i vdd 0 ardom_keeper_bias
 Xidle 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 clkb xidle kbias_i vref_i vdd 0 ardom_or16_lowswing_1
 
-<<<<<<< HEAD
-* VREF with 16 gates reading every cycle, as one instance
-* At ff_hot VREF falls for about 24 cycles before it settles, so it is read over 110 to 120 ns.
-Xbias_b kbias_b vref_b vdd 0 ardom_keeper_bias
-Xbusy ab 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 clkb xbusy kbias_b vref_b vdd 0 ardom_or16_lowswing_1 m=16
-=======
 .else
 
 * VREF with 16 gates reading every cycle
@@ -60,16 +49,11 @@ Cbusy xbusy 0 80f
 
 .endif
 
->>>>>>> decks2
 .control
 set num_threads=1
 save v(vdd) v(vref_i) v(kbias) v(xkeep) i(vdkeep) i(vdopen) i(vdleak) i(bnr) i(bpr)
 tran 10p 40u 0 100n
 meas tran vref_idle avg v(vref_i) from=38n to=40n
-<<<<<<< HEAD
-meas tran vref_busy min v(vref_b) from=110n to=120n
-=======
->>>>>>> decks2
 meas tran keep avg i(vdkeep) from=38u to=40u
 meas tran open avg i(vdopen) from=38u to=40u
 meas tran leak avg i(vdleak) from=38u to=40u
