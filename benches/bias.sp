@@ -1,7 +1,8 @@
 ARDOM keeper bias cell: keeper tracking, VREF and the mirror's currents
 
 * The deck runs twice. The first pass is the 40 us run for the keeper and the mirror, the second
-* holds the bias cell with 16 gates reading, alone and on a fine step, for its lowest VREF.
+* holds the bias cell with 16 gates reading, alone and on a fine step, for its lowest VREF,
+* once from power-up and once from VREF at 0 V.
 .param pass=1
 
 Vdd vdd 0 {vdd}
@@ -46,6 +47,12 @@ Vab ab 0 pulse(0 {vdd} 1.2n 50p 50p 750p 2n)
 Xbias_b kbias_b vref_b vdd 0 ardom_keeper_bias
 Xbusy ab 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 clkb_busy xbusy kbias_b vref_b vdd 0 ardom_or16_lowswing_1 m=16
 Cbusy xbusy 0 80f
+* The busy VREF has a second settled level at tt and ss, about 42% of VDD, which a start from
+* 0 V reaches; the lower of the two is the figure.
+Xbias_z kbias_z vref_z vdd 0 ardom_keeper_bias
+Xbusy_z ab 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 clkb_busy xbusy_z kbias_z vref_z vdd 0 ardom_or16_lowswing_1 m=16
+Cbusy_z xbusy_z 0 80f
+.ic v(vref_z)=0
 
 .endif
 
@@ -79,14 +86,27 @@ echo "kbias_mV = $&kbias_mV"
 * cycles earlier. At ff_hot VREF falls for about 25 cycles before it repeats.
 alterparam pass = 2
 reset
-save v(vdd) v(vref_b)
+save v(vdd) v(vref_b) v(vref_z)
 tran 10p 83n
 let supply = v(vdd)[0]
 meas tran vref_busy min v(vref_b) from=81n to=83n
 meas tran vref_last min v(vref_b) from=79n to=81n
 meas tran vref_earlier min v(vref_b) from=71n to=73n
-let vref_busy_min_pct = 100 * vref_busy / supply
-if abs(vref_last - vref_earlier) lt 0.01 * vref_last
+meas tran vref_busy_z min v(vref_z) from=81n to=83n
+meas tran vref_last_z min v(vref_z) from=79n to=81n
+meas tran vref_earlier_z min v(vref_z) from=71n to=73n
+let vref_busy_high_pct = 100 * vref_busy / supply
+let vref_busy_low_pct = 100 * vref_busy_z / supply
+let vref_busy_min_pct = (vref_busy_high_pct + vref_busy_low_pct - abs(vref_busy_high_pct - vref_busy_low_pct)) / 2
+let settled = abs(vref_last - vref_earlier) lt 0.01 * vref_last
+let settled_z = abs(vref_last_z - vref_earlier_z) lt 0.01 * vref_last_z
+if settled
+  echo "vref_busy_high_pct = $&vref_busy_high_pct"
+end
+if settled_z
+  echo "vref_busy_low_pct = $&vref_busy_low_pct"
+end
+if settled and settled_z
   echo "vref_busy_min_pct = $&vref_busy_min_pct"
 end
 rusage all

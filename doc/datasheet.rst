@@ -297,6 +297,15 @@ D stops at 48.8% of VDD, which is the swing the gate was meant to have. The gate
 is 50 ps slower there. At the idle VREF and at tt and ss, E never falls, so the
 footer stays on and D discharges fully (*Low-swing OR16*, Results).
 
+The busy VREF has a second level. When VREF starts from 0 V with the clock
+already running, the gates' E nodes stay near VSS, ``MEP`` and ``MEH`` keep
+drawing current from VREF, and VREF stays near 42% of VDD at tt and ss (41.8%
+and 41.6%) for as long as the bias bench runs, against 82.2% and 84.9% from
+power-up (``signoff sim`` of the bias bench). A read port can therefore power up
+into a state in which the gates evaluate with their footer off. The figures
+above are taken from power-up, and no figure of the gate in the second state is
+measured yet. The bias cell's busy VREF row is unmet at every corner.
+
 Comparison with the kit
 -----------------------
 

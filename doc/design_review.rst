@@ -179,9 +179,12 @@ DR10, DR11 and DR14 wait for the sizing loop and the routed read port.
        Every low-swing figure of ``ardom measure`` and of the decks is taken
        at both VREFs and prints the VREF it ran at. Those runs found that at
        ff_hot the busy VREF does not settle within the 40 ns that the bias
-       bench waited, and falls for about 24 cycles to a third of VDD, so the
-       bias bench now reads it once settled and its row is pending with that
-       figure (*OR16 datasheet*, Low-swing gate at both VREFs).
+       bench waited, and falls for about 24 cycles to a third of VDD. At tt
+       and ss a start from 0 V with the clock running holds VREF near 42% of
+       VDD, because the gates' E then stays near VSS while ``MEP`` and ``MEH``
+       draw current from VREF. The bias bench now reads VREF after 40 cycles
+       from both starts and reports the lower, and its row is pending with
+       32.7%, 41.8% and 41.6% (*OR16 datasheet*, Low-swing gate at both VREFs).
    * - DR9
      - The pending list holds the 128-input slice and the corner sweeps of the
        next release, and no release is cut while any row stands.

@@ -359,8 +359,8 @@ The bias cell has no logic. ``benches/bias.sp`` stands in for its logic and arcs
 and the command runs it at every corner on its own extraction of the bias cell and the
 low-swing gate. It prints the keeper ratio (D held 0.3 V below VDD from the bench through
 the gate's inner node D, after a precharge), VREF with one idle gate, VREF's lowest level
-with 16 gates reading every 2 ns cycle (one instance with ``m=16``, read over 110 to 120 ns,
-because at ff_hot VREF falls for about 24 cycles before it settles), and the currents of ``MPR`` and ``MNR`` at the bias
+with 16 gates reading every 2 ns cycle (one instance with ``m=16`` in a second pass, read after
+40 cycles, once from power-up and once from VREF at 0 V, the lower of the two), and the currents of ``MPR`` and ``MNR`` at the bias
 cell's KBIAS. Pulling D down kicks KBIAS through ``MK1``, and KBIAS settles on the
 replica's leakage over tens of microseconds, so the currents are read after 38 µs. The bias
 pins' capacitances and the bias cell's standby in the Liberty are compared with a second
