@@ -25,9 +25,9 @@ extract: views
 	signoff extract $(CONFIG)
 
 # the kit's nor4 and nand4, for the comparison tree
-KIT_CELLS := sg13g2_nor4_1 sg13g2_nand4_1
+EXTRACT_KIT := signoff extract $(CONFIG) sg13g2_nor4_1 sg13g2_nand4_1 --out build/kit/log --to build/kit
 kit:
-	signoff extract $(CONFIG) $(KIT_CELLS) --out build/kit/log --to build/kit
+	$(EXTRACT_KIT)
 
 # delay, energy, standby, UNA and hold at tt, ss and ff_hot, into runs/
 measure: extract kit
@@ -52,7 +52,7 @@ TIMED := scripts/timed
 test: venv
 	$(TIMED) views $(PY) -m ardom views --out build
 	$(TIMED) extract signoff extract $(CONFIG)
-	$(TIMED) extract_kit signoff extract $(CONFIG) $(KIT_CELLS) --out build/kit/log --to build/kit
+	$(TIMED) extract_kit $(EXTRACT_KIT)
 	$(TIMED) characterize $(PY) -m ardom characterize --out build
 	$(TIMED) measure $(PY) -m ardom measure --kit build/kit --record build/measure/measure.csv \
 		--kit-record build/measure/measure_kit.csv

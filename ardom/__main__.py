@@ -62,12 +62,12 @@ def run_measure(args):
     names = args.cells or list(CELLS) + [benches.KIT_TREE]
     chosen = gates(args.netlists, [name for name in names if name != benches.KIT_TREE])
     if chosen:
-        rows, _, wall = benches.measure(chosen, corners, args.out, args.jobs)
+        rows, wall = benches.measure(chosen, corners, args.out, args.jobs)
         print(benches.table(rows))
         benches.write_record(args.record, rows, f"ardom measure in {wall:.0f} s, on the netlists of "
                              "signoff extract")
     if benches.KIT_TREE in names:
-        rows, _, wall = benches.measure([benches.kit_tree(args.kit)], corners, args.out, args.jobs)
+        rows, wall = benches.measure([benches.kit_tree(args.kit)], corners, args.out, args.jobs)
         print(benches.table(rows))
         benches.write_record(args.kit_record, rows, f"ardom measure {benches.KIT_TREE} in {wall:.0f} s, "
                              "on the kit cells' netlists of signoff extract")

@@ -8,14 +8,10 @@ from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import spice
+from . import characterize, spice
 from .liberty import Corner
 
-CORNERS = {
-    "tt": Corner("tt", "tt", 1.20, 25),
-    "ss": Corner("ss", "ss", 1.08, 125),
-    "ff_hot": Corner("ff_hot", "ff", 1.32, 125),
-}
+CORNERS = {**characterize.CORNERS, "ff_hot": Corner("ff_hot", "ff", 1.32, 125)}
 
 RAMP_PS = 50
 INTO_EVALUATION_PS = 200
@@ -58,7 +54,6 @@ class Gate:
     netlist: Path
     inputs: tuple
     clock: str = "CLK"          # None for a static gate
-    output: str = "X"
     dynamic: str = "d"          # None for a static gate
     bias: Path = None           # the keeper bias cell's netlist, for the low-swing gate
     includes: tuple = ()        # netlists the gate's own netlist needs
@@ -162,8 +157,7 @@ def _instance(gate, name, inputs, clock, output, supply, bias_nets=None):
     nets.append(output)
     if gate.bias:
         nets += bias_nets
-    subckt = gate.cell
-    return f"X{name} {' '.join(nets)} {supply} 0 {subckt}"
+    return f"X{name} {' '.join(nets)} {supply} 0 {gate.cell}"
 
 
 class Deck:
@@ -224,13 +218,12 @@ class Deck:
         self.lines.append(f"Vvdd_alone vdd_alone 0 {self.vdd:.6g}")
         self.lines.append("Xbias_alone kbias_alone vref_alone vdd_alone 0 ardom_keeper_bias")
 
-    def check(self, tag, name, at_ns, high=False):
-        """Before a measured cycle: D above 90% and X below 10% of VDD (or X high, for a
-        static gate's fall)."""
+    def check(self, tag, name, at_ns):
+        """Before a measured cycle: D above 90% and X below 10% of VDD."""
         if self.gate.dynamic:
             self.measure(f"chk_{tag}_d", f"find v(x{name}.{self.gate.dynamic}) at={_ns(at_ns)}")
         self.measure(f"chk_{tag}_x", f"find v(x_{name}) at={_ns(at_ns)}")
-        self.checks.append((tag, high))
+        self.checks.append(tag)
 
     def measure(self, name, text, scale=None):
         self.control.append(f"meas tran {name} {text}")
@@ -239,10 +232,6 @@ class Deck:
         else:
             self.control.append(f"let {name}_scaled = {name} * {scale:g}")
             self.control.append(f"echo \"{name} = $&{name}_scaled\"")
-        self.expect.append(name)
-
-    def let(self, name, expression):
-        self.control += [f"let {name} = {expression}", f"echo \"{name} = $&{name}\""]
         self.expect.append(name)
 
     def tran(self, stop_ns, step_ps=STEP_PS):
@@ -265,26 +254,18 @@ class Deck:
                 raise MeasureError(f"{name}: netlist {path} is missing; run signoff extract first")
         deck = self.text()
         figures = spice.run(deck, Path(folder) / name, name, self.expect)
-        for tag, high in self.checks:
-            self._judge(figures, tag, high, Path(folder) / name / f"{name}.sp")
+        for tag in self.checks:
+            self._judge(figures, tag, Path(folder) / name / f"{name}.sp")
         return figures
 
-    def _judge(self, figures, tag, high, deck):
+    def _judge(self, figures, tag, deck):
         vdd = self.vdd
         x = figures[f"chk_{tag}_x"]
         d = figures.get(f"chk_{tag}_d")
-        if high:
-            if x < (1 - PRECHARGED_X) * vdd:
-                raise MeasureError(f"{deck}: X at {x:.3f} V before {tag}, not high")
-            return
         if (d is not None and d <= PRECHARGED_D * vdd) or x >= PRECHARGED_X * vdd:
             state = f"D at {d:.3f} V, " if d is not None else ""
             raise MeasureError(f"{deck}: not precharged before {tag} ({state}X at {x:.3f} V); "
                                "refusing to measure")
-
-
-def precharged(vdd, d, x):
-    return (d is None or d > PRECHARGED_D * vdd) and x < PRECHARGED_X * vdd
 
 
 # routines
@@ -389,7 +370,7 @@ def standby(gate, corner, folder):
     result = {}
     for state in supplies:
         late, before = figures[f"i_{state}_late"], figures[f"i_{state}_before"]
-        if abs(late - before) > SETTLED * abs(late):
+        if not within(before, late, SETTLED):
             raise MeasureError(f"{gate.cell} {corner} standby: the {state} state's current still moves "
                                f"{abs(late / before - 1):.1%} in the last tenth of {gate.standby_us:g} us")
     share = 0.0
@@ -514,13 +495,10 @@ def worse(figure, idle, busy):
 def _job(kind, gate, corner, busy, folder):
     routines = {"delay": delay, "energy": energy, "standby": standby, "una": una, "hold": hold,
                 "late_read": late_read}
-    began = time.perf_counter()
     where = Path(folder) / gate.cell / corner
     if busy:
-        where = where / "busy"
-    result = routines[kind](gate, corner, where, busy=busy) if kind in ("delay", "una", "hold") \
-        else routines[kind](gate, corner, where)
-    return kind, gate.cell, corner, busy, result, time.perf_counter() - began
+        return kind, gate.cell, corner, busy, routines[kind](gate, corner, where / "busy", busy=busy)
+    return kind, gate.cell, corner, busy, routines[kind](gate, corner, where)
 
 
 def plan(gates, corners):
@@ -543,7 +521,7 @@ COST = {"una": 10, "hold": 5, "standby": 3}
 
 def measure(gates, corners, folder, jobs=None, log=print):
     """Every figure of every gate at every corner, over the cores. Returns rows of
-    (cell, corner, figure, value) and the seconds of each job."""
+    (cell, corner, figure, value) and the seconds taken."""
     for corner in corners:
         if corner not in CORNERS:
             raise MeasureError(f"unknown corner {corner}; corners are {', '.join(CORNERS)}")
@@ -562,9 +540,8 @@ def measure(gates, corners, folder, jobs=None, log=print):
         done = [future.result() for future in futures]
     wall = time.perf_counter() - began
 
-    figures, seconds = {}, []
-    for kind, cell, corner, busy, result, spent in done:
-        seconds.append((cell, corner, kind + (" busy" if busy else ""), spent))
+    figures = {}
+    for kind, cell, corner, busy, result in done:
         for name, value in result.items():
             figures.setdefault((cell, corner), {}).setdefault(name, {})["busy" if busy else "idle"] = value
     rows = []
@@ -573,7 +550,7 @@ def measure(gates, corners, folder, jobs=None, log=print):
             for name, values in figures[(gate.cell, corner)].items():
                 rows += _report(gate, corner, name, values)
     log(f"measure: {len(work)} jobs in {wall:.1f} s on {workers} workers")
-    return rows, seconds, wall
+    return rows, wall
 
 
 TWICE = ("tpd_ps", "dyn_min_pct", "una_mV", "una_above_mV", "droop_mV", "vref_pct")

@@ -1,4 +1,3 @@
-import bisect
 import os
 import re
 from pathlib import Path
@@ -7,6 +6,7 @@ import pytest
 from liberty.parser import parse_liberty
 
 from ardom import benches
+from ardom.verilog import _lookup
 
 from conftest import ROOT
 
@@ -21,36 +21,6 @@ LOAD_PF = benches.LOAD_FF * 1e-3
 # We allow 15% for the real edge between the cells and for our extraction against the kit's,
 # which still fails a factor of 2 or a swapped edge.
 TOLERANCE = 0.15
-
-
-# table lookup
-
-def _segment(axis, point):
-    index = min(max(bisect.bisect_right(axis, point) - 1, 0), len(axis) - 2)
-    return index, (point - axis[index]) / (axis[index + 1] - axis[index])
-
-
-def interpolate(slews, loads, values, slew, load):
-    """Bilinear in (input slew, load), extended linearly past the table's edges."""
-    row, down = _segment(slews, slew)
-    column, across = _segment(loads, load)
-    return ((1 - down) * (1 - across) * values[row][column]
-            + (1 - down) * across * values[row][column + 1]
-            + down * (1 - across) * values[row + 1][column]
-            + down * across * values[row + 1][column + 1])
-
-
-def _numbers(text):
-    return [float(value) for value in text.split(",")]
-
-
-def _table(timing, kind):
-    group = timing.get_groups(kind)[0]
-    slews = _numbers(group["index_1"][0].value)
-    loads = _numbers(group["index_2"][0].value)
-    values = [_numbers(row.value) for row in group["values"]]
-    assert len(values) == len(slews) and all(len(row) == len(loads) for row in values), kind
-    return slews, loads, values
 
 
 # kit Liberty
@@ -110,26 +80,15 @@ def liberty_tree(cells):
         for pin in ("A", "D"):
             load = float(_pin(nand, pin)[f"{first}_capacitance"])
             arc = _arc(nor, pin)
-            middle = interpolate(*_table(arc, f"cell_{first}"), INPUT_SLEW_NS, load)
-            slew = interpolate(*_table(arc, f"{first}_transition"), INPUT_SLEW_NS, load)
-            last = interpolate(*_table(_arc(nand, pin), f"cell_{second}"), slew, LOAD_PF)
+            middle = _lookup(arc, f"cell_{first}", INPUT_SLEW_NS, load)
+            slew = _lookup(arc, f"{first}_transition", INPUT_SLEW_NS, load)
+            last = _lookup(_arc(nand, pin), f"cell_{second}", slew, LOAD_PF)
             paths.append((middle + last) * 1e3)
         delays[edge] = max(paths)
     return delays
 
 
 # tests
-
-def test_interpolation_returns_corners_and_the_midpoint():
-    slews, loads = [0.02, 0.1, 0.3], [0.001, 0.01, 0.1]
-    values = [[0.11, 0.17, 0.53], [0.13, 0.21, 0.61], [0.19, 0.29, 0.83]]
-    for row, slew in enumerate(slews):
-        for column, load in enumerate(loads):
-            assert interpolate(slews, loads, values, slew, load) == values[row][column]
-
-    square = [[0.1, 0.3], [0.2, 0.6]]
-    assert interpolate([0.0, 1.0], [0.0, 2.0], square, 0.5, 1.0) == pytest.approx(0.3, rel=1e-12)
-
 
 def test_kit_tree_delay_agrees_with_kit_liberty(tmp_path):
     for name in (NOR, NAND):
