@@ -5,7 +5,7 @@ VENV := .venv
 PY := $(VENV)/bin/python
 CONFIG := signoff/ardom.toml
 
-.PHONY: all venv views extract kit lib measure update test signoff clean
+.PHONY: all venv views extract kit lib measure measure-rc update test signoff clean
 
 all: lib
 	@echo "comparison with the kit's OR tree: not measured yet (signoff/pending, plan:kit_compare)"
@@ -32,6 +32,10 @@ kit:
 # delay, energy, standby, UNA and hold at tt, ss and ff_hot, into runs/
 measure: extract kit
 	$(PY) -m ardom measure --kit build/kit
+
+# the delays at tt and ss on a resistive extraction of its own, into runs/measure_rc.csv
+measure-rc: views
+	$(PY) -m ardom measure --parasitics rc
 
 # Liberty at tt and ss and the Verilog models, from the extracted netlists
 lib: extract

@@ -1,4 +1,5 @@
 import argparse
+import subprocess
 import sys
 from pathlib import Path
 
@@ -32,10 +33,12 @@ def main(argv=None):
                          help="repeat for more corners (default: tt, ss and ff_hot)")
     measure.add_argument("--netlists", default="build/extracted")
     measure.add_argument("--out", default="build/measure", help="run folders")
-    measure.add_argument("--record", default="runs/measure.csv")
+    measure.add_argument("--record", help="default runs/measure.csv, or runs/measure_rc.csv with --parasitics rc")
     measure.add_argument("--kit", default="build/kit", help="the kit's extracted nor4 and nand4")
     measure.add_argument("--kit-record", default="runs/measure_kit.csv")
     measure.add_argument("--jobs", type=int, default=None, help="ngspice runs at once (default: every core)")
+    measure.add_argument("--parasitics", choices=["c", "rc"], default="c",
+                         help="rc: extract with resistance into build/measure_rc and measure the delays there")
     measure.add_argument("cells", nargs="*", help="gates, and kit_or16_tree for the kit's tree (default: all)")
     commands.add_parser("crosscheck", add_help=False,
                         help="hold the figures of ardom measure against signoff's decks")
@@ -57,20 +60,47 @@ def main(argv=None):
     return 0
 
 
+RC_FOLDER = Path("build/measure_rc")
+RC_RECORD = "runs/measure_rc.csv"
+CONFIG = "signoff/ardom.toml"
+
+
 def run_measure(args):
+    if args.parasitics == "rc":
+        return run_measure_rc(args)
     corners = args.corner or list(benches.CORNERS)
     names = args.cells or list(CELLS) + [benches.KIT_TREE]
     chosen = gates(args.netlists, [name for name in names if name != benches.KIT_TREE])
     if chosen:
         rows, wall = benches.measure(chosen, corners, args.out, args.jobs)
         print(benches.table(rows))
-        benches.write_record(args.record, rows, f"ardom measure in {wall:.0f} s, on the netlists of "
-                             "signoff extract")
+        benches.write_record(args.record or "runs/measure.csv", rows,
+                             f"ardom measure in {wall:.0f} s, on the netlists of signoff extract")
     if benches.KIT_TREE in names:
         rows, wall = benches.measure([benches.kit_tree(args.kit)], corners, args.out, args.jobs)
         print(benches.table(rows))
         benches.write_record(args.kit_record, rows, f"ardom measure {benches.KIT_TREE} in {wall:.0f} s, "
                              "on the kit cells' netlists of signoff extract")
+
+
+def run_measure_rc(args):
+    """The delays at tt and ss on netlists extracted with resistance, in a run folder of their own."""
+    corners = args.corner or ["tt", "ss"]
+    names = [name for name in args.cells or list(CELLS) if name != benches.KIT_TREE]
+    netlists = RC_FOLDER / "extracted"
+    extract = ["signoff", "extract", CONFIG, "-D", "parasitics=rc", "--out", str(RC_FOLDER / "log"),
+               "--to", str(netlists)]
+    try:
+        status = subprocess.run(extract).returncode
+    except OSError as error:
+        raise benches.MeasureError(f"{' '.join(extract)} can't run ({error.strerror})") from None
+    if status != 0:
+        raise benches.MeasureError(f"{' '.join(extract)} exited with status {status}")
+    chosen = gates(netlists, names)
+    rows, wall = benches.measure(chosen, corners, RC_FOLDER / "runs", args.jobs, kinds=benches.DELAYS)
+    print(benches.table(rows))
+    benches.write_record(args.record or RC_RECORD, rows, f"ardom measure --parasitics rc in {wall:.0f} s, "
+                         "on the netlists of signoff extract -D parasitics=rc")
 
 
 if __name__ == "__main__":

@@ -1,5 +1,6 @@
 """ARDOM's own measurements of the gates, on the netlists that signoff extract wrote."""
 
+import bisect
 import csv
 import math
 import os
@@ -31,8 +32,13 @@ UNA_EDGE_PS = 20
 UNA_TOLERANCE_V = 0.005
 UNA_LOW_FRACTION = 0.05      # the search's lower bound, as a fraction of VDD
 HOLD_NS = 100
-DELAY_HIGH_NS = 4            # the diode-footed gate takes about 1 ns at tt and 2 ns at ss
-DELAY_PERIOD_NS = 6
+TRAIN_READS = 8
+TRAIN_SETTLED = 0.01         # a read within this of the one before has settled
+BUSY_TRAIN_STEP_PS = 5       # 56 cycles at 2 ps take two minutes; at tt 5 ps reads 0.2 ps slower
+LONG_HIGH_NS = 4             # the diode-footed gate takes about 1 ns at tt and 2 ns at ss
+STATIC_PERIOD_NS = 6
+RECORD = "train.txt"
+FALL_NS = PERIOD_NS / 2 + RAMP_PS * 5e-4     # CLK's falling 50% point after its rise starts
 UNA_STEP_PS = 10
 SETTLED = 0.02               # the standby current's last two tenths of a run may differ by this
 
@@ -201,14 +207,7 @@ class Deck:
 
     def _reads(self, vdd, cycles=64):
         """A0 of the busy gates: rising 200 ps into every evaluation, falling with CLK."""
-        edge = RAMP_PS * 1e-3
-        points = ["0 0"]
-        for cycle in range(cycles):
-            start = rise_of(cycle) + INTO_EVALUATION_PS * 1e-3
-            fall = rise_of(cycle) + PERIOD_NS / 2
-            points += [f"{_ns(start)} 0", f"{_ns(start + edge)} {vdd:.6g}",
-                       f"{_ns(fall)} {vdd:.6g}", f"{_ns(fall + edge)} 0"]
-        return f"pwl({' '.join(points)})"
+        return _pulses(vdd, range(cycles))
 
     def source(self, name, node, waveform):
         self.lines.append(f"V{name} {node} 0 {waveform}")
@@ -233,6 +232,12 @@ class Deck:
             self.control.append(f"let {name}_scaled = {name} * {scale:g}")
             self.control.append(f"echo \"{name} = $&{name}_scaled\"")
         self.expect.append(name)
+
+    def record(self, vectors):
+        """VECTORS written by wrdata after the run, with the count of points they must hold."""
+        self.control += ["set wr_singlescale", "set wr_vecnames", f"wrdata {RECORD} {' '.join(vectors)}",
+                         "let points = length(time)", 'echo "points = $&points"']
+        self.expect.append("points")
 
     def tran(self, stop_ns, step_ps=STEP_PS):
         self.control.insert(0, f"tran 1p {_ns(stop_ns)} 0 {step_ps:g}p")
@@ -270,50 +275,307 @@ class Deck:
 
 # routines
 
-def delay(gate, corner, folder, busy=False):
-    """A0 and then A15 read in two cycles, each rising 200 ps into evaluation and falling with
-    CLK, which stays high for 4 ns here; the lowest D over the first nanosecond of A0's read
-    and the lowest VREF over both. A static gate gives both edges, each the slower of its
-    two inputs."""
-    deck = Deck(gate, corner, f"delay{' busy' if busy else ''}")
+def _pulses(vdd, cycles):
+    """An input that rises 200 ps into the evaluation of each of CYCLES and falls with CLK."""
+    edge = RAMP_PS * 1e-3
+    points = ["0 0"]
+    for cycle in cycles:
+        start = rise_of(cycle) + INTO_EVALUATION_PS * 1e-3
+        fall = rise_of(cycle) + PERIOD_NS / 2
+        points += [f"{_ns(start)} 0", f"{_ns(start + edge)} {vdd:.6g}",
+                   f"{_ns(fall)} {vdd:.6g}", f"{_ns(fall + edge)} 0"]
+    return f"pwl({' '.join(points)})"
+
+
+class Waves:
+    """Vectors of a train record, in ns and V."""
+
+    def __init__(self, columns):
+        self.time = [value * 1e9 for value in columns.pop("time")]
+        self.columns = columns
+
+    def _values(self, vector):
+        if vector not in self.columns:
+            raise MeasureError(f"the train record holds no {vector}")
+        return self.columns[vector]
+
+    def at(self, vector, when):
+        values = self._values(vector)
+        index = bisect.bisect_left(self.time, when)
+        if index == 0 or index == len(self.time):
+            raise MeasureError(f"{when:g} ns lies outside the train record")
+        before, after = self.time[index - 1], self.time[index]
+        share = (when - before) / (after - before)
+        return values[index - 1] + share * (values[index] - values[index - 1])
+
+    def rising(self, vector, level, start, stop):
+        """The first time after START and no later than STOP at which VECTOR rises through LEVEL."""
+        values = self._values(vector)
+        first = bisect.bisect_right(self.time, start)
+        last = bisect.bisect_right(self.time, stop)
+        for index in range(max(first, 1), min(last + 1, len(self.time))):
+            low, high = values[index - 1], values[index]
+            if low < level <= high:
+                before, after = self.time[index - 1], self.time[index]
+                when = before + (level - low) / (high - low) * (after - before)
+                if when > stop:
+                    return None
+                if when > start:
+                    return when
+        return None
+
+    def lowest(self, vector, start, stop):
+        return self._extreme(vector, start, stop, min)
+
+    def highest(self, vector, start, stop):
+        return self._extreme(vector, start, stop, max)
+
+    def _extreme(self, vector, start, stop, pick):
+        values = self._values(vector)
+        first = bisect.bisect_left(self.time, start)
+        last = bisect.bisect_right(self.time, stop)
+        inside = values[first:last] + [self.at(vector, start), self.at(vector, stop)]
+        return pick(inside)
+
+
+def read_record(path, deck, points):
+    """The columns that wrdata wrote, which must hold POINTS rows of numbers."""
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except OSError:
+        raise MeasureError(f"{deck}: the train record {path} is missing") from None
+    names = lines[0].split() if lines else []
+    if names[:1] != ["time"] or len(names) < 2:
+        raise MeasureError(f"{deck}: {path}:1: the header is not time and the vectors")
+    columns = [[] for _ in names]
+    for number, line in enumerate(lines[1:], start=2):
+        words = line.split()
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            values = []
+        if len(values) != len(names) or not all(math.isfinite(value) for value in values):
+            raise MeasureError(f"{deck}: {path}:{number}: '{line.strip()}' is not a row of {len(names)} numbers")
+        if columns[0] and values[0] <= columns[0][-1]:
+            raise MeasureError(f"{deck}: {path}:{number}: time {values[0]:g} does not follow {columns[0][-1]:g}")
+        for column, value in zip(columns, values):
+            column.append(value)
+    if len(columns[0]) != points:
+        raise MeasureError(f"{deck}: {path}: {len(columns[0])} rows where ngspice wrote {points:g}")
+    return Waves(dict(zip(names, columns)))
+
+
+@dataclass(frozen=True)
+class Read:
+    """One read: the delay, or None when X stays under half of VDD until CLK's falling 50% point,
+    and X's level there in percent of VDD."""
+    delay_ps: float
+    x_pct: float
+
+
+@dataclass(frozen=True)
+class Train:
+    """A train of reads, up to its settled read or to the first read that did not evaluate."""
+    reads: int
+    first_ps: float = None
+    settled_ps: float = None
+    x_pct: float = None         # X at CLK's fall in the read that did not evaluate
+
+    @property
+    def delay_ps(self):
+        return max(self.first_ps, self.settled_ps)
+
+
+def settle(delays, what):
+    """The train's first and settled reads, where a read is settled once it lies within 1% of
+    the one before, or the first read that did not evaluate. A train that does not settle fails."""
+    for index, read in enumerate(delays):
+        if read.delay_ps is None:
+            return Train(index + 1, x_pct=read.x_pct)
+        if index and within(read.delay_ps, delays[index - 1].delay_ps, TRAIN_SETTLED):
+            return Train(index + 1, delays[0].delay_ps, read.delay_ps)
+    listed = ", ".join(f"{read.delay_ps:.1f}" for read in delays)
+    raise MeasureError(f"{what}: no read lies within {TRAIN_SETTLED:.0%} of the one before in "
+                       f"{len(delays)} reads ({listed} ps)")
+
+
+def train_figures(trains):
+    """The delay figures over the trains of both pins: tpd_ps is the worse of the first and the
+    settled read. Where a train ended at a read that did not evaluate, only X's level is given."""
+    ended = [train.x_pct for train in trains if train.x_pct is not None]
+    if ended:
+        return {"tpd_x_pct": min(ended)}
+    return {"tpd_ps": max(train.delay_ps for train in trains),
+            "tpd_first_ps": max(train.first_ps for train in trains),
+            "tpd_settled_ps": max(train.settled_ps for train in trains)}
+
+
+def _read(waves, vdd, node, copy, rise, fall, what, dynamic):
+    """The read whose CLK starts to rise at RISE, judged at CLK's falling 50% point FALL. It must
+    start precharged."""
+    x_node = f"v(x_{copy})"
+    x = waves.at(x_node, rise)
+    d = waves.at(f"v(x{copy}.{dynamic})", rise) if dynamic else None
+    if (d is not None and d <= PRECHARGED_D * vdd) or x >= PRECHARGED_X * vdd:
+        state = f"D at {d:.3f} V, " if d is not None else ""
+        raise MeasureError(f"{what}: not precharged before the read at {rise:g} ns ({state}X at {x:.3f} V); "
+                           "refusing to measure")
+    half = vdd / 2
+    start = waves.rising(f"v({node})", half, rise, fall)
+    if start is None:
+        raise MeasureError(f"{what}: the input {node} does not rise in the read at {rise:g} ns")
+    end = waves.rising(x_node, half, rise, fall)
+    level = 100 * waves.at(x_node, fall) / vdd
+    return Read(None if end is None else (end - start) * 1e3, level)
+
+
+@dataclass
+class TrainRun:
+    """The reads of a train deck: for each pin its input node, its copy and its cycles."""
+    deck: Path
+    waves: Waves
+    vdd: float
+    reads: dict
+    busy: bool
+
+    def delays(self, pin, dynamic):
+        node, copy, cycles = self.reads[pin]
+        return [_read(self.waves, self.vdd, node, copy, rise_of(cycle), rise_of(cycle) + FALL_NS,
+                      f"{self.deck} {pin}", dynamic) for cycle in cycles]
+
+    @property
+    def window(self):
+        cycles = [cycle for _, _, span in self.reads.values() for cycle in span]
+        return min(cycles), max(cycles) + 1
+
+
+def run_trains(gate, corner, folder, busy=False):
+    """A0 and A15 each read in a train on consecutive 2 ns cycles. Idle, each pin has a copy of
+    its own, read from the first cycle. Busy, one copy beside 15 gates that read every cycle reads
+    A0 through 40 warm-up cycles and a train, then A15 in a train."""
+    deck = Deck(gate, corner, f"train{' busy' if busy else ''}")
     vdd = deck.vdd
-    first = rise_of(WARM_CYCLES if busy else 0)
-    reads = [first + index * DELAY_PERIOD_NS for index in range(2)]
+    pins = (gate.inputs[0], gate.inputs[-1])
+    deck.source("clk", "clk", _clock(vdd))
+    if busy:
+        warm = SETTLE_CYCLES
+        last = range(warm + TRAIN_READS, warm + 2 * TRAIN_READS)
+        deck.source("in_first", "in_first", _pulses(vdd, range(warm + TRAIN_READS)))
+        deck.source("in_last", "in_last", _pulses(vdd, last))
+        deck.copy("dut", {pins[0]: "in_first", pins[1]: "in_last"}, busy=True)
+        reads = {pins[0]: ("in_first", "dut", range(warm, warm + TRAIN_READS)), pins[1]: ("in_last", "dut", last)}
+    else:
+        reads = {}
+        for pin in pins:
+            node, copy = f"in_{pin.lower()}", pin.lower()
+            deck.source(node, node, _pulses(vdd, range(TRAIN_READS)))
+            deck.copy(copy, {pin: node})
+            reads[pin] = (node, copy, range(TRAIN_READS))
+
+    vectors = [f"v({node})" for node, _, _ in reads.values()]
+    for copy in sorted({copy for _, copy, _ in reads.values()}):
+        vectors += [f"v(x_{copy})", f"v(x{copy}.{gate.dynamic})"]
+        if gate.bias:
+            vectors += [f"v(vref_{copy})", f"v(kbias_{copy})"]
+    deck.record(vectors)
+    stop = max(cycle for _, _, span in reads.values() for cycle in span) + 1
+    deck.tran(rise_of(stop), step_ps=BUSY_TRAIN_STEP_PS if busy else STEP_PS)
+    name = f"delay{'_busy' if busy else ''}"
+    figures = deck.run(folder, name)
+    where = Path(folder) / name / f"{name}.sp"
+    waves = read_record(Path(folder) / name / RECORD, where, figures["points"])
+    return TrainRun(where, waves, vdd, reads, busy)
+
+
+def delay(gate, corner, folder, busy=False):
+    """The delay figures of the trains. The low-swing gate also gives its lowest D over the
+    measured reads, its lowest VREF, and when busy its highest VREF and KBIAS."""
+    if not gate.clock:
+        return static_delay(gate, corner, folder)
+    run = run_trains(gate, corner, folder, busy)
+    trains = [settle(run.delays(pin, gate.dynamic), f"{run.deck} {pin} train") for pin in run.reads]
+    result = train_figures(trains)
+    if gate.bias:
+        result.update(_bias_figures(gate, run))
+    return result
+
+
+def _bias_figures(gate, run):
+    waves, vdd = run.waves, run.vdd
+    first, stop = run.window
+    window = (rise_of(first), rise_of(stop))
+    copies = sorted({copy for _, copy, _ in run.reads.values()})
+    if run.busy:
+        floor = waves.lowest("v(vref_dut)", rise_of(first - 1), rise_of(first))
+        before = waves.lowest("v(vref_dut)", rise_of(first - 5), rise_of(first - 4))
+        if not within(floor, before, SETTLED_VREF):
+            raise MeasureError(f"{run.deck}: VREF's lowest level still moves from {before:.3f} V to {floor:.3f} V "
+                               f"over the last four of {first} warm-up cycles")
+    dips = [waves.lowest(f"v(x{copy}.{gate.dynamic})", rise_of(cycle), rise_of(cycle) + PERIOD_NS / 2)
+            for _, copy, cycles in run.reads.values() for cycle in cycles]
+    result = {"dyn_min_pct": 100 * min(dips) / vdd,
+              "vref_pct": 100 * min(waves.lowest(f"v(vref_{copy})", *window) for copy in copies) / vdd}
+    if run.busy:
+        result["vref_top_pct"] = 100 * waves.highest("v(vref_dut)", *window) / vdd
+        result["kbias_top_pct"] = 100 * waves.highest("v(kbias_dut)", *window) / vdd
+    return result
+
+
+def long_delay(gate, corner, folder):
+    """A0 and A15 each read once from a precharge on a copy of its own, with CLK high for 4 ns,
+    for a gate too slow for the cycle. Never reported as tpd_ps."""
+    deck = Deck(gate, corner, "long delay")
+    vdd = deck.vdd
+    pins = (gate.inputs[0], gate.inputs[-1])
+    rise, fall = 1.0, 1.0 + LONG_HIGH_NS
+    deck.source("clk", "clk", _ramp(rise, vdd, fall))
+    reads = {}
+    for pin in pins:
+        node, copy = f"in_{pin.lower()}", pin.lower()
+        deck.source(node, node, _ramp(rise + INTO_EVALUATION_PS * 1e-3, vdd, fall))
+        deck.copy(copy, {pin: node})
+        reads[pin] = (node, copy)
+    vectors = []
+    for node, copy in reads.values():
+        vectors += [f"v({node})", f"v(x_{copy})", f"v(x{copy}.{gate.dynamic})"]
+    deck.record(vectors)
+    deck.tran(fall + 0.2)
+    figures = deck.run(folder, "long_delay")
+    where = Path(folder) / "long_delay" / "long_delay.sp"
+    waves = read_record(Path(folder) / "long_delay" / RECORD, where, figures["points"])
+    found = [_read(waves, vdd, node, copy, rise, fall + RAMP_PS * 5e-4, f"{where} {pin}", gate.dynamic)
+             for pin, (node, copy) in reads.items()]
+    if any(read.delay_ps is None for read in found):
+        return {"tpd_long_x_pct": min(read.x_pct for read in found if read.delay_ps is None)}
+    return {"tpd_long_ps": max(read.delay_ps for read in found)}
+
+
+def static_delay(gate, corner, folder):
+    """A static gate: A0 and then A15 read in two windows of 6 ns, each input high for 4 ns.
+    Both edges of X, each the slower of its two inputs."""
+    deck = Deck(gate, corner, "delay")
+    vdd = deck.vdd
+    reads = [1.0 + index * STATIC_PERIOD_NS for index in range(2)]
     pins = (gate.inputs[0], gate.inputs[-1])
     sources = {}
     for pin, read in zip(pins, reads):
         node = f"in_{pin.lower()}"
-        deck.source(node, node, _ramp(read + INTO_EVALUATION_PS * 1e-3, vdd, read + DELAY_HIGH_NS))
+        deck.source(node, node, _ramp(read + INTO_EVALUATION_PS * 1e-3, vdd, read + LONG_HIGH_NS))
         sources[pin] = node
-    if gate.clock:
-        deck.source("clk", "clk", _clock(vdd, start=first, high=DELAY_HIGH_NS, period=DELAY_PERIOD_NS))
-    deck.copy("dut", sources, busy=busy)
-    _busy_check(deck, busy, first)
+    deck.copy("dut", sources)
     half = vdd / 2
     for pin, read in zip(pins, reads):
         deck.check(pin.lower(), "dut", read)
         node = sources[pin]
         deck.measure(f"rise_{pin.lower()}", f"trig v({node}) val={half:.6g} rise=1 targ v(x_dut) "
                      f"val={half:.6g} td={_ns(read)} rise=1", 1e12)
-        if not gate.clock:
-            deck.measure(f"fall_{pin.lower()}", f"trig v({node}) val={half:.6g} fall=1 targ v(x_dut) "
-                         f"val={half:.6g} td={_ns(read + DELAY_HIGH_NS)} fall=1", 1e12)
-    stop = reads[-1] + DELAY_PERIOD_NS
-    if gate.bias:
-        deck.measure("dmin", f"min v(xdut.{gate.dynamic}) from={_ns(first)} to={_ns(first + PERIOD_NS / 2)}",
-                     100 / vdd)
-        deck.measure("vref", f"min v(vref_dut) from={_ns(first)} to={_ns(stop)}", 100 / vdd)
-    deck.tran(stop)
-    figures = deck.run(folder, f"delay{'_busy' if busy else ''}")
-    _judge_busy(figures, busy, "delay")
-    result = {"tpd_ps": max(figures[f"rise_{pin.lower()}"] for pin in pins)}
-    if not gate.clock:
-        result = {"tpd_rise_ps": result["tpd_ps"],
-                  "tpd_fall_ps": max(figures[f"fall_{pin.lower()}"] for pin in pins)}
-    if gate.bias:
-        result["dyn_min_pct"] = figures["dmin"]
-        result["vref_pct"] = figures["vref"]
-    return result
+        deck.measure(f"fall_{pin.lower()}", f"trig v({node}) val={half:.6g} fall=1 targ v(x_dut) "
+                     f"val={half:.6g} td={_ns(read + LONG_HIGH_NS)} fall=1", 1e12)
+    deck.tran(reads[-1] + STATIC_PERIOD_NS)
+    figures = deck.run(folder, "delay")
+    return {"tpd_rise_ps": max(figures[f"rise_{pin.lower()}"] for pin in pins),
+            "tpd_fall_ps": max(figures[f"fall_{pin.lower()}"] for pin in pins)}
 
 
 def energy(gate, corner, folder):
@@ -419,12 +681,9 @@ def una(gate, corner, folder, busy=False):
     from scipy.optimize import brentq
 
     vdd = CORNERS[corner].vdd
-    seen = {}
 
     def difference(amplitude):
-        value, vref = una_point(gate, corner, folder, amplitude, busy)
-        seen[amplitude] = vref
-        return value
+        return una_point(gate, corner, folder, amplitude, busy)[0]
 
     low, high = UNA_LOW_FRACTION * vdd, vdd
     if difference(low) >= 0:
@@ -434,8 +693,6 @@ def una(gate, corner, folder, busy=False):
         result = {"una_above_mV": high * 1e3}
     else:
         result = {"una_mV": brentq(difference, low, high, xtol=UNA_TOLERANCE_V) * 1e3}
-    if gate.bias:
-        result["vref_pct"] = min(v for v in seen.values())
     return result
 
 
@@ -455,10 +712,7 @@ def hold(gate, corner, folder, busy=False):
     deck.tran(first + HOLD_NS + 0.1, step_ps=50)
     figures = deck.run(folder, f"hold{'_busy' if busy else ''}")
     _judge_busy(figures, busy, "hold")
-    result = {"droop_mV": figures["xmax"]}
-    if gate.bias:
-        result["vref_pct"] = figures["vref"]
-    return result
+    return {"droop_mV": figures["xmax"]}
 
 
 def late_read(gate, corner, folder):
@@ -483,7 +737,7 @@ def late_read(gate, corner, folder):
 # the worse of the two VREFs
 
 def worse(figure, idle, busy):
-    if figure == "una_mV":
+    if figure in ("una_mV", "tpd_x_pct"):
         return min(idle, busy)
     if figure == "dyn_min_pct":
         return idle if abs(idle - 50) >= abs(busy - 50) else busy
@@ -493,50 +747,55 @@ def worse(figure, idle, busy):
 # a gate at a corner
 
 def _job(kind, gate, corner, busy, folder):
-    routines = {"delay": delay, "energy": energy, "standby": standby, "una": una, "hold": hold,
-                "late_read": late_read}
+    routines = {"delay": delay, "long_delay": long_delay, "energy": energy, "standby": standby, "una": una,
+                "hold": hold, "late_read": late_read}
     where = Path(folder) / gate.cell / corner
     if busy:
         return kind, gate.cell, corner, busy, routines[kind](gate, corner, where / "busy", busy=busy)
     return kind, gate.cell, corner, busy, routines[kind](gate, corner, where)
 
 
-def plan(gates, corners):
+DELAYS = ("delay", "long_delay")
+
+
+def plan(gates, corners, kinds=None):
     jobs = []
     for gate in gates:
         for corner in corners:
-            kinds = ["delay", "standby"]
+            routines = ["delay", "standby"]
             if gate.clock:
-                kinds += ["energy", "una", "hold"]
+                routines += ["long_delay", "energy", "una", "hold"]
             if gate.style == "diode":
-                kinds.append("late_read")
-            jobs += [(kind, gate, corner, False) for kind in kinds]
+                routines.append("late_read")
+            jobs += [(kind, gate, corner, False) for kind in routines]
             if gate.bias:
                 jobs += [(kind, gate, corner, True) for kind in ("delay", "una", "hold")]
-    return jobs
+    return [job for job in jobs if kinds is None or job[0] in kinds]
 
 
-COST = {"una": 10, "hold": 5, "standby": 3}
+# the busy delay train runs from power-up, the other busy runs from the settled VREF
+COST = {"delay": 12, "una": 10, "hold": 5, "standby": 3}
 
 
-def measure(gates, corners, folder, jobs=None, log=print):
-    """Every figure of every gate at every corner, over the cores. Returns rows of
-    (cell, corner, figure, value) and the seconds taken."""
+def measure(gates, corners, folder, jobs=None, log=print, kinds=None):
+    """Every figure of every gate at every corner, or those of KINDS, over the cores. Returns
+    rows of (cell, corner, figure, value) and the seconds taken."""
     for corner in corners:
         if corner not in CORNERS:
             raise MeasureError(f"unknown corner {corner}; corners are {', '.join(CORNERS)}")
-    work = plan(gates, corners)
+    work = plan(gates, corners, kinds)
     work.sort(key=lambda job: -COST.get(job[0], 1) * (4 if job[3] else 1))
     workers = jobs or len(os.sched_getaffinity(0)) or 1
     began = time.perf_counter()
     with ProcessPoolExecutor(max_workers=workers) as pool:
+        futures = [pool.submit(_job, *job, folder) for job in work if job[3] and job[0] == "delay"]
         settling = {(gate.cell, corner): pool.submit(settled_busy, gate, corner,
                                                      Path(folder) / gate.cell / corner / "busy" / "settle")
-                    for gate in gates if gate.bias for corner in corners}
-        futures = [pool.submit(_job, *job, folder) for job in work if not job[3]]
+                    for kind, gate, corner, busy in work if busy and kind == "hold"}
+        futures += [pool.submit(_job, *job, folder) for job in work if not job[3]]
         settled = {key: future.result() for key, future in settling.items()}
         futures += [pool.submit(_job, kind, gate, corner, settled[(gate.cell, corner)], folder)
-                    for kind, gate, corner, busy in work if busy]
+                    for kind, gate, corner, busy in work if busy and kind != "delay"]
         done = [future.result() for future in futures]
     wall = time.perf_counter() - began
 
@@ -547,30 +806,42 @@ def measure(gates, corners, folder, jobs=None, log=print):
     rows = []
     for gate in gates:
         for corner in corners:
-            for name, values in figures[(gate.cell, corner)].items():
-                rows += _report(gate, corner, name, values)
+            rows += _report(gate, corner, figures[(gate.cell, corner)])
     log(f"measure: {len(work)} jobs in {wall:.1f} s on {workers} workers")
     return rows, wall
 
 
-TWICE = ("tpd_ps", "dyn_min_pct", "una_mV", "una_above_mV", "droop_mV", "vref_pct")
+TWICE = ("tpd_ps", "tpd_first_ps", "tpd_settled_ps", "dyn_min_pct", "una_mV", "una_above_mV", "droop_mV",
+         "vref_pct")
+NO_DELAY = ("tpd_ps", "tpd_first_ps", "tpd_settled_ps")
+BUSY_ONLY = ("vref_top_pct", "kbias_top_pct")
 
 
-def _report(gate, corner, name, values):
-    """The figure, and for the low-swing gate its value at each VREF."""
-    if gate.bias and name in TWICE and len(values) != 2:
-        raise MeasureError(f"{gate.cell} {corner}: {name} was measured at the {' '.join(values)} VREF only")
-    if "busy" not in values:
+def _report(gate, corner, figures):
+    """Rows of one gate at one corner. The low-swing gate's figures measured at both VREFs are
+    given at each and as the worse of the two; where a train at either VREF ended at a read that
+    did not evaluate, X's level stands for the delays."""
+    rows = []
+    ended = "tpd_x_pct" in figures
+    for name, values in figures.items():
+        if not gate.bias or name in BUSY_ONLY or (set(values) == {"idle"} and name not in TWICE + ("tpd_x_pct",)):
+            rows += [(gate.cell, corner, name, value) for value in values.values()]
+            continue
         if name == "vref_pct":
-            return [(gate.cell, corner, "vref_idle_pct", values["idle"])]
-        return [(gate.cell, corner, name, values["idle"])]
-    stem, unit = name.rsplit("_", 1)
-    if name == "vref_pct":
-        return [(gate.cell, corner, "vref_idle_pct", values["idle"]),
-                (gate.cell, corner, "vref_busy_pct", values["busy"])]
-    return [(gate.cell, corner, name, worse(name, values["idle"], values["busy"])),
-            (gate.cell, corner, f"{stem}_idle_{unit}", values["idle"]),
-            (gate.cell, corner, f"{stem}_busy_{unit}", values["busy"])]
+            if len(values) != 2:
+                raise MeasureError(f"{gate.cell} {corner}: VREF was measured at the {' '.join(values)} VREF only")
+            rows += [(gate.cell, corner, "vref_idle_pct", values["idle"]),
+                     (gate.cell, corner, "vref_busy_pct", values["busy"])]
+            continue
+        stem, unit = name.rsplit("_", 1)
+        if len(values) == 2:
+            rows.append((gate.cell, corner, name, worse(name, values["idle"], values["busy"])))
+        elif name == "tpd_x_pct":
+            rows.append((gate.cell, corner, name, *values.values()))
+        elif not (ended and name in NO_DELAY):
+            raise MeasureError(f"{gate.cell} {corner}: {name} was measured at the {' '.join(values)} VREF only")
+        rows += [(gate.cell, corner, f"{stem}_{state}_{unit}", value) for state, value in values.items()]
+    return rows
 
 
 UNITS = {"ps": "ps", "fJ": "fJ", "nW": "nW", "mV": "mV", "pct": "%"}
@@ -589,7 +860,8 @@ def write_record(path, rows, command):
             writer.writerow([cell, corner, figure, f"{value:.6g}", UNITS[figure.rsplit("_", 1)[1]]])
 
 
-TABLE = (("tpd_ps", "tpd ps"), ("tpd_rise_ps", "rise ps"), ("tpd_fall_ps", "fall ps"),
+TABLE = (("tpd_ps", "tpd ps"), ("tpd_first_ps", "first ps"), ("tpd_settled_ps", "settled ps"),
+         ("tpd_long_ps", "long ps"), ("tpd_rise_ps", "rise ps"), ("tpd_fall_ps", "fall ps"),
          ("eval_fJ", "eval fJ"), ("idle_fJ", "idle fJ"), ("standby_nW", "standby nW"),
          ("una_mV", "UNA mV"), ("una_above_mV", "UNA above"), ("droop_mV", "droop mV"), ("dyn_min_pct", "D min %"),
          ("late_x_mV", "late X mV"))
@@ -599,10 +871,19 @@ def table(rows):
     values = {}
     for cell, corner, figure, value in rows:
         values.setdefault((cell, corner), {})[figure] = value
-    columns = [(figure, title) for figure, title in TABLE if any(figure in v for v in values.values())]
+    columns = [(figure, title) for figure, title in TABLE
+               if any(figure in v or (figure == "tpd_ps" and "tpd_x_pct" in v) for v in values.values())]
     lines = [f"{'cell':<24} {'corner':<7}" + "".join(f"{title:>12}" for _, title in columns)]
     for (cell, corner), figures in values.items():
-        cells = "".join(f"{figures[figure]:>12.4g}" if figure in figures else f"{'':>12}"
-                        for figure, _ in columns)
+        cells = "".join(_cell(figures, figure) for figure, _ in columns)
         lines.append(f"{cell:<24} {corner:<7}{cells}")
     return "\n".join(lines)
+
+
+def _cell(figures, figure):
+    """A figure for the table. A delay with no evaluation prints X's level at CLK's fall."""
+    if figure in figures:
+        return f"{figures[figure]:>12.4g}"
+    if figure == "tpd_ps" and "tpd_x_pct" in figures:
+        return f"{'X ' + format(figures['tpd_x_pct'], '.3g') + '%':>12}"
+    return f"{'':>12}"

@@ -43,6 +43,8 @@ KINDS = (
     Kind(("droop_mV", "droop_*_mV"), "hold", "mV", absolute=10.0),
     Kind(("dyn_min_pct", "dyn_min_*_pct"), "swing", "pts", absolute=2.0),
     Kind(("late_x_mV", "late_dloss_mV"), "lateread", "mV", absolute=10.0),
+    Kind(("tpd_x_pct", "tpd_x_*_pct", "tpd_long_x_pct", "vref_idle_pct", "vref_busy_pct", "vref_top_pct",
+          "kbias_top_pct"), "delay", "pts", absolute=2.0),
 )
 
 

@@ -66,20 +66,24 @@ def log(case, bench, corner):
 def test_inputs_as_written_agree(case, capsys):
     code, out, err = run(case, capsys)
     assert code == 0, err
-    assert out.splitlines()[-1] == "crosscheck: 9 compared, 0 missed (0 listed)"
-    assert status(out, "ardom_or16_lowswing_1", "tt", "vref_idle_pct") == "not compared"
+    assert out.splitlines()[-1] == "crosscheck: 11 compared, 0 missed (0 listed)"
+    assert status(out, "ardom_or16_lowswing_1", "tt", "kbias_idle_pct") == "not compared"
+    assert status(out, "ardom_or16_lowswing_1", "tt", "vref_idle_pct") == "agrees"
+    assert status(out, "ardom_or16_diode_1", "ss", "tpd_x_pct") == "agrees"
     assert status(out, "ardom_or16_diode_1", "tt", "tpd_ps") == "agrees"
 
 
 @pytest.mark.parametrize("figure", ["tpd_ps", "tpd_fall_ps", "eval_fJ", "idle_fJ", "standby_nW",
                                     "standby_clk_high_nW", "una_mV", "una_busy_mV", "droop_mV",
                                     "droop_100ns_mV", "dyn_min_pct", "dyn_min_ff_pct", "late_x_mV",
-                                    "late_dloss_mV"])
+                                    "late_dloss_mV", "tpd_first_ps", "tpd_settled_busy_ps", "tpd_long_ps",
+                                    "tpd_x_pct", "tpd_x_busy_pct", "tpd_long_x_pct", "vref_idle_pct",
+                                    "vref_busy_pct", "vref_top_pct", "kbias_top_pct"])
 def test_every_figure_name_has_a_bench(figure):
     assert kind_of(figure) is not None
 
 
-@pytest.mark.parametrize("figure", ["vref_idle_pct", "tpd_ns", "late_y_mV", "una_V", "area_um2"])
+@pytest.mark.parametrize("figure", ["kbias_idle_pct", "tpd_ns", "late_y_mV", "una_V", "area_um2"])
 def test_other_figures_are_not_compared(figure):
     assert kind_of(figure) is None
 
@@ -95,6 +99,8 @@ LIMITS = [
     ("ardom_or16_footed_1", "tt", "droop_mV", 80, 9.9, 10.1),
     ("ardom_or16_lowswing_1", "tt", "dyn_min_pct", 50, 1.9, 2.1),
     ("ardom_or16_lowswing_1", "tt", "late_x_mV", 100, 9.9, 10.1),
+    ("ardom_or16_diode_1", "ss", "tpd_x_pct", 12, 1.9, 2.1),
+    ("ardom_or16_lowswing_1", "tt", "vref_idle_pct", 50, 1.9, 2.1),
 ]
 
 
@@ -111,7 +117,7 @@ def test_tolerance_edges(case, capsys, sign, cell, corner, figure, deck, inside,
     code, out, _ = run(case, capsys)
     assert code == 1
     assert status(out, cell, corner, figure) == "MISSED"
-    assert out.splitlines()[-1] == "crosscheck: 9 compared, 1 missed (0 listed)"
+    assert out.splitlines()[-1] == "crosscheck: 11 compared, 1 missed (0 listed)"
 
 
 def test_two_percent_alone_would_miss_at_50_ps(case, capsys):
@@ -130,7 +136,7 @@ def test_listed_miss_passes(case, capsys):
     code, out, err = run(case, capsys)
     assert code == 0, err
     assert status(out, "ardom_or16_footed_1", "tt", "tpd_ps") == "missed, listed"
-    assert out.splitlines()[-1] == "crosscheck: 9 compared, 1 missed (1 listed)"
+    assert out.splitlines()[-1] == "crosscheck: 11 compared, 1 missed (1 listed)"
 
 
 def test_listed_row_without_a_miss_fails(case, capsys):
@@ -245,7 +251,7 @@ def test_bad_csv_row(case, capsys, row, words):
     append(case.measured, row + "\n")
     code, out, err = run(case, capsys)
     assert code == 1 and out == ""
-    assert f"{case.measured}:13:" in err and words in err
+    assert f"{case.measured}:15:" in err and words in err
 
 
 def test_csv_without_title(case, capsys):
