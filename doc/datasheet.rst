@@ -26,10 +26,23 @@ cycle. A cycle is 2 ns with CLK high for the first half.
    * - Figure
      - Definition
    * - delay
-     - A0, and in a second read A15, rises 200 ps after CLK and falls with it,
-       while the other inputs stay low. Delay runs from 50% of the input to
-       50% of X, and the slower pin is reported. CLK stays high for 4 ns in
-       these reads so that the diode-footed gate can evaluate.
+     - A register file reads on every cycle, so the delay is taken from
+       trains of reads on the 2 ns cycle. In each read one input rises 200 ps
+       after CLK and falls with it, the other inputs stay low, and the delay
+       runs from 50% of the input to 50% of X. A0 and A15 are each read in a
+       train of eight reads from the first cycle, each on a copy of the gate
+       of its own. A train has settled at its first read that lies within 1%
+       of the read before it, and a train that does not settle fails. The
+       delay is the worse of the first and the settled read, and of the two
+       pins.
+   * - no evaluation
+     - A read in which X has not passed 50% of VDD by CLK's falling 50% point
+       has no delay. The train ends there, and X's level at that point, in
+       percent of VDD, stands in the delay's place and fails its row.
+   * - long-phase delay
+     - The same read once from a precharge with CLK held high for 4 ns, for a
+       gate that is too slow for the cycle. It is given beside the delay and
+       never in its place.
    * - energy
      - VDD times the charge drawn from VDD over one cycle in which A0 rises 200
        ps into evaluation and falls with CLK, plus VDD times the charge drawn
@@ -52,32 +65,47 @@ cycle. A cycle is 2 ns with CLK high for the first half.
        an evaluation with every input low. The figure is the highest level of
        X in that second evaluation.
    * - swing
-     - Low-swing gate only. The lowest level of D in the evaluation phase of
-       a read, in percent of VDD.
+     - Low-swing gate only. The lowest level of D over the evaluation phases
+       of every read of the delay trains, in percent of VDD.
+   * - bias levels
+     - Low-swing gate only. The lowest VREF over the delay trains, and with
+       16 gates reading, the highest VREF and the highest KBIAS over the
+       measured reads, in percent of VDD.
 
 The low-swing gate always runs with its own bias cell, whose standby is
 charged to it at one sixteenth. Its delay, UNA, hold and swing are measured
 twice. At the idle VREF the gate is alone on its bias cell. At the busy VREF
-the same bias cell also feeds 15 gates reading every cycle (one instance with
-``m=15``), and the measured cycle starts from the VREF at which that load
-settles. At ff_hot VREF needs about 24 cycles to settle, so this level is found
-once per corner by a 40-cycle run. The worse of the two figures is reported.
+the same bias cell also feeds 15 gates that read on every cycle (one instance
+with ``m=15``). In the delay trains the gate under test reads A0 on every
+cycle beside them from power-up, through 40 warm-up cycles and a train of
+eight, and then A15 in a train of eight, and VREF must have settled within 1%
+over the last four warm-up cycles. These runs are 113 ns long and take 5 ps
+steps, while every other delay run takes 2 ps steps. The UNA and hold runs
+start from the VREF at which the busy load settles, which a 40-cycle run finds
+once per corner. The worse of the two figures is reported.
 
 Every kind of figure is measured a second time by the decks in ``benches/``,
 which signoff runs on its own extraction at every corner and which share no
 code with ``ardom measure``. ``ardom crosscheck``, the last step of ``make
 test``, holds the two within 2 ps or 2% for delay, 5% for energy, 10% for
-standby, 10 mV for UNA, hold and the late read, and 2 points for the swing.
+standby, 10 mV for UNA, hold and the late read, and 2 points for the swing, for
+X's level where a read does not evaluate, and for the bias levels. Both read the
+same trains, and the decks scan them in ngspice's own control language.
 Each routine is also run on a stand-in circuit whose answer is known by hand
-(``tests/test_measure.py``): an RC stage for delay, a capacitor charged through
-a switch and a capacitor on the clock pin for energy, resistors for standby, an
-ideal threshold element for UNA and a slow RC charge for hold.
+(``tests/test_measure.py``): an RC stage for delay, which must read the same
+within 1% in every read of a train, a capacitor charged through a switch and a
+capacitor on the clock pin for energy, resistors for standby, an ideal
+threshold element for UNA and a slow RC charge for hold. The trains are also
+run on an RC stage whose resistance falls or rises from read to read, which
+must settle and report the worse of its first and settled reads, one whose
+resistance keeps growing, which must fail, and one whose X never reaches half
+of VDD, which must report X's level at CLK's fall.
 
 Results
 -------
 
 The figures are from ``runs/measure.csv``, written by ``make measure`` at
-commit c69cbf9. Limits are the specification's.
+commit d740e2a. Limits are the specification's.
 
 .. list-table::
    :header-rows: 1
@@ -130,7 +158,7 @@ commit c69cbf9. Limits are the specification's.
      - 54.4
    * -
      - ss
-     - 199.2
+     - 199.1
      - 34.1
      - 6.8
      - 2.02
@@ -148,7 +176,7 @@ commit c69cbf9. Limits are the specification's.
      -
    * - ``ardom_or16_diode_1``
      - tt
-     - **1097**
+     - **none, X 12.3%**
      - 47.7
      - 16.7
      - 0.383
@@ -157,7 +185,7 @@ commit c69cbf9. Limits are the specification's.
      - 65.3
    * -
      - ss
-     - **2451**
+     - **none, X −1.7%**
      - 26.1
      - 13.3
      - 2.29
@@ -166,7 +194,7 @@ commit c69cbf9. Limits are the specification's.
      -
    * -
      - ff_hot
-     - 269.6
+     - 267.8
      - 77.7
      - 20.8
      - 123.6
@@ -175,7 +203,7 @@ commit c69cbf9. Limits are the specification's.
      -
    * - ``ardom_or16_lowswing_1``
      - tt
-     - 158.1
+     - 157.9
      - **124.7**
      - 9.3
      - 0.524
@@ -184,7 +212,7 @@ commit c69cbf9. Limits are the specification's.
      - 61.7
    * -
      - ss
-     - **265.1**
+     - **265.0**
      - 81.9
      - 7.5
      - 3.10
@@ -193,7 +221,7 @@ commit c69cbf9. Limits are the specification's.
      -
    * -
      - ff_hot
-     - 166.1
+     - 231.7
      - 194.8
      - 11.8
      - **171.2**
@@ -204,12 +232,14 @@ commit c69cbf9. Limits are the specification's.
 Figures in bold miss a limit of their corner. Area is the cell outline (the
 specification's rows read the GDS bounding box, which adds the well and the
 VSS rail beyond the outline). The footed gate meets every row. The
-diode-footed gate is about nine times too slow, because D stalls near the level
-of S while the network conducts, and at ss it is too slow to follow a 250 ps
-pulse of any amplitude up to VDD, so its UNA there is only a bound. Its energy
-at ss is that of a cycle in which X never rises, since the gate does not
-evaluate within 1 ns there. The low-swing gate meets the delay row at tt by
-1.9 ps and misses it at ss, and it misses energy, fast-hot standby and swing.
+diode-footed gate does not evaluate within the 1 ns phase of the 2 ns cycle
+at tt or ss, so it has no delay there. At CLK's fall its X has reached 12.3%
+of VDD at tt and has not left ground at ss, because D stalls near the level of
+S while the network conducts. At ss it is too slow to follow a 250 ps pulse of
+any amplitude up to VDD, so its UNA there is only a bound, and its energy at
+ss is that of a cycle in which X never rises. The low-swing gate meets the
+delay row at tt by 2.1 ps and misses it at ss, and it misses energy, fast-hot
+standby and swing.
 
 CLK held high is the larger standby state of every gate at every corner. In
 the footed and diode-footed gates the two states differ by a factor of three to
@@ -254,6 +284,142 @@ The diode-footed gate's late read leaves X at 12.7 mV at tt, 15.3 mV at ss and
 12.8 mV at ff_hot, against the 250 mV that our row ``diode_late_read`` allows,
 and D loses 33 mV at ff_hot.
 
+Delays as read
+--------------
+
+Every train of the three gates settled at its second read, and the first and
+settled reads differ by at most 1.4 ps. The footed gate reads the same in
+every cycle, as a domino gate should. The low-swing gate's figure is set by
+its busy trains, in which it reads beside 15 more gates, and at ff_hot these
+take twice as long as a read at the idle VREF (see below). The diode-footed
+gate evaluates within the cycle only at ff_hot, where its second read is
+1.4 ps faster than its first.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 8 12 12 12 12
+
+   * - Cell
+     - Corner
+     - First read (ps)
+     - Settled read (ps)
+     - Delay (ps)
+     - 4 ns read (ps)
+   * - ``ardom_or16_footed_1``
+     - tt
+     - 123.1
+     - 123.2
+     - 123.2
+     - 123.1
+   * -
+     - ss
+     - 198.9
+     - 199.1
+     - 199.1
+     - 198.9
+   * -
+     - ff_hot
+     - 90.6
+     - 90.6
+     - 90.6
+     - 90.6
+   * - ``ardom_or16_diode_1``
+     - tt
+     - none, X 12.3%
+     - none
+     - none
+     - 1059
+   * -
+     - ss
+     - none, X −1.7%
+     - none
+     - none
+     - 2379
+   * -
+     - ff_hot
+     - 267.8
+     - 266.4
+     - 267.8
+     - 267.8
+   * - ``ardom_or16_lowswing_1``
+     - tt
+     - 157.9
+     - 157.9
+     - 157.9
+     - 157.5
+   * -
+     - ss
+     - 264.9
+     - 265.0
+     - 265.0
+     - 259.4
+   * -
+     - ff_hot
+     - 231.7
+     - 231.7
+     - 231.7
+     - 116.3
+
+The 4 ns read is a single read from a precharge at the idle VREF
+(``tpd_long_ps``). It is the only delay that the diode-footed gate has at tt
+and ss, and the sizing loop's fallback minimises it.
+
+Resistive extraction
+--------------------
+
+The figures above are measured on the capacitive extraction that signoff
+checks. ``make measure-rc`` extracts the same layouts with resistance as well
+(``parasitics = "rc"``) into ``build/measure_rc`` and measures the delays
+there. The table compares ``runs/measure_rc.csv`` with ``runs/measure.csv``,
+both written at commit d740e2a.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 8 16 16 16
+
+   * - Cell
+     - Corner
+     - Capacitive (ps)
+     - Resistive (ps)
+     - Difference
+   * - ``ardom_or16_footed_1``
+     - tt
+     - 123.2
+     - 125.1
+     - +1.96 ps (+1.6%)
+   * -
+     - ss
+     - 199.1
+     - 201.3
+     - +2.19 ps (+1.1%)
+   * - ``ardom_or16_diode_1``
+     - tt
+     - 1059 (4 ns read)
+     - 1066 (4 ns read)
+     - +6.9 ps (+0.7%)
+   * -
+     - ss
+     - 2379 (4 ns read)
+     - 2389 (4 ns read)
+     - +9.3 ps (+0.4%)
+   * - ``ardom_or16_lowswing_1``
+     - tt
+     - 157.9
+     - 159.8
+     - +1.89 ps (+1.2%)
+   * -
+     - ss
+     - 265.0
+     - 266.9
+     - +1.94 ps (+0.7%)
+
+Resistance adds about 2 ps to every read of the footed and low-swing gates.
+The diode-footed gate still does not evaluate in the cycle with resistance,
+and X's level at CLK's fall moves from 12.3% to 11.8% of VDD at tt. The
+bias cell is extracted with resistance too, since it runs in every low-swing
+figure. The low-swing gate's resistive figure at tt lies 0.25 ps inside its
+160 ps row.
+
 Low-swing gate at both VREFs
 ----------------------------
 
@@ -270,32 +436,37 @@ Low-swing gate at both VREFs
      - VREF busy (% of VDD)
    * - tt
      - 85.7
-     - 157.5 / 158.1
+     - 157.5 / 157.9
      - 0.0 / 0.0
      - 549 / 562
      - 4.9 / 9.8
-     - 82.3
+     - 82.1
    * - ss
      - 93.3
-     - 259.4 / 265.1
+     - 259.4 / 265.0
      - 0.0 / 0.0
      - 607 / 629
      - 7.2 / 10.5
-     - 85.0
+     - 84.7
    * - ff_hot
-     - 89.8
-     - 116.3 / 166.1
-     - 0.0 / 48.8
+     - 88.5
+     - 116.3 / 231.7
+     - 0.0 / 58.5
      - 380 / 517
      - 5.1 / 8.9
-     - 33.0
+     - 32.7
 
-Each pair is idle / busy. The VREF columns are the lowest VREF over the
-measured delay reads. At ff_hot 16 reading gates pull VREF down to a third of
-VDD. E then starts each evaluation near 0.44 V, the footer ``MF`` is weak, and
-D stops at 48.8% of VDD, which is the swing the gate was meant to have. The gate
-is 50 ps slower there. At the idle VREF and at tt and ss, E never falls, so the
-footer stays on and D discharges fully (*Low-swing OR16*, Results).
+Each pair is idle / busy. The VREF columns are the lowest VREF over the delay
+trains. At ff_hot 16 reading gates pull VREF down to a third of VDD, so E is
+precharged to only about 0.43 V and the footer ``MF`` is weak. D then stops
+at 58.5% of VDD, which is the swing the gate was meant to have, but X rises
+through ``MOP`` on a D that has fallen only halfway, and the read takes
+231.7 ps against 116.3 ps at the idle VREF. This holds from the first read of
+the busy train on, after 40 reads on every cycle. The earlier figure of
+166.1 ps at ff_hot (``make measure`` at c69cbf9) was a single read by a gate
+that had idled for two cycles beside its neighbours. At the idle VREF and at tt and ss, E
+never falls, so the footer stays on and D discharges fully (*Low-swing OR16*,
+Results).
 
 The busy VREF has a second level. When VREF starts from 0 V with the clock
 already running, the gates' E nodes stay near VSS, ``MEP`` and ``MEH`` keep
@@ -306,13 +477,61 @@ into a state in which the gates evaluate with their footer off. The figures
 above are taken from power-up, and no figure of the gate in the second state is
 measured yet. The bias cell's busy VREF row is unmet at every corner.
 
+Bias nets in a busy read port
+-----------------------------
+
+KBIAS and VREF are high-impedance nets, and when 16 gates read on every cycle
+both are lifted above VDD in every evaluation. The busy delay trains give
+their highest levels over the measured reads (``runs/measure.csv``, ``make
+measure`` at d740e2a).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 22 22
+
+   * - Corner
+     - Highest VREF (% of VDD)
+     - Highest KBIAS (% of VDD)
+   * - tt
+     - 104.4
+     - 111.2
+   * - ss
+     - 106.1
+     - 107.4
+   * - ff_hot
+     - 50.3
+     - 98.7
+
+The cause is capacitive coupling from the gates' switching nets, which a
+study deck on the extracted cells at tt shows (``sizing/bias_coupling.sp``,
+run with ngspice at commit fa6e890, where its steps are taken over the CLK
+ramp and from 330 to 950 ps into the cycle for X). In the gate's layout the
+CLK wire passes 0.69 fF over KBIAS and the X wire 0.20 fF (extracted capacitors
+``Cw121`` and ``Cw131``). KBIAS carries 48.9 fF with 16 gates on it, so the
+CLK rise lifts it by 271.9 mV, against 271.1 mV from 16 × 0.69 fF × VDD over
+48.9 fF, and the X rise adds 79.4 mV, to 1.335 V. VREF is lifted 36.3 mV at
+the CLK rise and 190.2 mV as X rises, through ``MEH``, whose gate is X and
+whose source is on VREF, and through X's wire, to 1.252 V. Above VDD only the
+replica ``MNR`` discharges KBIAS and only leakage discharges VREF, so both stay
+high until CLK and X fall and take the charge back. Before each CLK rise they
+are at 0.998 V and 0.991 V again, so the levels do not build up from cycle to
+cycle.
+
+The lifted KBIAS turns the mirrored keeper off while its neighbours read. With
+K at 0.9 V, one ``MK1`` carries 570 pA with KBIAS at its precharge level and
+0.05 pA at its highest. The keeper-ratio row holds CLK high with no neighbours
+reading, so it does not see this, and no row measures the keeper during a busy
+evaluation yet. The measured busy hold (9.8 mV at tt) and UNA include the
+effect, since their neighbours read on every cycle. The low-swing redesign
+must keep the CLK and X wires off KBIAS.
+
 Comparison with the kit
 -----------------------
 
 The nearest kit OR tree in area is four ``sg13g2_nor4_1`` and one
 ``sg13g2_nand4_1`` (54.4 µm², the footed gate's outline). It was measured by
 the same delay and standby routines on the kit cells' own extractions
-(``runs/measure_kit.csv``, ``make measure`` at c69cbf9), with its cells joined
+(``runs/measure_kit.csv``, ``make measure`` at d740e2a), with its cells joined
 by ideal nets and every input low for standby.
 
 .. list-table::

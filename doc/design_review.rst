@@ -9,12 +9,14 @@ fix is given below. We keep every finding here with the test or run that is to
 check it, and with the part of the work (as named in the order of work of *ARDOM
 architecture*) in which that test will be built.
 
-Four parts of the work are built: the frame and the footed OR16 through layout,
+Five parts of the work are built: the frame and the footed OR16 through layout,
 extraction and the drawn checks, the diode-footed OR16 with the Liberty and
 Verilog models of both domino gates, the low-swing OR16 with its keeper bias
-cell, and the measurements with their independent decks. DR1, DR3, DR5, DR6,
-DR7, DR8, DR12 and DR13 are covered, DR2 and DR4 partly, and DR9 is accepted.
-DR10, DR11 and DR14 wait for the sizing loop and the routed read port.
+cell, the measurements with their independent decks, and the reads on
+consecutive cycles with the resistive extraction as a recorded comparison.
+DR1, DR3, DR5, DR6, DR7, DR8, DR12, DR13, DR17 and DR18 are covered, DR2, DR4
+and DR16 partly, and DR9 is accepted. DR10, DR11 and DR14 wait for the sizing
+loop and the routed read port, and DR15 and DR19 for the low-swing redesign.
 
 .. list-table::
    :header-rows: 1
@@ -337,3 +339,93 @@ decks and OpenSTA on a skeleton read port.
        structural check that every input passes through the clock-qualified
        AND.
      - Open. The routed read port.
+
+Review of the low-swing redesign and the read trains
+----------------------------------------------------
+
+Decks on the extraction at commit 2932f41 showed that the diode-footed gate
+does not evaluate within a 1 ns phase at tt or ss, and that the low-swing gate
+with 15 busy neighbours reads far slower at ff_hot from its second read on than
+its published first read. The plan was changed for a low-swing redesign, for
+reads on consecutive cycles and for the resistive extraction, and one reviewer
+hunted faults in the changed parts with schematic decks and timed extractions.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 7 25 23 13
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test
+     - Status
+   * - DR15
+     - Each low-swing candidate reads only in a narrow VREF band (E from X
+       needs 80% or more at ss, the weak footer 70 to 75%), 16 such gates draw
+       53 to 87 µA from VREF against the 20 to 40 µA the source was sized for,
+       and no diode source holds the band on 13 nA at rest.
+     - serious
+     - The study finds each candidate's band and worst current first, a source
+       with one stable state is shown in schematic to hold the band, and both
+       VREF rows are tightened to the chosen band.
+     - The bias bench from both starts at every corner against the tightened
+       rows, and the gate read from a 0 V start at tt.
+     - Open. The low-swing redesign.
+   * - DR16
+     - At a 2 ns cycle with an input 200 ps after CLK, no read slower than
+       about 775 ps crosses 50% before CLK falls, so the diode-footed gate
+       (1097 ps at tt) had no figure and the loop's fallback would stop at
+       its start point.
+     - serious
+     - Trains run on the 2 ns cycle. A read that does not cross by CLK's fall
+       gives X's level there and fails its row, and the fallback minimises
+       ``tpd_long_ps``, a read with CLK high for 4 ns.
+     - A read that never crosses must fail the row with X's level printed,
+       and the fallback's test on a stand-in too slow for the cycle.
+     - Partly covered. ``ardom measure`` and ``benches/delay.sp`` read every
+       gate in trains and give ``tpd_long_ps`` apart. On the diode-footed gate
+       both give X's level at CLK's fall, 12.3% of VDD at tt and −1.7% at ss,
+       and the delay rows fail as unmeasured (*OR16 datasheet*, Delays as
+       read). ``tests/test_measure.py`` reads a stand-in whose X stops at 30%
+       of VDD and must report X's level and no delay. The fallback's test
+       waits for the sizing loop.
+   * - DR17
+     - With ``parasitics = "rc"`` every simulation took 1.3 to 1.7 times as
+       long while the delays moved by about 1%, which would take CI on two
+       cores to 43 to 53 minutes before the routed block.
+     - serious
+     - CI keeps the capacitive extraction, the delays are measured on a
+       resistive extraction on demand, and the datasheet states the
+       difference for every cell from a recorded run.
+     - The recorded comparison in ``runs/``, and the two-core CI time at every
+       issue.
+     - Covered. ``make measure-rc`` extracts with resistance into a run folder
+       of its own and writes ``runs/measure_rc.csv``. At commit d740e2a it
+       adds 1.9 to 2.2 ps to the footed and low-swing delays at tt and ss and
+       7 to 9 ps to the diode-footed 4 ns read (*OR16 datasheet*, Resistive
+       extraction). CI's times are in ``runs/ci_times.csv``.
+   * - DR18
+     - E from X at tt with VREF at 50% read in 209, 363, 407 and 419 ps, so
+       the fourth read of a train was not the settled one.
+     - minor
+     - A train runs until a read lies within 1% of the one before, at most
+       eight reads, and fails if it has not settled.
+     - A stand-in whose reads converge and one whose reads keep growing, which
+       must fail.
+     - Covered. ``tests/test_measure.py`` reads an RC stand-in whose
+       resistance falls and one whose resistance rises towards its settled
+       value, each of which must settle and report the worse of its first and
+       settled reads, and one whose resistance keeps growing, which must fail.
+       The settling rule is also tested just inside and just past 1%.
+   * - DR19
+     - A wider ``MOP`` is slower, and the weak footer fitted to the floorplan
+       ends X at 80.3% of VDD at ss, which fails the logic check, while a
+       count of rows met would still rank it.
+     - minor
+     - The wider ``MOP`` is dropped, a candidate is ranked only if the logic
+       check passes at tt and ss, and ties are broken by energy at the common
+       delay, or by delay where neither reaches it.
+     - The ranking's tests with unequal row counts in both orders, a candidate
+       failing logic, and a tie.
+     - Open. The low-swing redesign.

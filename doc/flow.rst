@@ -371,6 +371,9 @@ decks ``delay``, ``energy``, ``leakage``, ``una``, ``hold``, ``swing`` and ``lat
 ``benches/``, which the command runs at tt, ss and ff_hot on its own extraction. Each deck
 instantiates every gate it measures and prints ``STYLE_FIGURE = value`` only where the gate
 was precharged before the measured cycle, so a gate that was not reads as unmeasured. The
+delay and swing decks read trains of reads on the 2 ns cycle. Where a read does not evaluate
+before CLK falls, the delay deck prints ``STYLE_tpd_x_pct`` and no ``STYLE_tpd_ps``, and the
+command fails the delay row as unmeasured, naming the missing line. The
 same figures come from ``ardom measure`` on the netlists of ``signoff extract``, and
 ``ardom crosscheck`` holds the two against each other after the command has run
 (*OR16 datasheet*, Measurements).

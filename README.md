@@ -15,7 +15,7 @@ rails, ties, well and implant edges, so they abut each other and the kit's own c
 | cell | state | what it is |
 |---|---|---|
 | `ardom_or16_footed_1` | drawn, characterised and measured; meets every row | footed domino OR16 with a feedback keeper |
-| `ardom_or16_diode_1` | drawn, characterised and measured; misses the delay rows | diode-footed domino OR16 |
+| `ardom_or16_diode_1` | drawn, characterised and measured; does not evaluate within the 1 ns phase at tt and ss, so it misses the delay rows | diode-footed domino OR16 |
 | `ardom_or16_lowswing_1` | drawn, characterised and measured; misses ss delay, energy, fast-hot standby and swing | low-swing OR16 with a mirrored keeper, which on this kit discharges D fully (`doc/lowswing.rst`) |
 | `ardom_keeper_bias` | drawn | shared leakage-replica mirror and VREF source |
 
@@ -55,8 +55,10 @@ sizing and the rows it misses are in `doc/lowswing.rst`.
 The diode-footed gate is far slower than the footed one on this kit. Its D stalls near
 the level of S while the network conducts, just under the output stage's trip point, so
 its extracted rise delay is about 1.0 ns at tt against 0.14 ns for the footed gate (60 ps
-and 5 fF, `lib/ardom_tt_1p20V_25C.lib`), and it does not evaluate within a 1 ns phase at
-ss. Its sizing is the fastest of a schematic study that the floorplan holds in 36 sites
+and 5 fF, `lib/ardom_tt_1p20V_25C.lib`). In reads on the 2 ns cycle it does not evaluate
+at tt or ss: when CLK falls, X has reached 12.3% of VDD at tt and has not risen at ss
+(`runs/measure.csv`, `make measure` at d740e2a). With CLK held high for 4 ns it reads in
+1059 ps at tt and 2379 ps at ss. Its sizing is the fastest of a schematic study that the floorplan holds in 36 sites
 (`runs/diode_start.csv`).
 
 ## Commands
@@ -76,7 +78,10 @@ time in `runs/characterize.csv`. `.ci/run` is what CI runs: it makes a fresh
 
 `make measure` runs `ardom measure`, which gives the delay, energy, standby, UNA and hold of
 every gate, and the kit's nor4 and nand4 tree, at tt, ss and ff_hot on the extracted
-netlists, prints one table and writes `runs/measure.csv` and `runs/measure_kit.csv`. The
+netlists, prints one table and writes `runs/measure.csv` and `runs/measure_kit.csv`. Delays
+are read in trains of reads on the 2 ns cycle, and the 4 ns read of a gate too slow for the
+cycle is given apart as `tpd_long_ps`. `make measure-rc` extracts the cells with resistance
+into `build/measure_rc` and measures the delays there into `runs/measure_rc.csv`. The
 figures, their definitions and the limits they meet or miss are in `doc/datasheet.rst`.
 `ardom crosscheck` holds them against the same figures printed by the decks in `benches/`,
 which signoff runs on its own extraction; `make test` runs it after `signoff run`.
