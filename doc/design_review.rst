@@ -404,7 +404,10 @@ hunted faults in the changed parts with schematic decks and timed extractions.
        of its own and writes ``runs/measure_rc.csv``. At commit d740e2a it
        adds 1.9 to 2.2 ps to the footed and low-swing delays at tt and ss and
        7 to 9 ps to the diode-footed 4 ns read (*OR16 datasheet*, Resistive
-       extraction). CI's times are in ``runs/ci_times.csv``.
+       extraction). CI's times are in ``runs/ci_times.csv``. On a clean
+       clone at commit 95855a9 under ``taskset -c 0,1`` CI took 2034 s, of
+       which ``ardom measure`` took 376 s with the read trains, against
+       236 s at ed44d4e before them.
    * - DR18
      - E from X at tt with VREF at 50% read in 209, 363, 407 and 419 ps, so
        the fourth read of a train was not the settled one.
