@@ -264,13 +264,15 @@ class Deck:
         return figures
 
     def _judge(self, figures, tag, deck):
-        vdd = self.vdd
-        x = figures[f"chk_{tag}_x"]
-        d = figures.get(f"chk_{tag}_d")
-        if (d is not None and d <= PRECHARGED_D * vdd) or x >= PRECHARGED_X * vdd:
-            state = f"D at {d:.3f} V, " if d is not None else ""
-            raise MeasureError(f"{deck}: not precharged before {tag} ({state}X at {x:.3f} V); "
-                               "refusing to measure")
+        precharged(figures.get(f"chk_{tag}_d"), figures[f"chk_{tag}_x"], self.vdd,
+                   f"{deck}: not precharged before {tag}")
+
+
+def precharged(d, x, vdd, refusal):
+    """D above 90% and X below 10% of VDD, or the measurement is refused."""
+    if (d is not None and d <= PRECHARGED_D * vdd) or x >= PRECHARGED_X * vdd:
+        state = f"D at {d:.3f} V, " if d is not None else ""
+        raise MeasureError(f"{refusal} ({state}X at {x:.3f} V); refusing to measure")
 
 
 # routines
@@ -415,12 +417,8 @@ def _read(waves, vdd, node, copy, rise, fall, what, dynamic):
     """The read whose CLK starts to rise at RISE, judged at CLK's falling 50% point FALL. It must
     start precharged."""
     x_node = f"v(x_{copy})"
-    x = waves.at(x_node, rise)
     d = waves.at(f"v(x{copy}.{dynamic})", rise) if dynamic else None
-    if (d is not None and d <= PRECHARGED_D * vdd) or x >= PRECHARGED_X * vdd:
-        state = f"D at {d:.3f} V, " if d is not None else ""
-        raise MeasureError(f"{what}: not precharged before the read at {rise:g} ns ({state}X at {x:.3f} V); "
-                           "refusing to measure")
+    precharged(d, waves.at(x_node, rise), vdd, f"{what}: not precharged before the read at {rise:g} ns")
     half = vdd / 2
     start = waves.rising(f"v({node})", half, rise, fall)
     if start is None:
