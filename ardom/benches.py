@@ -38,7 +38,9 @@ BUSY_TRAIN_STEP_PS = 5       # 56 cycles at 2 ps take two minutes; at tt 5 ps re
 LONG_HIGH_NS = 4             # the diode-footed gate takes about 1 ns at tt and 2 ns at ss
 STATIC_PERIOD_NS = 6
 RECORD = "train.txt"
-FALL_NS = PERIOD_NS / 2 + RAMP_PS * 5e-4     # CLK's falling 50% point after its rise starts
+HALF_RAMP_NS = RAMP_PS * 5e-4
+FALL_NS = PERIOD_NS / 2 + HALF_RAMP_NS      # CLK's falling 50% point after its rise starts
+BUSY_READS = 64
 UNA_STEP_PS = 10
 SETTLED = 0.02               # the standby current's last two tenths of a run may differ by this
 
@@ -198,16 +200,12 @@ class Deck:
             busy_clock = f"clk_busy_{name}"
             self.lines.append(f"Vclk_busy_{name} {busy_clock} 0 {_clock(vdd)}")
             reads = f"a_busy_{name}"
-            self.lines.append(f"Va_busy_{name} {reads} 0 {self._reads(vdd)}")
+            self.lines.append(f"Va_busy_{name} {reads} 0 {_pulses(vdd, range(BUSY_READS))}")
             busy_inputs = [reads] + ["0"] * (len(gate.inputs) - 1)
             self.lines.append(_instance(gate, f"busy_{name}", busy_inputs, busy_clock, f"x_busy_{name}",
                                         supply, bias_nets) + f" m={BUSY_GATES}")
             self.lines.append(f"Cload_busy_{name} x_busy_{name} 0 {LOAD_FF * BUSY_GATES}f")
         return supply
-
-    def _reads(self, vdd, cycles=64):
-        """A0 of the busy gates: rising 200 ps into every evaluation, falling with CLK."""
-        return _pulses(vdd, range(cycles))
 
     def source(self, name, node, waveform):
         self.lines.append(f"V{name} {node} 0 {waveform}")
@@ -542,7 +540,7 @@ def long_delay(gate, corner, folder):
     figures = deck.run(folder, "long_delay")
     where = Path(folder) / "long_delay" / "long_delay.sp"
     waves = read_record(Path(folder) / "long_delay" / RECORD, where, figures["points"])
-    found = [_read(waves, vdd, node, copy, rise, fall + RAMP_PS * 5e-4, f"{where} {pin}", gate.dynamic)
+    found = [_read(waves, vdd, node, copy, rise, fall + HALF_RAMP_NS, f"{where} {pin}", gate.dynamic)
              for pin, (node, copy) in reads.items()]
     if any(read.delay_ps is None for read in found):
         return {"tpd_long_x_pct": min(read.x_pct for read in found if read.delay_ps is None)}
@@ -787,9 +785,10 @@ def measure(gates, corners, folder, jobs=None, log=print, kinds=None):
     began = time.perf_counter()
     with ProcessPoolExecutor(max_workers=workers) as pool:
         futures = [pool.submit(_job, *job, folder) for job in work if job[3] and job[0] == "delay"]
-        settling = {(gate.cell, corner): pool.submit(settled_busy, gate, corner,
-                                                     Path(folder) / gate.cell / corner / "busy" / "settle")
-                    for kind, gate, corner, busy in work if busy and kind == "hold"}
+        starts = {(gate.cell, corner): gate for kind, gate, corner, busy in work if busy and kind != "delay"}
+        settling = {(cell, corner): pool.submit(settled_busy, gate, corner,
+                                                Path(folder) / cell / corner / "busy" / "settle")
+                    for (cell, corner), gate in starts.items()}
         futures += [pool.submit(_job, *job, folder) for job in work if not job[3]]
         settled = {key: future.result() for key, future in settling.items()}
         futures += [pool.submit(_job, kind, gate, corner, settled[(gate.cell, corner)], folder)
@@ -812,7 +811,6 @@ def measure(gates, corners, folder, jobs=None, log=print, kinds=None):
 TWICE = ("tpd_ps", "tpd_first_ps", "tpd_settled_ps", "dyn_min_pct", "una_mV", "una_above_mV", "droop_mV",
          "vref_pct")
 NO_DELAY = ("tpd_ps", "tpd_first_ps", "tpd_settled_ps")
-BUSY_ONLY = ("vref_top_pct", "kbias_top_pct")
 
 
 def _report(gate, corner, figures):
@@ -822,7 +820,7 @@ def _report(gate, corner, figures):
     rows = []
     ended = "tpd_x_pct" in figures
     for name, values in figures.items():
-        if not gate.bias or name in BUSY_ONLY or (set(values) == {"idle"} and name not in TWICE + ("tpd_x_pct",)):
+        if not gate.bias or name not in TWICE + ("tpd_x_pct",):
             rows += [(gate.cell, corner, name, value) for value in values.values()]
             continue
         if name == "vref_pct":
