@@ -9,10 +9,11 @@ module ardom_or16_diode_1 (A0, A1, A2, A3, A4, A5, A6, A7, A8, A9, A10, A11, A12
 	// Function
 
 	// X stays high until CLK falls, as the dynamic node does, even if the input falls first.
+	// An input high while CLK is low would fight the precharge, so X is unknown then.
 	reg held;
 	always @(CLK or A0 or A1 or A2 or A3 or A4 or A5 or A6 or A7 or A8 or A9 or A10 or A11 or A12 or A13 or A14 or A15)
 		if (!CLK)
-			held = 1'b0;
+			held = (A0 | A1 | A2 | A3 | A4 | A5 | A6 | A7 | A8 | A9 | A10 | A11 | A12 | A13 | A14 | A15) ? 1'bx : 1'b0;
 		else if (A0 | A1 | A2 | A3 | A4 | A5 | A6 | A7 | A8 | A9 | A10 | A11 | A12 | A13 | A14 | A15)
 			held = 1'b1;
 	buf (X, held);
