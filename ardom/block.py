@@ -160,9 +160,13 @@ def main(argv=None):
             rows.append((corner, "clock", "period_ns", report.period))
             for kind, gate, _, _, slack in verdict.paths:
                 rows.append((corner, gate, f"{kind}_slack_ns", slack))
+                if kind == "setup":
+                    rows.append((corner, gate, "read_arrival_ns", report.arrivals[(kind, gate)]))
             for (gate, edge), (value, need, pin) in sorted(verdict.worst.items()):
                 rows.append((corner, gate, f"{edge}_margin_ns", value))
                 rows.append((corner, gate, f"{edge}_needed_ns", need))
+            for (kind, group), (value, _) in sorted(verdict.gating.items()):
+                rows.append((corner, f"{group} ANDs", f"gating_{kind}_ns", value))
             if corner in logs:
                 failures, compared = compare(probes(Path(logs[corner]).read_text()), report)
                 for (gate, pin, edge), value, sta in compared:

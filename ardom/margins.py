@@ -14,7 +14,8 @@ SCRIPT = ROOT / "block" / "margins.tcl"
 KIT_LIBERTY = {"tt": "sg13g2_stdcell_typ_1p20V_25C.lib", "ss": "sg13g2_stdcell_slow_1p08V_125C.lib"}
 OUR_LIBERTY = {"tt": "lib/ardom_tt_1p20V_25C.lib", "ss": "lib/ardom_ss_1p08V_125C.lib"}
 INPUTS = 16
-SECTIONS = ("order", "paths", "margins")
+SECTIONS = ("order", "paths", "gating", "margins")
+ORDERED = ("u_clkg", "u_wck")
 
 
 class MarginError(ValueError):
@@ -38,12 +39,32 @@ class Margin:
 
 
 @dataclass
+class Gating:
+    """A wordline or gate-input AND: its data input may change only while its clock input is low."""
+    cell: str
+    data: str
+    clock: str
+    clock_fall: float      # ns, the clock's latest fall at the AND
+    clock_rise: float      # ns, its earliest rise, in the cycle before the next one's
+    data_early: float      # ns, the data's earliest change after a falling edge
+    data_late: float
+
+    def hold(self):
+        return self.data_early - self.clock_fall
+
+    def setup(self, period):
+        return self.clock_rise + period - self.data_late
+
+
+@dataclass
 class Report:
     corner: str = ""
     period: float = 0.0
     parasitics: str = ""
-    order: dict = field(default_factory=dict)         # edge: (clk at the OR, delayed clock at the OR)
+    order: dict = field(default_factory=dict)         # (cell, edge): (clk at A, the delayed clock at B)
+    gating: list = field(default_factory=list)        # Gating
     paths: list = field(default_factory=list)         # (kind, gate, start, end, slack)
+    arrivals: dict = field(default_factory=dict)      # (kind, gate): data arrival at the capture flop, ns
     margins: list = field(default_factory=list)
 
 
@@ -81,13 +102,19 @@ def parse(text):
         if fields == ["end", section]:
             seen.append(section)
             section = None
-        elif section == "order" and word == "order" and len(fields) == 4 and fields[1] in ("rise", "fall"):
-            report.order[fields[1]] = tuple(_numbers(fields[2:], "an order line", line_number))
+        elif section == "order" and word == "order" and len(fields) == 5 and fields[2] in ("rise", "fall"):
+            report.order[(fields[1], fields[2])] = tuple(_numbers(fields[3:], "an order line", line_number))
+        elif section == "gating" and word == "gating" and len(fields) == 4 and fields[3] == "none":
+            raise MarginError(f"line {line_number}: no arrival at {fields[1]}/{fields[2]}")
+        elif section == "gating" and word == "gating" and len(fields) == 8:
+            values = _numbers(fields[4:], "a gating line", line_number)
+            report.gating.append(Gating(fields[1], fields[2], fields[3], *values))
         elif section == "paths" and word == "path" and len(fields) == 4 and fields[3] == "none":
             raise MarginError(f"line {line_number}: no {fields[1]} path through {fields[2]}")
-        elif section == "paths" and word == "path" and len(fields) == 6 and fields[1] in ("setup", "hold"):
-            slack = _numbers(fields[5:], "a path line", line_number)[0]
+        elif section == "paths" and word == "path" and len(fields) == 7 and fields[1] in ("setup", "hold"):
+            slack, arrival = _numbers(fields[5:], "a path line", line_number)
             report.paths.append((fields[1], fields[2], fields[3], fields[4], slack))
+            report.arrivals[(fields[1], fields[2])] = arrival
         elif section == "margins" and word == "margin" and len(fields) == 5 and fields[4] == "none":
             raise MarginError(f"line {line_number}: no clock path to {fields[1]}/{fields[3]}")
         elif section == "margins" and word == "margin" and len(fields) == 9 and fields[4] in ("rise", "fall"):
@@ -102,8 +129,11 @@ def parse(text):
         raise MarginError(f"the report has no {', '.join(missing)} section")
     if not report.corner or not report.parasitics or report.period <= 0:
         raise MarginError("the report does not name its corner, parasitics and period")
-    if set(report.order) != {"rise", "fall"}:
-        raise MarginError("the order section needs a rise and a fall line")
+    wanted = {(cell, edge) for cell in ORDERED for edge in ("rise", "fall")}
+    if set(report.order) != wanted:
+        raise MarginError(f"the order section needs a rise and a fall line of {' and '.join(ORDERED)}")
+    if not report.gating:
+        raise MarginError("the gating section is empty")
     if not report.paths:
         raise MarginError("the paths section is empty")
     _complete(report.margins)
@@ -172,14 +202,22 @@ class Verdict:
     failures: list
     worst: dict            # (gate, edge): (margin, required, pin)
     paths: list
+    gating: dict           # (hold or setup, wordline or input): (ns, AND)
 
 
 def judge(report, limits):
-    failures, worst = [], {}
-    for edge, (direct, delayed) in sorted(report.order.items()):
+    failures, worst, gated = [], {}, {}
+    for (cell, edge), (direct, delayed) in sorted(report.order.items()):
         if direct > delayed:
-            failures.append(f"order {edge}: clk reaches the OR at {direct:.4f} ns, after the delayed "
+            failures.append(f"order {cell} {edge}: clk arrives at {direct:.4f} ns, after the delayed "
                             f"clock at {delayed:.4f} ns")
+    for gating in report.gating:
+        for kind, value in (("hold", gating.hold()), ("setup", gating.setup(report.period))):
+            if value < 0:
+                failures.append(f"gating {kind} at {gating.cell}/{gating.data}: {value:.4f} ns")
+            key = (kind, "wordline" if gating.cell.startswith("u_wl") else "input")
+            if key not in gated or value < gated[key][0]:
+                gated[key] = (value, gating.cell)
     for kind, gate, start, end, slack in report.paths:
         if slack < 0:
             failures.append(f"{kind} through {gate} ({start} to {end}): slack {slack:.4f} ns")
@@ -192,7 +230,7 @@ def judge(report, limits):
         key = (margin.gate, margin.edge)
         if key not in worst or value - need < worst[key][0] - worst[key][1]:
             worst[key] = (value, need, margin.pin)
-    return Verdict(failures, worst, report.paths)
+    return Verdict(failures, worst, report.paths, gated)
 
 
 def summary(report, verdict):
@@ -201,6 +239,8 @@ def summary(report, verdict):
         lines.append(f"  {kind:5s} {gate:8s} {slack:8.3f} ns  {start} to {end}")
     for (gate, edge), (value, need, pin) in sorted(verdict.worst.items()):
         lines.append(f"  {edge:4s} margin {gate:8s} {value:8.3f} ns at {pin}, needs {need:.3f} ns")
+    for (kind, group), (value, cell) in sorted(verdict.gating.items()):
+        lines.append(f"  gating {kind:5s} at the {group} ANDs {value:8.3f} ns at {cell}")
     for failure in verdict.failures:
         lines.append(f"  FAIL {failure}")
     lines.append(f"margins {report.corner}: {'PASS' if not verdict.failures else 'FAIL'}")

@@ -580,11 +580,21 @@ class Design:
         self.derived[start] = found
         return found
 
+    def is_wordline_clock(self, trace):
+        """clk through buffers, or clk ANDed with itself through buffers, which rises late and falls
+        with clk."""
+        if self.is_clock(trace):
+            return bool(trace.chain)
+        if self.kind(trace.driver) != "and2":
+            return False
+        sides = [self.follow(bit) for bit in self.inputs(trace.driver.instance)]
+        return all(self.is_clock(side) for side in sides) and len({len(side.chain) for side in sides}) == 2
+
     def wordline_fault(self, instance):
         """None when the AND takes a delayed clk on one input and no clock on the other."""
         sources = self.inputs(instance)
         traces = [self.follow(bit) for bit in sources]
-        delayed = [index for index, trace in enumerate(traces) if self.is_clock(trace) and trace.chain]
+        delayed = [index for index, trace in enumerate(traces) if self.is_wordline_clock(trace)]
         if not delayed:
             if any(self.is_clock(trace) for trace in traces):
                 return f"wordline AND {instance.name} takes clk with no delay"

@@ -22,6 +22,10 @@ export OR_SEED = 1
 # decap cells break rule M1.b in the kit's deck
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 
+# The clock tree is built on clk alone. Trees on wck, the wordlines and clkg would delay the
+# wordlines' fall past the registers' change on the same edge.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -clk_nets clk
+
 # the clock shaping and the bias nets stay as drawn
 export PRE_GLOBAL_PLACE_TCL = $(BLOCK_DIR)/keep.tcl
 export PRE_CTS_TCL = $(BLOCK_DIR)/release.tcl

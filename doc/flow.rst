@@ -377,3 +377,14 @@ command fails the delay row as unmeasured, naming the missing line. The
 same figures come from ``ardom measure`` on the netlists of ``signoff extract``, and
 ``ardom crosscheck`` holds the two against each other after the command has run
 (*OR16 datasheet*, Measurements).
+
+The read port
+-------------
+
+The command's ``routed`` check takes the read port's final database and GDS from
+``make block`` and requires every row cell in it, as now drawn, with the block clean in the
+kit's DRC and in LVS. It leaves the block's timing out, so ``make block-check`` runs our own
+checks on the routed netlist: the structure of every dynamic gate's inputs and clock, a
+read-back simulation in Icarus Verilog, and OpenSTA's read paths, clock gating and clkg
+margins at tt and ss (*Read port*, Timing). The Verilog models drive X unknown when an input
+is high while ``CLK`` is low, so the simulation also catches an input left high in precharge.

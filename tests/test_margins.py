@@ -25,6 +25,7 @@ def test_base_passes():
     verdict = judged(BASE)
     assert verdict.failures == []
     assert verdict.worst[("u_or0", "fall")][2] == "A2"
+    assert verdict.gating[("hold", "input")] == (pytest.approx(5.0585 - 4.9543), "u_in0_0")
 
 
 def test_constraint_is_read_per_cell_and_corner():
@@ -82,17 +83,69 @@ def test_worst_of_two_inputs_in_either_order(first, second):
     assert len(verdict.failures) == 1 and second in verdict.failures[0]
 
 
+def test_arrival_is_read():
+    assert margins.parse(BASE).arrivals[("setup", "u_or0")] == pytest.approx(0.7841)
+
+
+def test_path_line_without_arrival_fails():
+    text = set_line(BASE, "path hold", "path hold u_or0 clk rdata[0]$_DFF_N_/D 0.4104")
+    with pytest.raises(margins.MarginError, match="unparsed line"):
+        margins.parse(text)
+
+
 def test_negative_slack_fails():
-    text = set_line(BASE, "path hold", "path hold u_or0 clk rdata[0]$_DFF_N_/D -0.0010")
+    text = set_line(BASE, "path hold", "path hold u_or0 clk rdata[0]$_DFF_N_/D -0.0010 5.2411")
     assert "hold through u_or0" in judged(text).failures[0]
 
 
-def test_clock_inputs_out_of_order_fail():
-    text = set_line(BASE, "order fall", "order fall 3.95 3.9080")
-    assert "order fall" in judged(text).failures[0]
+@pytest.mark.parametrize("cell", ["u_clkg", "u_wck"])
+def test_clock_inputs_out_of_order_fail(cell):
+    text = set_line(BASE, f"order {cell} fall", f"order {cell} fall 5.2 5.1999")
+    failures = judged(text).failures
+    assert len(failures) == 1 and f"order {cell} fall" in failures[0]
 
 
-@pytest.mark.parametrize("section", ["order", "paths", "margins"])
+def test_order_without_the_wordline_clock_fails():
+    text = "\n".join(line for line in BASE.splitlines() if not line.startswith("order u_wck rise"))
+    with pytest.raises(margins.MarginError, match="order section"):
+        margins.parse(text)
+
+
+def gating_line(cell, fall, rise, early, late):
+    return f"gating {cell} A B {fall} {rise} {early} {late}"
+
+
+def test_gating_hold_just_below_zero_fails():
+    passing = set_line(BASE, "gating u_wl1 ", gating_line("u_wl1", 4.8, 0.45, 4.8001, 5.3))
+    failing = set_line(BASE, "gating u_wl1 ", gating_line("u_wl1", 4.8, 0.45, 4.7999, 5.3))
+    assert judged(passing).failures == []
+    failures = judged(failing).failures
+    assert len(failures) == 1 and "gating hold at u_wl1/A" in failures[0]
+
+
+def test_gating_setup_just_below_zero_fails():
+    # the select must settle before the clock rises in the next cycle, 9 ns on
+    passing = set_line(BASE, "gating u_wl1 ", gating_line("u_wl1", 4.8, 0.45, 5.1, 9.4499))
+    failing = set_line(BASE, "gating u_wl1 ", gating_line("u_wl1", 4.8, 0.45, 5.1, 9.4501))
+    assert judged(passing).failures == []
+    assert "gating setup at u_wl1/A" in judged(failing).failures[0]
+
+
+@pytest.mark.parametrize("first, second", [("u_wl0", "u_wl1"), ("u_wl1", "u_wl0")])
+def test_worst_gating_hold_in_either_order(first, second):
+    text = set_line(BASE, f"gating {first} ", gating_line(first, 4.8, 0.45, 5.0, 5.3))
+    text = set_line(text, f"gating {second} ", gating_line(second, 4.8, 0.45, 4.9, 5.3))
+    value, cell = judged(text).gating[("hold", "wordline")]
+    assert cell == second and value == pytest.approx(0.1)
+
+
+def test_gating_without_an_arrival_fails():
+    text = set_line(BASE, "gating u_in0_1 ", "gating u_in0_1 B none")
+    with pytest.raises(margins.MarginError, match="no arrival at u_in0_1/B"):
+        margins.parse(text)
+
+
+@pytest.mark.parametrize("section", ["order", "paths", "gating", "margins"])
 def test_missing_section_fails(section):
     lines = BASE.splitlines()
     begin = lines.index(f"section {section}")

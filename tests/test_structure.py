@@ -30,6 +30,21 @@ def variant(tmp_path, old, new):
 
 # passing netlists
 
+WCK = "  sg13g2_buf_1 u_wck (.A(clk), .X(wck));"
+
+
+def test_wordline_clock_from_an_and_passes(tmp_path, capsys):
+    path = variant(tmp_path, WCK, "  wire clkb;\n  sg13g2_buf_1 u_clkb (.A(clk), .X(clkb));\n"
+                                  "  sg13g2_and2_1 u_wck (.A(clk), .B(clkb), .X(wck));")
+    status, lines = run(path, capsys)
+    assert status == 0 and lines[-1] == "structure: PASS, 1 gate, 16 inputs"
+
+
+def test_wordline_clock_from_an_and_without_delay_fails(tmp_path, capsys):
+    path = variant(tmp_path, WCK, "  sg13g2_and2_1 u_wck (.A(clk), .B(clk), .X(wck));")
+    status, lines = run(path, capsys)
+    assert status == 1 and lines[-1].startswith("structure: FAIL, 16 of 16 inputs")
+
 @pytest.mark.parametrize("name", ["pass.v", "routed.v"])
 def test_passes(name, capsys):
     status, lines = run(BLOCK / name, capsys)

@@ -86,6 +86,16 @@ figures, their definitions and the limits they meet or miss are in `doc/datashee
 `ardom crosscheck` holds them against the same figures printed by the decks in `benches/`,
 which signoff runs on its own extraction; `make test` runs it after `signoff run`.
 
+## Read port
+
+`block/` holds a 16-word by 4-bit register file whose read port uses every cell: bit 0
+through the footed gate, bit 1 through the diode-footed gate, bit 2 through the low-swing
+gate with one bias cell, and bit 3 through the kit's nor4 and nand4 tree. `make block` places
+and routes it with OpenROAD-flow-scripts on the kit's platform, and `make block-check` checks
+its structure, reads every word back in Icarus Verilog and reports its timing and clock
+margins at tt and ss with OpenSTA (`runs/block.csv`). The design, its clocking and the
+figures are in `doc/block.rst`.
+
 ## What it needs
 
 - The IHP SG13G2 kit under `$PDK_ROOT`, which must be set. Rule values are read from the
@@ -99,7 +109,10 @@ which signoff runs on its own extraction; `make test` runs it after `signoff run
   off. While items stand in `signoff/pending` it ends with `SIGNOFF OPEN`, which is not a
   sign-off.
 - Magic, netgen, KLayout and ngspice, which `signoff` calls. ngspice also runs the
-  characteriser, and Icarus Verilog runs the Verilog models in the tests.
+  characteriser, and Icarus Verilog runs the Verilog models in the tests and the read
+  port's simulation.
+- OpenROAD-flow-scripts under `$FLOW_HOME`, OpenROAD and OpenSTA for the read port, and
+  KLayout's Python module (`$PYTHON_EXE`) for the pictures in `doc/`.
 
 ## Layout
 
@@ -112,8 +125,9 @@ which signoff runs on its own extraction; `make test` runs it after `signoff run
 | `lib/`, `verilog/` | the committed Liberty (tt and ss) and Verilog models, generated |
 | `signoff/` | `ardom.toml`, the locked `ardom.limits.toml`, and `pending` |
 | `tests/` | pytest, with `cases/` for inputs we wrote and `faults/` for planted bugs |
+| `block/` | the read port: RTL and its generator, flow configuration, constraints, timing script and testbench |
 | `benches/` | decks that the sign-off command runs on its own extraction, one per kind of figure, and the bias cell's |
-| `doc/` | `datasheet.rst` (measured figures), `flow.rst` (how the views are made and judged), `lowswing.rst` (the low-swing study), `design_review.rst` |
+| `doc/` | `datasheet.rst` (measured figures), `flow.rst` (how the views are made and judged), `lowswing.rst` (the low-swing study), `block.rst` (the read port), `design_review.rst`, and pictures of the cells and the block |
 | `runs/` | short CSV records of runs |
 
 `signoff/pending` is the one list of what is not met or not built. No release is cut while
