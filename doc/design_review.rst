@@ -9,14 +9,14 @@ fix is given below. We keep every finding here with the test or run that is to
 check it, and with the part of the work (as named in the order of work of *ARDOM
 architecture*) in which that test will be built.
 
-Five parts of the work are built: the frame and the footed OR16 through layout,
+Six parts of the work are built: the frame and the footed OR16 through layout,
 extraction and the drawn checks, the diode-footed OR16 with the Liberty and
 Verilog models of both domino gates, the low-swing OR16 with its keeper bias
-cell, the measurements with their independent decks, and the reads on
-consecutive cycles with the resistive extraction as a recorded comparison.
-DR1, DR3, DR5, DR6, DR7, DR8, DR12, DR13, DR17 and DR18 are covered, DR2, DR4
-and DR16 partly, and DR9 is accepted. DR10, DR11 and DR14 wait for the sizing
-loop and the routed read port, and DR15 and DR19 for the low-swing redesign.
+cell, the measurements with their independent decks, the reads on
+consecutive cycles with the resistive extraction as a recorded comparison, and
+the routed read port. DR1, DR2, DR3, DR5, DR6, DR7, DR8, DR12, DR13, DR14, DR17
+and DR18 are covered, DR4 and DR16 partly, and DR9 is accepted. DR10 and DR11
+wait for the sizing loop, and DR15 and DR19 for the low-swing redesign.
 
 .. list-table::
    :header-rows: 1
@@ -62,13 +62,20 @@ loop and the routed read port, and DR15 and DR19 for the low-swing redesign.
      - signoff's logic check on ``ardom_or16_lowswing_1`` with the input rule,
        and a structural check that every low-swing input in the block is
        qualified by CLK.
-     - Partly covered. The input rule is given to signoff as ``legal`` with
+     - Covered. The input rule is given to signoff as ``legal`` with
        ``precharge = "!CLK"``, the Liberty of the footed and diode-footed gates
        has no CLK-to-X rise arc, and signoff's liberty check finds none
        missing under the rule (``make test``). signoff's logic check passes
        on the low-swing gate at tt and ss with the same rule and its bias
-       cell as the fixture. The structural check waits for the routed read
-       port.
+       cell as the fixture. ``python -m ardom.structure`` passes on the
+       routed read port: every input of all three dynamic gates comes
+       through an AND from a wordline qualified by the wordline clock, and
+       every gate's ``CLK`` is on ``clkg`` (``make block-check`` at cc77252). The
+       planted fault that wires the footed gate's ``A5`` to its select fails
+       it on the synthesized netlist, and the same input on the routed
+       netlist fails the read-back simulation, because the Verilog models
+       drive X when an input is high while ``CLK`` is low (``[[fault]]``
+       entries ``gate_input_on_select`` and ``gate_input_on_select_routed``).
    * - DR3
      - In settled standby ``MK1`` carries exactly what the network leaks. With
        ``MK1`` at 2, 5 and 20 times ``MPR`` the keeper ratio was 0.93 to 1.04
@@ -338,7 +345,23 @@ decks and OpenSTA on a skeleton read port.
      - The block's margin report at tt and ss, the check's own tests, and the
        structural check that every input passes through the clock-qualified
        AND.
-     - Open. The routed read port.
+     - Covered. ``block/margins.tcl`` reads both margins with OpenSTA at
+       every input of every dynamic gate at tt and ss with the flow's
+       parasitics, and ``python -m ardom.margins`` holds each against the
+       larger of the cell's Liberty constraint and the time that keeps the
+       two edges apart over their whole swing. The worst margins are
+       0.428 ns (rise) and 0.454 ns (fall) at tt and 0.696 and 0.722 ns at
+       ss, against at most 0.174 ns needed (``make block`` and ``make
+       block-check`` at cc77252, ``runs/block.csv``). The read-back
+       simulation probes both margins at one input and agrees with OpenSTA
+       within 9 ps. ``tests/test_margins.py`` has a margin just below the
+       requirement on each edge, two inputs in both orders, a missing
+       section, an unparsed line and a garbled number. The report also
+       holds the clock gating at the wordline and gate-input ANDs. With
+       the plan's wordline clock, ``clk`` through a buffer, the stored bits
+       changed 0.44 ns before the wordlines fell at tt, so the wordline
+       clock is now ``clk`` ANDed with its buffered copy, which falls with
+       ``clk`` (*Read port*, Operation).
 
 Review of the low-swing redesign and the read trains
 ----------------------------------------------------
