@@ -9,6 +9,26 @@ from a leakage replica in ``ardom_keeper_bias``. Every figure below was measured
 on the netlist that ``signoff extract`` wrote from the drawn layout, never on a
 schematic.
 
+Layouts
+-------
+
+The layouts as ``make views`` draws them, rendered by ``make pictures`` with KLayout and
+the kit's layer properties, with the pins labelled.
+
+.. image:: cell_ardom_or16_footed_1.png
+   :width: 80%
+
+.. image:: cell_ardom_or16_diode_1.png
+   :width: 80%
+
+.. image:: cell_ardom_or16_lowswing_1.png
+   :width: 80%
+
+.. image:: cell_ardom_keeper_bias.png
+   :width: 60%
+
+The read port in *Read port* places and routes all four with the kit's cells.
+
 Measurements
 ------------
 

@@ -53,11 +53,12 @@ def test_passes(name, capsys):
     assert not [line for line in lines if line.startswith("u_")]
 
 
-def test_kit_tree_is_reported_only(capsys):
+def test_kit_tree_is_reported_only(tmp_path, capsys):
     status, lines = run(BLOCK / "pass.v", capsys)
     assert "kit tree (informational, does not affect the result): PASS, 4 nor4 cells, 16 inputs" in lines
 
-    status, lines = run(BLOCK / "tree_on_select.v", capsys)
+    tree_on_select = ("sg13g2_nor4_1 u_nor0 (.A(in[0]),", "sg13g2_nor4_1 u_nor0 (.A(select[0]),")
+    status, lines = run(variant(tmp_path, *tree_on_select), capsys)
     assert status == 0
     assert lines[-1] == "structure: PASS, 1 gate, 16 inputs"
     assert "info: u_nor0 A: not driven by an AND2; driver u_select0 (sg13g2_dfrbpq_1 Q)" in lines
@@ -66,20 +67,26 @@ def test_kit_tree_is_reported_only(capsys):
 
 # planted faults
 
-@pytest.mark.parametrize("name, finding, summary", [
-    ("input_on_select.v", "u_or0 A5: not driven by an AND2; driver u_select5 (sg13g2_dfrbpq_1 Q)",
+GATE = ".A5(in[5]), .A6(in[6]), .A7(in[7]), .A8(in[8]), .A9(in[9]), .A10(in[10]), .A11(in[11]), " \
+    ".A12(in[12]), .A13(in[13]), .A14(in[14]), .A15(in[15]), .CLK(clkg), .X(x));"
+
+
+@pytest.mark.parametrize("old, new, finding, summary", [
+    (GATE, GATE.replace(".A5(in[5])", ".A5(select[5])"),
+     "u_or0 A5: not driven by an AND2; driver u_select5 (sg13g2_dfrbpq_1 Q)", "structure: FAIL, 1 of 16 inputs"),
+    (GATE, GATE.replace(".A5(in[5])", ".A5(wordline[5])"),
+     "u_or0 A5: driven by a wordline with no data AND between; driver u_wl5 (sg13g2_and2_1 X)",
      "structure: FAIL, 1 of 16 inputs"),
-    ("input_on_wordline.v", "u_or0 A5: driven by a wordline with no data AND between; driver u_wl5 (sg13g2_and2_1 X)",
+    ("u_wl5 (.A(select[5]), .B(wck)", "u_wl5 (.A(select[5]), .B(clk)",
+     "u_or0 A5: wordline AND u_wl5 takes clk with no delay; driver u_in5 (sg13g2_and2_1 X)",
      "structure: FAIL, 1 of 16 inputs"),
-    ("wordline_on_clk.v", "u_or0 A5: wordline AND u_wl5 takes clk with no delay; driver u_in5 (sg13g2_and2_1 X)",
-     "structure: FAIL, 1 of 16 inputs"),
-    ("clock_on_clk.v", "u_or0 CLK: on clk, not on clkg; driver port clk",
+    (GATE, GATE.replace(".CLK(clkg)", ".CLK(clk)"), "u_or0 CLK: on clk, not on clkg; driver port clk",
      "structure: FAIL, 0 of 16 inputs, 1 of 1 CLK pins"),
-    ("or_not_delayed.v", "u_or0 CLK: OR u_clkg is not clk ORed with a delay cell on clk",
-     "structure: FAIL, 0 of 16 inputs, 1 of 1 CLK pins"),
+    ("u_clkg (.A(clk), .B(clkd)", "u_clkg (.A(clk), .B(wck)",
+     "u_or0 CLK: OR u_clkg is not clk ORed with a delay cell on clk", "structure: FAIL, 0 of 16 inputs, 1 of 1 CLK pins"),
 ])
-def test_faults(name, finding, summary, capsys):
-    status, lines = run(BLOCK / name, capsys)
+def test_faults(tmp_path, old, new, finding, summary, capsys):
+    status, lines = run(variant(tmp_path, old, new), capsys)
     assert status == 1
     assert any(line.startswith(finding) for line in lines)
     assert lines[-1] == summary
@@ -117,10 +124,12 @@ def test_inverter_pair_is_traced_and_a_single_inverter_is_not(tmp_path, capsys):
 
 # what cannot be read fails
 
-def test_unparsed_statement(capsys):
-    status, lines = run(BLOCK / "unparsed.v", capsys)
+def test_unparsed_statement(tmp_path, capsys):
+    path = variant(tmp_path, "endmodule", "  reg q;\n  always @(negedge clk) q <= x;\nendmodule")
+    status, lines = run(path, capsys)
     assert status == 1
-    assert lines == [f"structure: FAIL, {BLOCK / 'unparsed.v'}:81: unparsed statement starting 'reg'"]
+    assert len(lines) == 1 and lines[0].startswith(f"structure: FAIL, {path}:")
+    assert lines[0].endswith("unparsed statement starting 'reg'")
 
 
 def test_missing_file(tmp_path, capsys):

@@ -1,4 +1,5 @@
-// X must stay high after its input falls early, until CLK falls
+// X must stay high after its input falls early, until CLK falls, and go unknown while an input
+// is high in precharge
 `timescale 1ns/1ps
 module hold_bench;
 	reg [15:0] a;
@@ -36,6 +37,18 @@ module hold_bench;
 		#5 expect(1'b0, "precharge again");
 		clk = 1;
 		#5 expect(1'b0, "next evaluation, all low");
+		clk = 0;
+		a[3] = 1;
+		#5 expect(1'bx, "A3 high in precharge");
+		a[3] = 0;
+		#5 expect(1'b0, "A3 back low");
+		a[15] = 1;
+		#5 expect(1'bx, "A15 high in precharge");
+		clk = 1;
+		#5 expect(1'b1, "evaluate with A15 high");
+		a[15] = 0;
+		clk = 0;
+		#5 expect(1'b0, "precharge, all low");
 		$display("errors = %0d", errors);
 		$finish;
 	end
