@@ -55,10 +55,10 @@ one cycle after the address was taken.
      - a buffer after ``clk``
      - with ``clk``
    * - ``clkg``
-     - ``u_clkg``, ``clk`` ORed with ``clk`` through the delay cell ``u_clkd``
-       (``sg13g2_dlygate4sd3_1``)
+     - ``u_clkg``, ``clk`` ORed with ``clk`` through the delay cells ``u_clkd0`` and
+       ``u_clkd`` (two ``sg13g2_dlygate4sd3_1``)
      - with ``clk``
-     - a delay cell after ``clk``
+     - two delay cells after ``clk``
 
 So ``clkg`` rises before any gate input rises, every gate input falls before ``clkg``
 falls, and each input is low for the whole precharge and rises at most once in
@@ -66,9 +66,12 @@ evaluation. The gate's output falls only when ``clkg`` falls, after the capture.
 
 The plan's wordline clock was ``clk`` through a buffer. It fell a buffer and the clock
 trees on ``wck`` and the wordlines after ``clk``, while the selects and stored bits
-change a clock-to-output time after the falling edge. STA put the stored bits' change
-0.44 ns before the wordline's fall at the gate-input ANDs at tt (first routed port, 9 ns),
-so a written word could raise a gate input a second time at the end of an evaluation. An
+change a clock-to-output time after the falling edge. OpenSTA put the stored bits' change
+0.44 ns before the wordline's fall at the gate-input ANDs at tt on the port routed at
+035dba5, so a write could raise a gate input late in an evaluation, or a second time. In a
+flow run of this change with one delay cell before ``clkg``, made on the working tree and
+not committed, the fall margin missed its requirement by 12 ps at tt, so ``clkg`` now waits
+for two. An
 AND of ``clk`` with its buffered copy keeps the late rise and falls with ``clk``, and clock
 tree synthesis is told to build a tree on ``clk`` alone (``CTS_ARGS`` in
 ``block/config.mk``).
@@ -163,6 +166,14 @@ capture flip-flop. Hold is checked at the capture flip-flops with ``clkg`` falli
 
 Each margin is given with what it must cover in parentheses.
 
+A read takes its address at a falling edge and its data at the next one, so this port's
+clock-to-data time is its 9 ns period and a flip-flop's clock-to-output, of which the read
+path proper is the read arrival above and the rest is the clock's low phase. The kit's
+two-port 64 by 32 SRAM (``RM_IHPSG13_2P_64x32_c2``) gives 3.14 ns from its clock to data
+out at tt and 5.28 ns at ss in its datasheet, at about 25.7 µm² a bit, where this port
+spends 122 µm² of cells a bit, mostly on flip-flops. The port is a test vehicle for the
+gates, not a competitor to the macro.
+
 Both clkg margins are read at each gate's own pins. The rise margin is the earliest rise
 of an input after ``clkg`` rises at the gate's ``CLK``, and the fall margin the time
 from an input's latest fall to ``clkg``'s fall there. Each must cover the larger of the
@@ -236,35 +247,62 @@ The flow's own antenna and density checks are not part of that check.
 Bias nets
 ---------
 
-KBIAS and VREF run from ``u_bias`` to ``u_or2``. OpenRCX with no coupling threshold
-(``block/coupling.tcl``) gives the routed wires' capacitance and every coupling capacitor:
+KBIAS and VREF run from ``u_bias`` to ``u_or2``, KBIAS over 4.8 µm of Metal2 and 1.68 µm
+of Metal3 and VREF over 4.56 µm of Metal2. ``python -m ardom.block`` extracts them with
+OpenRCX and no coupling threshold (``block/coupling.tcl``). The flow's own SPEF folds every
+coupling under 0.1 fF into ground. For the block at cc77252 we also extracted the routing
+alone with Magic and the kit's Magic technology, once, by hand, as a second extraction.
 
 .. list-table::
    :header-rows: 1
 
    * - net
+     - extraction
      - total on the route
      - to ``clkg``
+     - to ``clk`` and wordlines
      - to gate inputs
      - to other nets
-     - to the clock tree and wordlines
    * - KBIAS
+     - OpenRCX
      - 1.17 fF
-     - 0.181 fF
-     - 0.068 fF
-     - 0.145 fF
+     - 0.18 fF
      - 0
+     - 0.07 fF
+     - 0.14 fF
+   * - KBIAS
+     - Magic
+     - 1.98 fF
+     - 0.43 fF
+     - 0
+     - 0.72 fF
+     - 0.39 fF
    * - VREF
+     - OpenRCX
      - 0.67 fF
      - 0
      - 0
      - 0
      - 0
+   * - VREF
+     - Magic
+     - 0.98 fF
+     - 0
+     - 0.67 fF
+     - 0.02 fF
+     - 0.02 fF
 
-The flow's own SPEF folds every coupling under 0.1 fF into ground. The route adds
-0.18 fF from ``clkg`` to KBIAS, beside the 0.69 fF that the CLK wire couples to KBIAS
-inside each low-swing gate (*OR16 datasheet*, Bias nets in a busy read port), so one gate's
-KBIAS sees about 0.87 fF from its clock.
+Magic's columns add its couplings to signal nets above 20 aF, and about 0.2 fF of KBIAS's
+coupling is spread over smaller ones and the supplies.
+
+The two agree on which nets lie beside the bias nets and disagree on how much couples to
+them. OpenRCX's pattern table for Metal2 has coupling only at the minimum spacing and
+counts every neighbour from 0.42 µm on as ground, while Magic's sidewall coupling still
+gives 67.5 aF/µm at 0.64 µm. Magic's figures are the consistent ones, because the cells'
+own extractions come from Magic too, so we read the route as adding about 0.43 fF from
+``clkg`` to KBIAS, beside the 0.69 fF that the CLK wire couples to KBIAS inside each
+low-swing gate (*OR16 datasheet*, Bias nets in a busy read port). The figure that
+``make block-check`` records is OpenRCX's, and it is low by about half.
 
 Function and structure
 ----------------------
