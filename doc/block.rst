@@ -250,8 +250,9 @@ Bias nets
 KBIAS and VREF run from ``u_bias`` to ``u_or2``, KBIAS over 4.8 µm of Metal2 and 1.68 µm
 of Metal3 and VREF over 4.56 µm of Metal2. ``python -m ardom.block`` extracts them with
 OpenRCX and no coupling threshold (``block/coupling.tcl``). The flow's own SPEF folds every
-coupling under 0.1 fF into ground. For the block at cc77252 we also extracted the routing
-alone with Magic and the kit's Magic technology, once, by hand, as a second extraction.
+coupling under 0.1 fF into ground. As a second extraction, the routing of the block at
+cc77252 alone was extracted once with Magic and the kit's Magic technology, outside
+``make block-check``.
 
 .. list-table::
    :header-rows: 1
