@@ -59,9 +59,13 @@ def lowswing_devices(sizing):
         ("ME", "n", "E", "F", "VSS", s.pulldown_fingers * s.pulldown_width, length, s.pulldown_fingers),
         ("MEP", "p", "E", "CLK", "VREF", s.e_precharge_width, length, 1),
         ("MEH", "p", "E", "X", "VREF", s.e_hold_width, s.e_hold_length, 1),
+    ]
+    if s.e_clear_width:
+        devices.append(("ME2", "n", "E", "X", "VSS", s.e_clear_width, s.e_clear_length, 1))
+    devices += [
         ("MOP", "p", "X", "D", "VDD", s.output_p_fingers * s.output_p_width, s.output_length,
          s.output_p_fingers),
-        ("MON", "n", "X", "E", "VSS", s.output_n_width, s.output_length, 1),
+        ("MON", "n", "X", "E", "VSS", s.output_n_width, s.output_n_length, 1),
         ("MD2", "n", "X", "CLKB", "VSS", s.output_discharge_width, length, 1),
         ("MCP", "p", "CLKB", "CLK", "VDD", s.clock_p_width, length, 1),
         ("MCN", "n", "CLKB", "CLK", "VSS", s.clock_n_width, length, 1),

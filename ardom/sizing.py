@@ -38,6 +38,14 @@ LOWSWING_KEYS = {
     "clock_p_width": float, "clock_n_width": float,
 }
 
+# [lowswing] keys a table may leave out, each with its default: a number, or the key whose value
+# it takes. An E clear width of 0 draws no ME2.
+LOWSWING_OPTIONAL = {
+    "output_n_length": "output_length",
+    "e_clear_width": 0,
+    "e_clear_length": "network_length",
+}
+
 BIAS_KEYS = {
     "replica_fingers": int,
     "mirror_width": float, "mirror_length": float,
@@ -130,6 +138,9 @@ class Lowswing:
     output_length: int
     clock_p_width: int
     clock_n_width: int
+    output_n_length: int
+    e_clear_width: int
+    e_clear_length: int
 
 
 @dataclass(frozen=True)
@@ -161,11 +172,12 @@ def _load(path):
         raise SizingError(f"sizing table {path} is not TOML: {error}") from None
 
 
-def _table(path, style, keys):
+def _table(path, style, keys, optional=None, overrides=None):
+    optional = optional or {}
     data = _load(path)
     if style not in data:
         raise SizingError(f"sizing table {path} has no [{style}] table")
-    table = data[style]
+    table = {**data[style], **(overrides or {})}
     values = {}
     for key, kind in keys.items():
         if key not in table:
@@ -176,7 +188,18 @@ def _table(path, style, keys):
         if kind is float and (not isinstance(value, (int, float)) or isinstance(value, bool) or value <= 0):
             raise SizingError(f"[{style}] {key} in {path} must be a positive length in um")
         values[key] = nm(value) if kind is float else value
-    unknown = set(table) - set(keys)
+    for key, default in optional.items():
+        if key not in table:
+            values[key] = values[default] if isinstance(default, str) else default
+            continue
+        value = table[key]
+        may_be_off = default == 0
+        if (not isinstance(value, (int, float)) or isinstance(value, bool) or value < 0
+                or (value == 0 and not may_be_off)):
+            wanted = "a length in um, or 0 for none" if may_be_off else "a positive length in um"
+            raise SizingError(f"[{style}] {key} in {path} must be {wanted}")
+        values[key] = nm(value)
+    unknown = set(table) - set(keys) - set(optional)
     if unknown:
         raise SizingError(f"[{style}] in {path} has unknown keys: {', '.join(sorted(unknown))}")
     return values
@@ -190,8 +213,9 @@ def diode(path, fan_in=16):
     return Diode(fan_in=fan_in, **_table(path, "diode", DIODE_KEYS))
 
 
-def lowswing(path, fan_in=16):
-    return Lowswing(fan_in=fan_in, **_table(path, "lowswing", LOWSWING_KEYS))
+def lowswing(path, fan_in=16, overrides=None):
+    """overrides: [lowswing] keys in um that replace or add to the table's."""
+    return Lowswing(fan_in=fan_in, **_table(path, "lowswing", LOWSWING_KEYS, LOWSWING_OPTIONAL, overrides))
 
 
 def bias(path, fan_in=16):

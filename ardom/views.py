@@ -74,6 +74,23 @@ def write_views(out, root=".", kit=None, names=None):
     return cells
 
 
+def write_candidate(overrides, name, out, root=".", kit=None):
+    """Schematic, GDS and LEF of one low-swing cell, its [lowswing] keys (in um) replaced by
+    overrides, as out/NAME.spice, out/NAME.gds and out/NAME.lef."""
+    kit = kit or Kit()
+    style = CELLS["ardom_or16_lowswing_1"]
+    out = Path(out)
+    out.mkdir(parents=True, exist_ok=True)
+    sized = sizing.lowswing(Path(root) / style.table, style.fan_in, overrides)
+    cell = style.floorplan(kit, sized, name)
+    changed = ", ".join(f"{key} = {value:g}" for key, value in sorted(overrides.items())) or "nothing"
+    command = f"ardom.views.write_candidate from {style.table} [lowswing] with {changed}"
+    schematic.write(out / f"{name}.spice", name, style.ports(sized), style.devices(sized), command)
+    cell.write_gds(out / f"{name}.gds")
+    write_lef(cell, out / f"{name}.lef", command)
+    return cell
+
+
 def targets(netlists, names=None, kit=None):
     kit = kit or Kit()
     found = []

@@ -208,6 +208,17 @@ keeper may be at most 0.30 µm wide, because ``MK1``'s gate reaches KBIAS over i
 CLK line must stay above it. ``MOP`` may be at most 1.115 µm wide, where it reaches the top of
 the p-band.
 
+Three optional ``[lowswing]`` keys draw the redesign's candidates. ``e_clear_width`` and
+``e_clear_length`` add ``ME2`` (drain E, gate X, source VSS), which is left out at a width of
+0. ``ME2`` shares ``ME``'s last drain when ``ME`` has an odd number of fingers and takes a strip
+of its own after ``ME`` when the number is even. Its gate has a poly contact under the E line,
+and a Metal1 strap at that height runs to ``MON``'s X drain column. ``ME2`` may be 0.15 to
+0.40 µm wide and 0.13 to 1.0 µm long, and a wider one is refused (``Cnt_e``, ``M1_b``).
+``output_n_length`` gives ``MON`` a length of its own, up to 2.0 µm. The D line keeps
+``M1_e`` above the E line at any footer width, and the Metal1 notches that a footer between
+about 0.3 and 0.57 µm wide leaves beside the E line are filled. Five ``ME`` fingers with two of
+``MOP`` take 37 sites.
+
 Sign-off
 --------
 

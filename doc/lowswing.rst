@@ -540,3 +540,201 @@ that range can test whether a weak ``MF`` with a wide ``ME`` lets E fall. The
 search is run again with ``.venv/bin/python sizing/lowswing_start.py`` (after
 ``make venv``), ``--candidates c2`` reruns one candidate and keeps the other's
 rows, and ``--drawn`` runs the committed table once.
+
+Redesign on extracted candidates
+--------------------------------
+
+The drawn cell is not a low-swing gate, so the redesign compares three candidates
+after extraction. The weak footer makes ``MF`` 0.15/1.0 µm, gives ``ME`` five
+fingers and ``MON`` 0.15/0.5 µm. E from X adds ``ME2`` (nmos, drain E, gate X,
+source VSS, 0.3/0.13 µm), so that ``MEH`` and ``ME2`` make E the inverse of X
+and the fight through ``MOP`` and ``MON`` ends once X has risen. The third
+candidate has both changes. The generator draws each of them (``[lowswing]`` keys
+``e_clear_width``, ``e_clear_length`` and ``output_n_length``, *Flow*), and the
+weak footer and both need 37 sites against the drawn cell's 34.
+
+VREF bands
+~~~~~~~~~~
+
+``sizing/lowswing_bands.py`` runs each candidate in schematic at tt, ss and
+ff_hot with an ideal VREF from 40% to 100% of VDD in 1.25% steps, 16 gates as
+one ``m=16`` instance reading A0 on eight consecutive 2 ns cycles and then
+idling for one. A point passes when every read's X passes 50% before CLK falls,
+every cycle starts precharged and X stays below 10% in the idle cycle. The band
+common to the three corners, and the worst cycle's VREF current of the 16 gates
+at its ends, are below (``runs/lowswing_bands.csv``, made on the working tree at
+e3c9049 before the script was committed).
+
+.. list-table::
+   :header-rows: 1
+
+   * - candidate
+     - band
+     - tpd at ss, low and high end
+     - worst VREF current, low and high end
+   * - weak footer
+     - 60 to 100%
+     - 779 and 627 ps
+     - 43 and 89 µA
+   * - E from X
+     - 55 to 100%
+     - 615 and 244 ps
+     - 34 and 110 µA
+   * - both
+     - 61.25 to 100%
+     - 790 and 635 ps
+     - 49 and 112 µA
+
+Every band is limited at ss from below, where E is not recharged within the
+1 ns precharge, and none is limited from above within the grid. The bands are
+wider than the plan expected because this rule asks only that each read
+evaluate. The delay rows narrow them: only E from X reaches 260 ps at ss, from
+about 80% of VDD, and the weak footer and both stay above 620 ps at ss
+everywhere.
+
+Candidates after extraction
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``sizing/lowswing_candidates.py`` draws each candidate with
+``ardom.views.write_candidate`` under a cell name of its own
+(``ardom_or16_lscand_weak``, ``_efromx`` and ``_both``) in
+``build/candidates/CELL/``, extracts it with ``signoff extract`` on a
+configuration of its own, runs signoff's logic check on it at tt and ss, and
+measures it with ``ardom measure`` at tt, ss and ff_hot, in the read trains,
+at both ends of its band. VREF is ideal there: the drawn bias cell gives KBIAS,
+and VREF is a fraction of VDD whose current is drawn from VDD, so the energy
+still pays for E's charge. The drawn cell is measured the same way at E from
+X's band. The three candidates pass drc, lvs and lef, and every candidate passes
+the logic check at tt and ss. Each point is one row of
+``runs/lowswing_candidates.csv``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - candidate
+     - VREF
+     - delay, tt
+     - delay, ss
+     - delay, ff_hot
+     - energy, tt
+     - lowest D, tt, ss and ff_hot
+     - standby, ff_hot
+   * - drawn
+     - 55%
+     - 209.1 ps
+     - 379.0 ps
+     - 131.0 ps
+     - 68.6 fJ
+     - 0.1, 4.0 and 0.1%
+     - 156.6 nW
+   * - drawn
+     - 100%
+     - 153.6 ps
+     - 255.8 ps
+     - 115.3 ps
+     - 152.4 fJ
+     - 0, 0 and 0%
+     - 152.2 nW
+   * - weak footer
+     - 60%
+     - 464.7 ps
+     - no read, X at 25.2%
+     - 176.8 ps
+     - 35.6 fJ
+     - 44.6, 48.0 and 47.7%
+     - 139.2 nW
+   * - weak footer
+     - 100%
+     - 383.5 ps
+     - 707.9 ps
+     - 176.0 ps
+     - 70.1 fJ
+     - 21.1, 35.7 and 39.5%
+     - 132.5 nW
+   * - E from X
+     - 55%
+     - 247.5 ps
+     - no read, X at 12.1%
+     - 133.9 ps
+     - 48.8 fJ
+     - 15.4, 16.9 and 23.8%
+     - 154.6 nW
+   * - E from X
+     - 100%
+     - 155.9 ps
+     - 259.6 ps
+     - 117.2 ps
+     - 53.0 fJ
+     - -2.4, -1.9 and 2.7%
+     - 149.5 nW
+   * - both
+     - 61.25%
+     - 480.7 ps
+     - no read, X at 27.1%
+     - 185.5 ps
+     - 36.9 fJ
+     - 43.8, 47.7 and 47.4%
+     - 137.0 nW
+   * - both
+     - 100%
+     - 392.8 ps
+     - 724.2 ps
+     - 183.7 ps
+     - 42.3 fJ
+     - 22.1, 35.3 and 39.5%
+     - 129.7 nW
+
+A row counts as met only where it holds at both ends of the band. The weak
+footer, E from X and both meet six of the ten rows that the study ranks (the
+specification's low-swing rows without the keeper ratio), and the drawn cell
+five. None meets the tt delay row across its band, so the tie goes to the
+lowest tt delay, and E from X ranks first. The weak footer and both are the
+only candidates whose D stops near half the supply, at 44 to 48% at the low end
+of their bands. They spend the least energy (36 fJ) but read three to four times
+slower than the footed gate and miss the area row at 37 sites (80.07 µm² against
+80 µm²). E from X at 100% meets nine rows, every one but the swing, since D
+still discharges fully. At the low end of its band it does not read at ss,
+which is why it misses the delay rows over the whole band.
+
+.. image:: lowswing_candidates.png
+   :width: 100%
+
+Energy and lowest D against delay at tt, with the footed gate's energy
+(``runs/measure.csv``, ``make measure`` at d740e2a). The footed gate's lowest D
+is not measured, since it always discharges fully.
+
+VREF source
+~~~~~~~~~~~
+
+The candidates need a VREF that does not sag into the bottom of their band, and
+the drawn diode source has two settled levels with the drawn gate. A first
+schematic attempt (``sizing/vref_stable.py``, ``runs/vref_stable.csv``, made on
+the working tree at 35b68dc before the script was committed) tried a regulated
+source. A wide p-device passes the current, and a subthreshold loop biased by a
+few nanoamperes holds VREF one offset above a diode level. In DC it holds 89.5
+to 91.8% at tt from 1 to 110 µA with no hysteresis, on 6.26 nA at rest. In the
+transient it fails. With 16 E-from-X gates reading, it settles at 26.9% from
+power-up and 70.2% from 0 V at tt, because the nanoampere loop cannot follow the
+step from no load to tens of microamperes. It also needs about 20 µm² of
+p-device, more than the bias cell's p band leaves. A hand estimate of its rest
+current, 3.09 nA from the mirror's device alone, misses the deck's 6.26 nA by
+51%.
+
+The same runs show a finding that the next attempt starts from. With E from X,
+the drawn diode source reaches the same VREF from both starts at every corner:
+44.3% at tt, 43.3% at ss and 39.3% at ff_hot. With E from X, E is pulled low
+only while X is high, so the gates no longer hold VREF down in the low state
+that the drawn gate finds. That level is below the band at ss, where the gate
+does not read. With an nmos from VDD beside ``MEP`` to precharge E (gate on
+CLKB), the level rises to 55.0 to 71.0%, still one state, but it swings by 20 to
+48 points within a cycle.
+
+Where the redesign stands
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+E from X is the candidate to draw. It is held back until a VREF source keeps it
+high in its band, because with the drawn source it would settle near 44% and not
+read at ss. The drawn cell, its bias cell and their pending rows are unchanged.
+The VREF rows are not tightened yet, since no source holds a band. The study
+recorded two attempts at the VREF rows: the schematic source study above, and
+this candidate study with an ideal VREF.

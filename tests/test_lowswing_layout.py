@@ -1,12 +1,14 @@
 import dataclasses
 import math
 
+import gdstk
 import pytest
 
 from ardom import schematic, sizing
 from ardom.layout.frame import SLICE
 from ardom.layout.lowswing import FloorplanError, lowswing
 from ardom.layout.pins import assign_tracks
+from ardom.views import write_candidate
 
 from conftest import ROOT, bounding_box_um2, check_lef, check_only_metal1, check_tracks
 
@@ -136,3 +138,85 @@ def test_footer_too_short_for_its_e_contact(kit, sized):
     lowswing(kit, dataclasses.replace(sized, footer_length=300), "probe")
     with pytest.raises(FloorplanError, match="footer length 295 nm"):
         lowswing(kit, dataclasses.replace(sized, footer_length=295), "probe")
+
+
+def test_footer_too_short_when_narrow(kit, sized):
+    narrow = dataclasses.replace(sized, footer_width=150)
+    lowswing(kit, dataclasses.replace(narrow, footer_length=300), "probe")
+    with pytest.raises(FloorplanError, match="footer length 295 nm"):
+        lowswing(kit, dataclasses.replace(narrow, footer_length=295), "probe")
+
+
+# the redesign's candidates, as [lowswing] overrides in um
+WEAK = {"footer_width": 0.15, "footer_length": 1.0, "pulldown_fingers": 5,
+        "output_n_width": 0.15, "output_n_length": 0.5}
+E_FROM_X = {"e_clear_width": 0.3, "e_clear_length": 0.13}
+CANDIDATES = {"weak": WEAK, "efromx": E_FROM_X, "both": {**WEAK, **E_FROM_X}}
+
+
+def _drawn(kit, overrides):
+    return lowswing(kit, sizing.lowswing(ROOT / "sizing" / "or16.toml", overrides=overrides), "probe")
+
+
+def test_no_e_clear_device_leaves_the_cell_as_drawn(kit, cell, tmp_path):
+    write_candidate({"e_clear_width": 0}, NAME, tmp_path)
+    for folder, suffix in (("cells", "spice"), ("lef", "lef")):
+        fresh = (tmp_path / f"{NAME}.{suffix}").read_text().splitlines()
+        committed = (ROOT / folder / f"{NAME}.{suffix}").read_text().splitlines()
+        assert fresh[1:] == committed[1:]
+    assert sorted(lowswing(cell.kit, sizing.lowswing(ROOT / "sizing" / "or16.toml",
+                                                     overrides={"e_clear_width": 0}), NAME).shapes,
+                  key=repr) == sorted(cell.shapes, key=repr)
+
+
+def test_e_clear_device_in_schematic_and_layout(kit, sized):
+    plain = schematic.lowswing_devices(sized)
+    devices = {device[0]: device for device in schematic.lowswing_devices(
+        sizing.lowswing(ROOT / "sizing" / "or16.toml", overrides=E_FROM_X))}
+    assert len(devices) == len(plain) + 1
+    assert devices["ME2"][1:7] == ("n", "E", "X", "VSS", 300, 130)
+    assert not _gates(lowswing(kit, sized, "probe"), "X", "n_band")
+    for overrides in (E_FROM_X, {**E_FROM_X, "pulldown_fingers": 5}):
+        probe = _drawn(kit, overrides)
+        gates = _gates(probe, "X", "n_band")
+        assert len(gates) == 1 and gates[0].x1 - gates[0].x0 == 130
+        group = next(g for g in _poly_groups(probe) if gates[0] in g)
+        assert any(c.x0 >= s.x0 and c.x1 <= s.x1 and c.y0 >= s.y0 and c.y1 <= s.y1
+                   for c in probe.on("Cont.drawing", "X") for s in group)
+        # ME2's drain on the E line, its source on the VSS rail
+        activ = next(a for a in probe.on("Activ.drawing") if a.x0 < gates[0].x0 and gates[0].x1 < a.x1)
+        beside = {c.net for c in probe.on("Cont.drawing")
+                  if activ.y0 <= c.y0 and c.y1 <= activ.y1 and abs(c.x0 - gates[0].x0) < 400}
+        assert beside == {"E", "VSS"}
+
+
+@pytest.mark.parametrize("candidate", list(CANDIDATES))
+def test_candidates_draw(kit, candidate, tmp_path):
+    probe = _drawn(kit, CANDIDATES[candidate])
+    check_lef(probe, tmp_path, ("CLKB", "D", "E", "F"))
+    check_tracks(kit, probe, {f"A{i}" for i in range(16)} | {"CLK", "X", "KBIAS", "VREF"})
+    check_only_metal1(probe)
+    # five ME fingers take a site past the area row's 36
+    assert probe.width <= 37 * SLICE["site"]
+
+
+def test_e_clear_device_too_wide_for_its_contact(kit, sized):
+    wide = dataclasses.replace(sized, e_clear_width=400, e_clear_length=130)
+    lowswing(kit, wide, "probe")
+    with pytest.raises(FloorplanError, match="E clear width 405 nm"):
+        lowswing(kit, dataclasses.replace(wide, e_clear_width=405), "probe")
+
+
+def test_candidate_views_under_their_own_name(tmp_path):
+    name = "ardom_or16_lscand_both"
+    cell = write_candidate(CANDIDATES["both"], name, tmp_path / name)
+    spice = (tmp_path / name / f"{name}.spice").read_text().splitlines()
+    assert "write_candidate" in spice[0] and "e_clear_width = 0.3" in spice[0]
+    assert spice[1].startswith(f".subckt {name} ")
+    assert any(line.startswith("XME2 E X VSS VSS sg13_lv_nmos w=0.3u l=0.13u") for line in spice)
+    assert any(line.startswith("XMF F E VSS VSS sg13_lv_nmos w=0.15u l=1u") for line in spice)
+    assert any(line.startswith("XMON X E VSS VSS sg13_lv_nmos w=0.15u l=0.5u") for line in spice)
+    assert f"MACRO {name}" in (tmp_path / name / f"{name}.lef").read_text()
+    library = gdstk.read_gds(str(tmp_path / name / f"{name}.gds"))
+    assert [top.name for top in library.top_level()] == [name]
+    assert cell.width % SLICE["site"] == 0

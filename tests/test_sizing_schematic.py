@@ -116,3 +116,23 @@ def test_low_swing_and_bias_schematics(tmp_path):
     assert replica[2:5] == ("KBIAS", "VSS", "VSS") and replica[7] == 16
     assert replica[5] == 16 * gate.network_width and replica[6] == gate.network_length
     assert bias["MCK"][1] == "p" and bias["MCK"][2:5] == ("VDD", "KBIAS", "VDD")
+
+
+def test_optional_low_swing_keys():
+    path = ROOT / "sizing" / "or16.toml"
+    gate = sizing.lowswing(path)
+    assert gate.e_clear_width == 0
+    assert (gate.e_clear_length, gate.output_n_length) == (gate.network_length, gate.output_length)
+    assert "ME2" not in {device[0] for device in schematic.lowswing_devices(gate)}
+    longer = sizing.lowswing(path, overrides={"output_n_length": 0.5, "e_clear_width": 0.3})
+    assert (longer.output_n_length, longer.output_length, longer.e_clear_width) == (500, gate.output_length, 300)
+
+
+@pytest.mark.parametrize("key, value, message", [
+    ("e_clear_width", -0.1, "must be a length in um, or 0 for none"),
+    ("e_clear_length", 0, "must be a positive length in um"),
+    ("output_n_length", True, "must be a positive length in um"),
+    ("e_clear", 0.3, "unknown keys: e_clear")])
+def test_bad_optional_low_swing_keys(key, value, message):
+    with pytest.raises(SizingError, match=message):
+        sizing.lowswing(ROOT / "sizing" / "or16.toml", overrides={key: value})

@@ -108,6 +108,12 @@ def lowswing(kit, sizing, name):
     for finger in range(s.pulldown_fingers):
         specs.append(Gate(f"ME.{finger}", "F", length, s.pulldown_width))
         specs.append(("E", "top") if finger % 2 == 0 else ("VSS", "bottom"))
+    # ME2 shares ME's last drain when ME ends in E, and has a strip of its own otherwise. Its
+    # drain comes first either way, so that its X strap leaves to the right, away from the E riser.
+    clear_specs = [Gate("ME2", "X", s.e_clear_length, s.e_clear_width), ("VSS", "full")]
+    shared_clear = s.e_clear_width > 0 and specs[-1][0] == "E"
+    if shared_clear:
+        specs += clear_specs
 
     def n_strip(target, gap):
         plan = list(specs)
@@ -136,6 +142,12 @@ def lowswing(kit, sizing, name):
     n_main = n_strip(cell, gap)
     mf = n_main.gate("MF")
     pulldown = [g for g in n_main.gates if g[0].device.startswith("ME.")]
+    clear = None
+    if shared_clear:
+        clear = n_main
+    elif s.e_clear_width:
+        clear = strip(cell, "n", n_main.x1 + rule("Act_b"), s.e_clear_width,
+                      _chain(kit, [("E", "full")] + clear_specs, s.e_clear_width))
 
     # p-row: keeper and precharge on the D riser
     keeper_specs = [("VDD", "full"), Gate("MK1", "KBIAS", s.keeper_length, s.keeper_width), ("K", "none"),
@@ -177,7 +189,7 @@ def lowswing(kit, sizing, name):
     if pull_base + s.output_p_width > SLICE["p_band"][1]:
         raise FloorplanError(f"{name}: MOP width {s.output_p_width} nm leaves the p-band over the D lane "
                              "and the X crossing (Gat_d, M1_b)")
-    out_x = max(hold.x1, n_main.x1) + rule("Act_b")
+    out_x = max(hold.x1, n_main.x1, clear.x1 if clear is not None else 0) + rule("Act_b")
     pull_specs = [("X", "full")]
     for finger in range(s.output_p_fingers):
         pull_specs += [Gate(f"MOP.{finger}", "D", s.output_length, s.output_p_width),
@@ -185,7 +197,7 @@ def lowswing(kit, sizing, name):
     pull_up = strip(cell, "p", out_x, s.output_p_width, _chain(kit, pull_specs, s.output_p_width),
                     base=pull_base)
     pull_down = strip(cell, "n", out_x, s.output_n_width,
-                      _chain(kit, [("VSS", "full"), Gate("MON", "E", s.output_length, s.output_n_width),
+                      _chain(kit, [("VSS", "full"), Gate("MON", "E", s.output_n_length, s.output_n_width),
                                    ("X", "full")], s.output_n_width))
     mon = pull_down.gate("MON")
 
@@ -199,7 +211,10 @@ def lowswing(kit, sizing, name):
     first_f = _diffusion(n_main, "F")[0]
     cell.rect("Metal1.drawing", first_d[0] - cap, top_row[0], riser + size // 2, top_row[1], net="D")
     cell.rect("Metal1.drawing", first_f[0] - cap, bottom_row[0], f_x + size // 2, bottom_row[1], net="F")
-    for item, _, _, boxes in n_main.diffusions + pull_down.diffusions:
+    n_placed = n_main.diffusions + pull_down.diffusions
+    if clear is not None and not shared_clear:
+        n_placed += clear.diffusions
+    for item, _, _, boxes in n_placed:
         if item.net == "VSS":
             _vss(cell, boxes)
     for item, _, _, boxes in keeper.diffusions + pull_up.diffusions:
@@ -230,8 +245,15 @@ def lowswing(kit, sizing, name):
     cell.rect("GatPoly.drawing", e_x - half, mf_top - rule("Gat_c"), e_x + half, e_pad_low, net="E")
     if not (mf[0] <= e_x - half and e_x + e_reach <= mf[1]):
         raise FloorplanError(f"{name}: MF's gate does not hold its E contact")
-    e_drains = [boxes[0] for item, _, _, boxes in n_main.diffusions if item.net == "E"]
+    e_drains = [boxes[0] for item, _, _, boxes in n_placed if item.net == "E"]
     cell.rect("Metal1.drawing", e_metal.x0, e_metal.y0, e_drains[0][2], e_metal.y1, net="E")
+    # Footers of middling width put this line less than M1_b above the first drain's capped
+    # contact (about 0.3 to 0.45 um) or below the E bus (about 0.45 to 0.6 um). The notch is
+    # filled in both cases.
+    if 0 < e_metal.y0 - e_drains[0][3] < spacing:
+        cell.rect("Metal1.drawing", e_drains[0][0] - cap, e_drains[0][3], e_drains[0][2] + cap, e_metal.y1, net="E")
+    if 0 < e_bus[0] - e_metal.y1 < spacing:
+        cell.rect("Metal1.drawing", e_metal.x0, e_metal.y1, e_drains[0][2] + cap, e_bus[0], net="E")
     bus_left = f_x + size // 2 + spacing
 
     # every ME drain up to the E line
@@ -251,6 +273,26 @@ def lowswing(kit, sizing, name):
         raise FloorplanError(f"{name}: MON's E contact is too close to MOP's D contact (Gat_b)")
     cell.rect("Metal1.drawing", bus_left, e_bus[0], e_out.x1, e_bus[1], net="E")
 
+    # ME2's gate to MON's X column
+    # The poly contact sits right of ME2's E riser and under the E line, and a strap at its
+    # height passes over the VSS contacts to MON's drain column.
+    if clear is not None:
+        clear_gate = clear.gate("ME2")
+        clear_drain = [boxes[0] for item, _, _, boxes in clear.diffusions if item.net == "E"][-1]
+        clear_top = n_low + max(s.e_clear_width, contact)
+        vss_top = max(boxes[0][3] for item, _, _, boxes in clear.diffusions + pull_down.diffusions
+                      if item.net == "VSS" and boxes[0][0] > clear_gate[0])
+        clear_x = up(max(clear_drain[2] + cap + spacing + size // 2 + cap, (clear_gate[0] + clear_gate[1]) // 2),
+                     grid)
+        clear_low = up(max(clear_top + rule("Cnt_e"), vss_top + spacing), grid) - rule("Cnt_d")
+        _, _, clear_metal = poly_pad(cell, "X", clear_x, clear_low)
+        cell.rect("GatPoly.drawing", clear_gate[0], n_low + s.e_clear_width, clear_gate[1], clear_low + pad_poly,
+                  net="X")
+        if clear_metal.y1 + spacing > e_bus[0]:
+            raise FloorplanError(f"{name}: E clear width {s.e_clear_width} nm leaves no room for ME2's X "
+                                 "contact under the E line (Cnt_e, M1_b)")
+        cell.rect("Metal1.drawing", clear_metal.x0, clear_metal.y0, x_drain[2], clear_metal.y1, net="X")
+
     # MEH and MEP's drain, its contact capped sideways so that the VREF bar clears it
     hold_e = _diffusion(hold, "E")[0]
     cell.rect("Metal1.drawing", hold_e[0] - cap, hold_e[1], hold_e[2] + cap, hold_e[3], net="E")
@@ -258,8 +300,10 @@ def lowswing(kit, sizing, name):
     if not (bus_left <= e_column.x0 and e_column.x1 <= e_out.x1):
         raise FloorplanError(f"{name}: the drain of MEH and MEP is off the E line")
 
-    # D line over the F pad, down to MOP's contact, and the lane along MOP's gate ends
-    d_low = f_metal.y1 + spacing
+    # D line over the F pad and the E line, down to MOP's contact, and the lane along MOP's gate
+    # ends. A narrow footer lowers the F pad, and the E line then sets the D line's height. The E
+    # line may be wide where it merges with the line from MF, so the D line keeps M1_e from it.
+    d_low = max(f_metal.y1 + spacing, e_bus[1] + rule("M1_e"))
     if d_low + size + spacing > p_base + rule("Cnt_c") - cap:
         raise FloorplanError(f"{name}: footer width {s.footer_width} nm leaves no room for the D line "
                              "under the p-row (M1_b)")
