@@ -606,7 +606,9 @@ and VREF is a fraction of VDD whose current is drawn from VDD, so the energy
 still pays for E's charge. The drawn cell is measured the same way at E from
 X's band. The three candidates pass drc, lvs and lef, and every candidate passes
 the logic check at tt and ss. Each point is one row of
-``runs/lowswing_candidates.csv``.
+``runs/lowswing_candidates.csv``, written by ``sizing/lowswing_candidates.py``
+at f50e325 from measure runs of the same netlists made just before that commit
+and kept in their run folders.
 
 .. list-table::
    :header-rows: 1
