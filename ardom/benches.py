@@ -337,6 +337,15 @@ class Waves:
         inside = values[first:last] + [self.at(vector, start), self.at(vector, stop)]
         return pick(inside)
 
+    def integral(self, vector, start, stop):
+        """VECTOR integrated over START to STOP by the trapezoid rule, in its unit times ns."""
+        values = self._values(vector)
+        first = bisect.bisect_right(self.time, start)
+        last = bisect.bisect_left(self.time, stop)
+        edges = [(start, self.at(vector, start))] + list(zip(self.time[first:last], values[first:last])) \
+            + [(stop, self.at(vector, stop))]
+        return sum(0.5 * (left[1] + right[1]) * (right[0] - left[0]) for left, right in zip(edges, edges[1:]))
+
 
 def read_record(path, deck, points):
     """The columns that wrdata wrote, which must hold POINTS rows of numbers."""

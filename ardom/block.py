@@ -10,6 +10,7 @@ import sys
 from pathlib import Path
 
 from ardom import margins, spef
+from ardom.revision import revision
 
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ("tt", "ss")
@@ -116,13 +117,6 @@ def compare(simulated, report):
     return failures, rows
 
 
-def commit():
-    result = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
-                           capture_output=True, text=True).stdout.strip()
-    return (result.stdout.strip() or "unknown") + ("+" if dirty else "")
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m ardom.block")
     parser.add_argument("--results", default="build/block", help="6_final.v, .spef and 6_report.json")
@@ -139,7 +133,7 @@ def main(argv=None):
         if corner not in CORNERS or not log:
             parser.error(f"--probe {entry}: give CORNER=LOG with a corner of {', '.join(CORNERS)}")
         logs[corner] = log
-    run = f"make block at {commit()}"
+    run = f"make block at {revision()}"
     try:
         for name, value in size(results / "6_report.json").items():
             rows.append(("", "size", name, value))

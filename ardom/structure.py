@@ -8,6 +8,8 @@ from collections import defaultdict
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from ardom import liberty
+
 ROOT = Path(__file__).resolve().parent.parent
 KIT_LIBERTY = "platforms/ihp-sg13g2/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
 OUR_LIBERTY = ROOT / "lib" / "ardom_tt_1p20V_25C.lib"
@@ -52,66 +54,24 @@ class Cell:
         return [pin for pin, direction in self.pins.items() if direction == "input"]
 
 
-LIBERTY_TOKEN = re.compile(r'/\*.*?\*/|"(?:[^"\\]|\\.)*"|\\\r?\n|[(){}:;,]|[^\s(){}:;,"]+', re.S)
-
-
 def read_liberty(path, cells=None):
     """Pin directions and sequential flag of every cell in a Liberty file, added to cells."""
     cells = {} if cells is None else cells
     try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise StructureError(f"{path}: cannot read ({error.strerror})") from None
-    tokens = [token for token in LIBERTY_TOKEN.findall(text) if not token.startswith(("/*", "\\"))]
-
-    stack, found, index = [], 0, 0
-    while index < len(tokens):
-        token = tokens[index]
-        after = tokens[index + 1] if index + 1 < len(tokens) else None
-        if token == "}":
-            if not stack:
-                raise StructureError(f"{path}: unbalanced '}}'")
-            stack.pop()
-            index += 1
-        elif after == "(":
-            close = index + 2
-            while close < len(tokens) and tokens[close] != ")":
-                close += 1
-            if close == len(tokens):
-                raise StructureError(f"{path}: unclosed '(' after {token}")
-            names = [name.strip('"') for name in tokens[index + 2:close] if name != ","]
-            index = close + 1
-            if index < len(tokens) and tokens[index] == "{":
-                index += 1
-                stack.append((token, names))
-                cell = _enclosing_cell(stack[:-1], cells)
-                if token == "cell" and names:
-                    cells[names[0]] = Cell()
-                    found += 1
-                elif cell is not None and token in SEQUENTIAL_GROUPS:
-                    cell.sequential = True
-        elif after == ":" and index + 2 < len(tokens):
-            if token == "direction" and stack and stack[-1][0] == "pin":
-                cell = _enclosing_cell(stack, cells)
-                if cell is not None:
-                    for name in stack[-1][1]:
-                        cell.pins[name] = tokens[index + 2].strip('"')
-            index += 3
-        else:
-            index += 1
-
-    if stack:
-        raise StructureError(f"{path}: ends inside group {stack[-1][0]}")
+        library = liberty.read(Path(path))
+    except liberty.LibertyError as error:
+        raise StructureError(str(error)) from None
+    found = library.get_groups("cell")
     if not found:
         raise StructureError(f"{path}: no cell")
+    for group in found:
+        cell = Cell(sequential=any(group.get_groups(kind) for kind in SEQUENTIAL_GROUPS))
+        for pin in group.get_groups("pin"):
+            direction = str(pin["direction"]).strip('"') if "direction" in pin else None
+            for name in pin.args:
+                cell.pins[str(name).strip('"')] = direction
+        cells[str(group.args[0]).strip('"')] = cell
     return cells
-
-
-def _enclosing_cell(stack, cells):
-    for kind, names in reversed(stack):
-        if kind == "cell" and names:
-            return cells.get(names[0])
-    return None
 
 
 # structural Verilog

@@ -1,7 +1,6 @@
 """Find the VREF band of each low-swing OR16 candidate with sizing/lowswing_bands.sp into runs/lowswing_bands.csv."""
 
 import argparse
-import bisect
 import csv
 import io
 import math
@@ -16,6 +15,11 @@ from dataclasses import dataclass
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from ardom import benches  # noqa: E402
+from ardom.revision import revision  # noqa: E402
+
 SIZING = ROOT / "sizing"
 TEMPLATE = SIZING / "lowswing_bands.sp"
 GATE = ROOT / "cells" / "ardom_or16_lowswing_1.spice"
@@ -169,7 +173,7 @@ def simulate(job):
             raise BandError(f"ngspice stopped (status {result.returncode}), see {folder.relative_to(ROOT)}/ngspice.log")
         waves = read_record(folder / RECORD, int(points.group(1)))
         row.update(judge(waves, vdd))
-    except BandError as error:
+    except (BandError, benches.MeasureError) as error:
         row.update(failure(str(error)))
     return row, time.time() - start
 
@@ -180,69 +184,16 @@ def failure(reason):
 
 
 def read_record(path, points):
+    """The train record through ardom's own reader, its errors as this study's."""
     try:
-        lines = path.read_text().splitlines()
-    except OSError:
-        raise BandError(f"the train record {path.name} is missing") from None
-    names = lines[0].split() if lines else []
-    if names[:1] != ["time"]:
-        raise BandError(f"{path.name} does not start with a header of time and the vectors")
-    columns = {name: [] for name in names}
-    for number, line in enumerate(lines[1:], start=2):
-        try:
-            values = [float(word) for word in line.split()]
-        except ValueError:
-            values = []
-        if len(values) != len(names) or not all(math.isfinite(value) for value in values):
-            raise BandError(f"{path.name}:{number} is not a row of {len(names)} numbers")
-        for name, value in zip(names, values):
-            columns[name].append(value)
-    if len(columns["time"]) != points:
-        raise BandError(f"{path.name} holds {len(columns['time'])} rows where ngspice wrote {points}")
-    columns["time"] = [value * 1e9 for value in columns["time"]]
-    return columns
-
-
-def at(waves, vector, when):
-    times, values = waves["time"], waves[vector]
-    index = bisect.bisect_left(times, when)
-    if index == 0 or index == len(times):
-        raise BandError(f"{when:g} ns lies outside the record")
-    share = (when - times[index - 1]) / (times[index] - times[index - 1])
-    return values[index - 1] + share * (values[index] - values[index - 1])
-
-
-def rising(waves, vector, level, start, stop):
-    """The first time in START to STOP at which VECTOR rises through LEVEL, or None."""
-    times, values = waves["time"], waves[vector]
-    for index in range(1, len(times)):
-        if times[index] <= start:
-            continue
-        if times[index - 1] >= stop:
-            break
-        low, high = values[index - 1], values[index]
-        if low < level <= high:
-            when = times[index - 1] + (level - low) / (high - low) * (times[index] - times[index - 1])
-            if start < when <= stop:
-                return when
-    return None
-
-
-def extreme(waves, vector, start, stop, pick):
-    inside = [value for when, value in zip(waves["time"], waves[vector]) if start <= when <= stop]
-    return pick(inside + [at(waves, vector, start), at(waves, vector, stop)])
-
-
-def charge(waves, vector, start, stop):
-    """The integral of VECTOR over START to STOP, in the vector's unit times ns."""
-    times, values = waves["time"], waves[vector]
-    inside = [(when, value) for when, value in zip(times, values) if start < when < stop]
-    edges = [(start, at(waves, vector, start))] + inside + [(stop, at(waves, vector, stop))]
-    return sum(0.5 * (left[1] + right[1]) * (right[0] - left[0]) for left, right in zip(edges, edges[1:]))
+        return benches.read_record(path, path.parent.name, points)
+    except benches.MeasureError as error:
+        raise BandError(str(error)) from None
 
 
 def judge(waves, vdd):
-    supply = at(waves, "v(vdd)", FIRST_RISE)
+    """The figures of one train, or the reasons it fails."""
+    supply = waves.at("v(vdd)", FIRST_RISE)
     if abs(supply - vdd) > 1e-3:
         raise BandError(f"the deck ran at {supply:.3f} V, not the corner's {vdd:g} V")
     pct = 100 / vdd
@@ -252,26 +203,26 @@ def judge(waves, vdd):
     for read in range(READS + 1):
         rise = FIRST_RISE + read * PERIOD
         fall = rise + FALL_MID
-        d_start, x_start = pct * at(waves, "v(xdut.d)", rise), pct * at(waves, "v(x)", rise)
+        d_start, x_start = pct * waves.at("v(xdut.d)", rise), pct * waves.at("v(x)", rise)
         if d_start <= PRECHARGED_D or x_start >= PRECHARGED_X:
             unprecharged.append(f"not precharged before {'the idle cycle' if read == READS else f'read {read + 1}'}"
                                 f" (D {d_start:.1f}%, X {x_start:.1f}%)")
         if read == READS:
-            idle_x = pct * extreme(waves, "v(x)", rise, fall, max)
+            idle_x = pct * waves.highest("v(x)", rise, fall)
             break
-        d_lows.append(pct * extreme(waves, "v(xdut.d)", rise, fall, min))
-        source = rising(waves, "v(a0)", vdd / 2, rise, fall)
+        d_lows.append(pct * waves.lowest("v(xdut.d)", rise, fall))
+        source = waves.rising("v(a0)", vdd / 2, rise, fall)
         if source is None:
             raise BandError(f"the input does not rise in read {read + 1}")
-        output = rising(waves, "v(x)", vdd / 2, rise, fall)
-        x_falls.append(pct * at(waves, "v(x)", fall))
+        output = waves.rising("v(x)", vdd / 2, rise, fall)
+        x_falls.append(pct * waves.at("v(x)", fall))
         if output is None:
             missed.append((read + 1, x_falls[-1]))
         else:
             delays.append((output - source) * 1e3)
 
     # VREF current of the 16 gates, per read cycle
-    currents = [-charge(waves, "i(vref)", FIRST_RISE + read * PERIOD, FIRST_RISE + (read + 1) * PERIOD)
+    currents = [-waves.integral("i(vref)", FIRST_RISE + read * PERIOD, FIRST_RISE + (read + 1) * PERIOD)
                 / PERIOD * 1e6 for read in range(READS)]
 
     reasons += unprecharged
@@ -429,14 +380,6 @@ def band_row(band):
 
 
 # output
-
-def revision():
-    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True,
-                          check=True).stdout.strip()
-    dirty = subprocess.run(["git", "status", "--porcelain"], cwd=ROOT, capture_output=True, text=True,
-                           check=True).stdout.strip()
-    return head + ("+" if dirty else "")
-
 
 def write(rows, command, commit, minutes, jobs, grid):
     decks = sum(row["kind"] == "point" for row in rows)

@@ -1,4 +1,5 @@
 import json
+import re
 from pathlib import Path
 
 import pytest
@@ -99,3 +100,8 @@ def test_missing_or_garbled_probe_fails():
 def test_probe_at_a_pin_sta_lacks_fails():
     with pytest.raises(block.BlockError, match="no margin"):
         block.compare({("u_or7", "A5", "rise"): 0.3, ("u_or7", "A5", "fall"): 0.1}, REPORT)
+
+
+def test_revision_names_the_commit():
+    from ardom.revision import revision
+    assert re.fullmatch(r"[0-9a-f]{7,}\+?", revision())

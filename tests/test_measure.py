@@ -391,3 +391,16 @@ def test_failed_resistive_extraction_stops_the_run(tmp_path, monkeypatch, capsys
     assert command.main(["measure", "--parasitics", "rc", "--record", str(tmp_path / "rc.csv")]) == 1
     assert words in capsys.readouterr().err
     assert not (tmp_path / "rc.csv").exists()
+
+
+def test_integral_of_a_ramp_against_a_hand_value():
+    waves = benches.Waves({"time": [0, 1e-9, 2e-9, 3e-9], "i(v)": [0.0, 2.0, 2.0, 0.0]})
+    # trapezoids from 0.5 to 2.5 ns: 0.75 + 2.0 + 0.75
+    assert waves.integral("i(v)", 0.5, 2.5) == pytest.approx(3.5)
+    assert waves.integral("i(v)", 1.0, 2.0) == pytest.approx(2.0)
+
+
+def test_integral_past_the_record_fails():
+    waves = benches.Waves({"time": [0, 1e-9, 2e-9], "i(v)": [0.0, 1.0, 0.0]})
+    with pytest.raises(benches.MeasureError, match="outside the train record"):
+        waves.integral("i(v)", 0.5, 2.5)

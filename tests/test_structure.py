@@ -204,11 +204,14 @@ def test_liberty_reader():
 
 
 def test_truncated_liberty(tmp_path):
-    with pytest.raises(StructureError, match="unclosed '\\(' after values"):
+    with pytest.raises(StructureError, match="truncated.lib can't be parsed"):
         read_liberty(CASES / "liberty" / "truncated.lib")
     path = tmp_path / "short.lib"
     path.write_text("library (short) {\n  cell (a) {\n    pin (A) {\n      direction : input;\n    }\n")
-    with pytest.raises(StructureError, match="ends inside group cell"):
+    with pytest.raises(StructureError, match="short.lib can't be parsed"):
+        read_liberty(path)
+    path.write_text("library (short) {\n}\n")
+    with pytest.raises(StructureError, match="no cell"):
         read_liberty(path)
 
 
