@@ -101,6 +101,10 @@ def device_lines(text, names):
 def candidate_netlist(candidate):
     changes, additions = CANDIDATES[candidate]
     text = GATE.read_text()
+    drawn = [line.split()[0] for line in text.splitlines() if line.startswith("X")]
+    twice = [line.split()[0][1:] for line in additions if line.split()[0] in drawn]
+    if twice:
+        raise BandError(f"{candidate} adds {', '.join(twice)}, which {GATE.relative_to(ROOT)} already draws")
     for name, line in device_lines(text, list(changes)).items():
         text = text.replace(line, resize(line, changes[name]), 1)
     body = "\n".join(additions)

@@ -28,9 +28,11 @@ LOAD_MAX_UA = 150.0
 LOAD_STEP_UA = 1.0
 
 # rules in percent of VDD, and the rest current in nA
+# BAND is the chosen gate's common VREF band in runs/lowswing_bands.csv (E from X reads on
+# consecutive cycles from 55% at every corner) with its top cut to the specification's 95%.
 STARTS_AGREE = 1.0
 SETTLED = 0.2
-BAND = (84.0, 92.0)
+BAND = (55.0, 95.0)
 IDLE_HIGH = 95.0
 REST_LIMIT_NA = 13.0
 HAND_AGREE = 0.20
@@ -39,12 +41,15 @@ spec = importlib.util.spec_from_file_location("lowswing_bands", SIZING / "lowswi
 bands = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(bands)
 
-# E precharged from VDD through an nmos on CLKB, so its drive does not depend on VREF
+# The drawn gate is E from X (ME2 on X). E is precharged from VREF through the p-device MEP as
+# drawn; e_from_x_men adds an nmos from VDD on CLKB beside it, and e_from_x_nmos_mep replaces MEP
+# with that nmos, whose drive does not fall with VREF.
 E_FROM_VDD = ["XMEN E CLKB VDD VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1"]
+NMOS_MEP = {"MEP": "XMEP E CLKB VDD VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1"}
 LOADS = {
-    "e_from_x": ({}, bands.E_FROM_X),
-    "e_from_x_men": ({}, bands.E_FROM_X + E_FROM_VDD),
-    "drawn": ({}, []),
+    "e_from_x": ({}, []),
+    "e_from_x_men": ({}, E_FROM_VDD),
+    "e_from_x_nmos_mep": (NMOS_MEP, []),
 }
 
 # regulated source
@@ -66,7 +71,13 @@ REGULATED = [
     "XMP VREF N VDD VDD sg13_lv_pmos w=8u l=0.2u ng=8 m=1",
     "XMCV VREF VSS VREF VDD sg13_lv_pmos w=1u l=1.5u ng=4 m=1",
 ]
-SOURCES = {"diode": None, "regulated": REGULATED}
+# diode: the bias cell's source as drawn (MSRC, MCV); narrow_diode: the source drawn before the
+# redesign; wider_diode: half as many fingers again as drawn
+VREF_CAP = "XMCV VSS VREF VSS VSS sg13_lv_nmos w=1.48u l=1u ng=2 m=1"
+SOURCES = {"diode": None,
+           "narrow_diode": ["XMSRC VREF VREF VDD VDD sg13_lv_pmos w=1.5u l=2u ng=2 m=1", VREF_CAP],
+           "wider_diode": ["XMSRC VREF VREF VDD VDD sg13_lv_pmos w=12u l=0.13u ng=12 m=1", VREF_CAP],
+           "regulated": REGULATED}
 PROBES = 'let vb_rest = v(xsrcl.vb)\necho "vb_rest = $&vb_rest"'
 
 COLUMNS = ["kind", "source", "load", "corner", "vdd_v", "vref_power_pct", "vref_zero_pct", "difference_pct",
@@ -91,15 +102,14 @@ def source_netlist(source):
 
 
 def gate_netlist(load):
-    saved = bands.CANDIDATES.get(load)
-    bands.CANDIDATES[load] = LOADS[load]
-    try:
-        return bands.candidate_netlist(load)
-    finally:
-        if saved is None:
-            del bands.CANDIDATES[load]
-        else:
-            bands.CANDIDATES[load] = saved
+    replaced, additions = LOADS[load]
+    text = bands.GATE.read_text()
+    lines = bands.device_lines(text, ["ME2"] + list(replaced))
+    for name, line in replaced.items():
+        text = text.replace(lines[name], line, 1)
+    body = "\n".join(additions)
+    text = text.replace("\n.ends", f"\n{body}\n.ends" if body else "\n.ends", 1)
+    return f"* {load}, from {bands.GATE.relative_to(ROOT)}\n{text}"
 
 
 def window():
@@ -224,6 +234,35 @@ def hand_estimate(vb, vref):
     return figures["mnd"] * MIRROR_SUM + figures["cap"], figures
 
 
+DIODE_DECK = """second estimate of the drawn diode source's rest current: one finger of MSRC alone
+.lib corners.lib tt
+VDD VDD 0 1.2
+VREF VREF 0 {vref}
+{finger}
+.control
+set num_threads=1
+op
+let finger = i(vref)
+echo "finger = $&finger"
+.endc
+.end
+"""
+
+
+def diode_estimate(vref):
+    """The drawn source's rest current at VREF (in V, tt) from one finger of MSRC alone at that bias, times
+    its finger count: A, the per-finger figure and the count. MSRC is the only device from VDD."""
+    lines = bands.device_lines(BIAS.read_text(), ["MSRC"])
+    values = dict(re.findall(r"\b(w|l|ng)=([\d.]+)u?", lines["MSRC"]))
+    fingers = int(values["ng"])
+    finger = bands.resize(lines["MSRC"], {"ng": 1})
+    deck = DIODE_DECK.format(vref=f"{vref:.6g}", finger=finger)
+    figures = ngspice(WORK / "hand_diode_tt", deck, {})
+    if "finger" not in figures:
+        raise StableError("the second estimate printed no finger current")
+    return figures["finger"] * fingers, figures["finger"], fingers
+
+
 # rows
 
 def startup_row(source, load, corner, figures):
@@ -241,7 +280,7 @@ def startup_row(source, load, corner, figures):
     if not reads:
         reasons.append("X did not pass 50% in the last read")
     starts = starts_agree(power, zero) and settled
-    band = BAND[0] <= min(power, zero) and max(power, zero) <= BAND[1]
+    band = in_band(low, max(power, zero))
     return {"kind": "startup", "source": source, "load": load, "corner": corner, "vdd_v": f"{vdd:g}",
             "vref_power_pct": f"{power:.2f}", "vref_zero_pct": f"{zero:.2f}",
             "difference_pct": f"{power - zero:.2f}", "vref_low_pct": f"{low:.2f}", "vref_high_pct": f"{high:.2f}",
@@ -252,6 +291,25 @@ def startup_row(source, load, corner, figures):
 
 def starts_agree(power_pct, zero_pct):
     return abs(power_pct - zero_pct) <= STARTS_AGREE
+
+
+def in_band(lowest_pct, highest_pct):
+    """The lowest VREF over a busy cycle at or over the band's bottom, and the highest level at or under its top."""
+    return BAND[0] <= lowest_pct and highest_pct <= BAND[1]
+
+
+def band_currents(lines, candidate="e_from_x", percent=BAND[0]):
+    """Each corner's worst VREF current of CANDIDATE at PERCENT in a bands CSV, in uA."""
+    found = {}
+    for point in bands.read_points(lines):
+        if point.candidate == candidate and abs(point.vref_pct - percent) < 1e-6:
+            if not point.passed:
+                raise StableError(f"{candidate} does not read at {percent:g}% at {point.corner} in the bands record")
+            found[point.corner] = point.iref_worst_ua
+    missing = [corner for corner in CORNERS if corner not in found]
+    if missing:
+        raise StableError(f"the bands record has no {candidate} point at {percent:g}% at {', '.join(missing)}")
+    return found
 
 
 def transfer_row(source, corner, figures, up, down, worst_ua):
@@ -266,7 +324,7 @@ def transfer_row(source, corner, figures, up, down, worst_ua):
            "rest_nA": f"{rest:.2f}", "rest_vref_pct": f"{rest_vref:.2f}",
            "transfer_low_pct": f"{pct * min(loaded):.2f}", "transfer_high_pct": f"{pct * max(loaded):.2f}",
            "transfer_at_worst_pct": f"{at_worst:.2f}", "hysteresis_pct": f"{hysteresis:.3f}"}
-    band = BAND[0] <= pct * min(loaded) and pct * max(loaded) <= BAND[1] and rest_vref <= IDLE_HIGH
+    band = in_band(at_worst, rest_vref)
     row["band_pass"] = "yes" if band else "no"
     row["rest_pass"] = ("yes" if rest <= REST_LIMIT_NA else "no") if corner == "tt" else ""
     return row
@@ -345,12 +403,14 @@ def write(rows, command, commit, minutes, jobs):
         f"# startup rows: VREF averaged over the last {WINDOW_NS:g} ns of a {STOP_NS:g} ns run from the operating"
         " point with CLK low (power) and from VREF at 0 V (zero), with the lowest and highest VREF of both in that"
         f" window; starts pass within {STARTS_AGREE:g}% of VDD when both settle within {SETTLED:g}% over the"
-        f" window before, band passes when both averages lie in {BAND[0]:g} to {BAND[1]:g}% and X rises in the"
-        " last read",
+        f" window before, band passes when the lowest VREF of both is at least {BAND[0]:g}%, both averages are at"
+        f" most {BAND[1]:g}% and X rises in the last read",
         "# transfer rows: the source alone against a DC load swept up and down from 0 to"
-        f" {LOAD_MAX_UA:g} uA (low, high over 1 uA to the worst current of the band study, and the largest"
-        " up/down difference), and rest_nA the source's supply current with 16 e_from_x gates at rest (inputs"
-        f" low, CLK held low); rest passes at tt within {REST_LIMIT_NA:g} nA",
+        f" {LOAD_MAX_UA:g} uA (low, high over 1 uA to the corner's worst current of e_from_x at {BAND[0]:g}% in"
+        " runs/lowswing_bands.csv, the level at that current, and the largest up/down difference), and rest_nA"
+        " the source's supply current with 16 e_from_x gates at rest (inputs low, CLK held low) at rest_vref_pct;"
+        f" band passes when the level at that current is at least {BAND[0]:g}% and the rest level at most"
+        f" {BAND[1]:g}%, rest passes at tt within {REST_LIMIT_NA:g} nA",
     ]
     with open(OUTPUT, "w", newline="") as handle:
         handle.write("\n".join(comment) + "\n")
@@ -370,7 +430,7 @@ def main():
     command = " ".join([".venv/bin/python", "sizing/vref_stable.py", *sys.argv[1:]])
     commit = bands.revision()
     WORK.mkdir(parents=True, exist_ok=True)
-    worst = {"e_from_x": 109.61}
+    worst = band_currents(bands.OUTPUT.read_text().splitlines())
     start = time.time()
     rows = []
     with ThreadPoolExecutor(min(arguments.jobs, 3)) as pool:
@@ -379,7 +439,7 @@ def main():
                      for corner in arguments.corners]
         dc_results = pool.map(transfer, dc_jobs)
         for (source, corner), figures, up, down, seconds in dc_results:
-            rows.append(transfer_row(source, corner, figures, up, down, worst["e_from_x"]))
+            rows.append(transfer_row(source, corner, figures, up, down, worst[corner]))
             print(f"dc {source} {corner}: rest {rows[-1]['rest_nA']} nA, transfer {rows[-1]['transfer_low_pct']}"
                   f" to {rows[-1]['transfer_high_pct']}% ({seconds:.0f} s)", flush=True)
             if source == "regulated" and corner == "tt":
@@ -391,6 +451,16 @@ def main():
                   f" {row['vref_low_pct']} to {row['vref_high_pct']}% {row['reason']} ({seconds:.0f} s)", flush=True)
     rows = [dict(dict.fromkeys(COLUMNS, ""), **row) for row in rows]
     write(rows, command, commit, (time.time() - start) / 60, arguments.jobs)
+
+    if "diode" in arguments.sources and "tt" in arguments.corners:
+        deck = next(r for r in rows if r["kind"] == "transfer" and r["source"] == "diode" and r["corner"] == "tt")
+        vref = float(deck["rest_vref_pct"]) / 100 * CORNERS["tt"]
+        estimate, finger, fingers = diode_estimate(vref)
+        measured = float(deck["rest_nA"])
+        share = abs(estimate * 1e9 - measured) / measured
+        print(f"second estimate: one finger of MSRC at VREF {vref * 1e3:.1f} mV carries {finger * 1e9:.3f} nA,"
+              f" times {fingers} is {estimate * 1e9:.2f} nA against the deck's {measured:.2f} nA,"
+              f" {100 * share:.1f}% apart ({'within' if share <= HAND_AGREE else 'outside'} {100 * HAND_AGREE:g}%)")
 
     if "regulated" in arguments.sources and "tt" in arguments.corners:
         deck = next(r for r in rows if r["kind"] == "transfer" and r["source"] == "regulated" and r["corner"] == "tt")

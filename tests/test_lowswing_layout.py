@@ -158,24 +158,30 @@ def _drawn(kit, overrides):
     return lowswing(kit, sizing.lowswing(ROOT / "sizing" / "or16.toml", overrides=overrides), "probe")
 
 
-def test_no_e_clear_device_leaves_the_cell_as_drawn(kit, cell, tmp_path):
-    write_candidate({"e_clear_width": 0}, NAME, tmp_path)
+def test_the_drawn_cell_is_the_e_from_x_candidate(kit, cell, tmp_path):
+    write_candidate(E_FROM_X, NAME, tmp_path)
     for folder, suffix in (("cells", "spice"), ("lef", "lef")):
         fresh = (tmp_path / f"{NAME}.{suffix}").read_text().splitlines()
         committed = (ROOT / folder / f"{NAME}.{suffix}").read_text().splitlines()
         assert fresh[1:] == committed[1:]
-    assert sorted(lowswing(cell.kit, sizing.lowswing(ROOT / "sizing" / "or16.toml",
-                                                     overrides={"e_clear_width": 0}), NAME).shapes,
-                  key=repr) == sorted(cell.shapes, key=repr)
+    assert sorted(lowswing(cell.kit, sizing.lowswing(ROOT / "sizing" / "or16.toml", overrides=E_FROM_X),
+                           NAME).shapes, key=repr) == sorted(cell.shapes, key=repr)
+
+
+def test_no_e_clear_device_leaves_it_out(kit, tmp_path):
+    write_candidate({"e_clear_width": 0}, NAME, tmp_path)
+    text = (tmp_path / f"{NAME}.spice").read_text()
+    assert "XME2 " not in text and "XME " in text
 
 
 def test_e_clear_device_in_schematic_and_layout(kit, sized):
-    plain = schematic.lowswing_devices(sized)
+    without = dataclasses.replace(sized, e_clear_width=0)
+    plain = schematic.lowswing_devices(without)
     devices = {device[0]: device for device in schematic.lowswing_devices(
         sizing.lowswing(ROOT / "sizing" / "or16.toml", overrides=E_FROM_X))}
     assert len(devices) == len(plain) + 1
     assert devices["ME2"][1:7] == ("n", "E", "X", "VSS", 300, 130)
-    assert not _gates(lowswing(kit, sized, "probe"), "X", "n_band")
+    assert not _gates(lowswing(kit, without, "probe"), "X", "n_band")
     for overrides in (E_FROM_X, {**E_FROM_X, "pulldown_fingers": 5}):
         probe = _drawn(kit, overrides)
         gates = _gates(probe, "X", "n_band")
