@@ -825,10 +825,17 @@ NO_DELAY = ("tpd_ps", "tpd_first_ps", "tpd_settled_ps")
 def _report(gate, corner, figures):
     """Rows of one gate at one corner. The low-swing gate's figures measured at both VREFs are
     given at each and as the worse of the two; where a train at either VREF ended at a read that
-    did not evaluate, X's level stands for the delays."""
+    did not evaluate, X's level stands for the delays. Where the gate did not follow a full pulse
+    at one VREF (una_above_mV, a bound), the UNA measured at the other is the worse."""
     rows = []
     ended = "tpd_x_pct" in figures
+    bounded = figures.get("una_above_mV", {})
     for name, values in figures.items():
+        if gate.bias and name == "una_above_mV":
+            rows += [(gate.cell, corner, f"una_above_{state}_mV", value) for state, value in values.items()]
+            if "una_mV" not in figures:
+                rows.append((gate.cell, corner, name, min(values.values())))
+            continue
         if not gate.bias or name not in TWICE + ("tpd_x_pct",):
             rows += [(gate.cell, corner, name, value) for value in values.values()]
             continue
@@ -842,6 +849,9 @@ def _report(gate, corner, figures):
         if len(values) == 2:
             rows.append((gate.cell, corner, name, worse(name, values["idle"], values["busy"])))
         elif name == "tpd_x_pct":
+            rows.append((gate.cell, corner, name, *values.values()))
+        elif name == "una_mV" and set(values) | set(bounded) == {"idle", "busy"}:
+            # the other VREF's gate did not follow a full pulse, so its UNA lies above this one
             rows.append((gate.cell, corner, name, *values.values()))
         elif not (ended and name in NO_DELAY):
             raise MeasureError(f"{gate.cell} {corner}: {name} was measured at the {' '.join(values)} VREF only")

@@ -57,7 +57,12 @@ def lowswing_devices(sizing):
         ("MF", "n", "F", "E", "VSS", s.footer_width, s.footer_length, 1),
         ("MD1", "n", "F", "CLKB", "VSS", s.discharge_width, length, 1),
         ("ME", "n", "E", "F", "VSS", s.pulldown_fingers * s.pulldown_width, length, s.pulldown_fingers),
-        ("MEP", "p", "E", "CLK", "VREF", s.e_precharge_width, length, 1),
+    ]
+    if s.e_precharge_width:
+        devices.append(("MEP", "p", "E", "CLK", "VREF", s.e_precharge_width, length, 1))
+    if s.e_precharge_n_width:
+        devices.append(("MEN", "n", "VDD", "D", "E", s.e_precharge_n_width, s.e_precharge_n_length, 1))
+    devices += [
         ("MEH", "p", "E", "X", "VREF", s.e_hold_width, s.e_hold_length, 1),
     ]
     if s.e_clear_width:

@@ -32,18 +32,23 @@ LOWSWING_KEYS = {
     "keeper_width": float, "keeper_length": float, "keeper_switch_width": float,
     "footer_width": float, "footer_length": float, "discharge_width": float,
     "pulldown_width": float, "pulldown_fingers": int,
-    "e_precharge_width": float, "e_hold_width": float, "e_hold_length": float,
+    "e_hold_width": float, "e_hold_length": float,
     "output_p_width": float, "output_p_fingers": int, "output_n_width": float,
     "output_discharge_width": float, "output_length": float,
     "clock_p_width": float, "clock_n_width": float,
 }
 
 # [lowswing] keys a table may leave out, each with its default: a number, or the key whose value
-# it takes. An E clear width of 0 draws no ME2.
+# it takes. A width of 0 draws no device: no ME2 for the E clear width, no MEP (p-device from
+# VREF on CLK) for the E precharge width, and no MEN (n-device from VDD on D) for the n-device's.
+# E needs one of the two precharge devices.
 LOWSWING_OPTIONAL = {
     "output_n_length": "output_length",
     "e_clear_width": 0,
     "e_clear_length": "network_length",
+    "e_precharge_width": 0,
+    "e_precharge_n_width": 0,
+    "e_precharge_n_length": "network_length",
 }
 
 BIAS_KEYS = {
@@ -128,7 +133,6 @@ class Lowswing:
     discharge_width: int
     pulldown_width: int
     pulldown_fingers: int
-    e_precharge_width: int
     e_hold_width: int
     e_hold_length: int
     output_p_width: int
@@ -141,6 +145,9 @@ class Lowswing:
     output_n_length: int
     e_clear_width: int
     e_clear_length: int
+    e_precharge_width: int
+    e_precharge_n_width: int
+    e_precharge_n_length: int
 
 
 @dataclass(frozen=True)
@@ -215,7 +222,11 @@ def diode(path, fan_in=16):
 
 def lowswing(path, fan_in=16, overrides=None):
     """overrides: [lowswing] keys in um that replace or add to the table's."""
-    return Lowswing(fan_in=fan_in, **_table(path, "lowswing", LOWSWING_KEYS, LOWSWING_OPTIONAL, overrides))
+    values = _table(path, "lowswing", LOWSWING_KEYS, LOWSWING_OPTIONAL, overrides)
+    if not values["e_precharge_width"] and not values["e_precharge_n_width"]:
+        raise SizingError(f"[lowswing] in {path} draws no E precharge device: e_precharge_width and "
+                          "e_precharge_n_width are both 0")
+    return Lowswing(fan_in=fan_in, **values)
 
 
 def bias(path, fan_in=16):

@@ -23,15 +23,18 @@ BIAS = ROOT / "build" / "extracted" / "ardom_keeper_bias.spice"
 CORNERS = ["tt", "ss", "ff_hot"]
 LIBERTY = {"tt": "ardom_tt_1p20V_25C.lib", "ss": "ardom_ss_1p08V_125C.lib"}
 
-# [lowswing] overrides of each candidate in um; the drawn cell is measured as it stands
+# [lowswing] overrides of each candidate in um; the drawn cell is measured as it stands. Each
+# candidate starts from the gate drawn before the redesign: no ME2, and E precharged from VREF
+# through MEP rather than from VDD through MEN.
+BEFORE = {"e_clear_width": 0, "e_precharge_width": 0.3, "e_precharge_n_width": 0}
 WEAK_FOOTER = {"footer_width": 0.15, "footer_length": 1.0, "pulldown_fingers": 5, "output_n_width": 0.15,
                "output_n_length": 0.5}
 E_FROM_X = {"e_clear_width": 0.3, "e_clear_length": 0.13}
 CANDIDATES = {
     "drawn": None,
-    "weak": WEAK_FOOTER,
-    "efromx": E_FROM_X,
-    "both": {**WEAK_FOOTER, **E_FROM_X},
+    "weak": {**BEFORE, **WEAK_FOOTER},
+    "efromx": {**BEFORE, **E_FROM_X},
+    "both": {**BEFORE, **WEAK_FOOTER, **E_FROM_X},
 }
 
 # each candidate's VREF band common to tt, ss and ff_hot (runs/lowswing_bands.csv, made by

@@ -41,15 +41,16 @@ spec = importlib.util.spec_from_file_location("lowswing_bands", SIZING / "lowswi
 bands = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(bands)
 
-# The drawn gate is E from X (ME2 on X). E is precharged from VREF through the p-device MEP as
-# drawn; e_from_x_men adds an nmos from VDD on CLKB beside it, and e_from_x_nmos_mep replaces MEP
-# with that nmos, whose drive does not fall with VREF.
-E_FROM_VDD = ["XMEN E CLKB VDD VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1"]
-NMOS_MEP = {"MEP": "XMEP E CLKB VDD VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1"}
+# The drawn gate is E from X (ME2 on X), with E precharged from VDD through MEN, an n-device on
+# D whose drive does not fall with VREF. drawn runs it as it stands, e_from_x_mep with MEN replaced
+# by the p-device MEP from VREF on CLK (the E-from-X candidate of the candidate study), and
+# e_from_x_men_clkb with MEN's gate on CLKB instead of D.
+MEP = "XMEP E CLK VREF VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1"
+MEN_CLKB = "XMEN VDD CLKB E VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1"
 LOADS = {
-    "e_from_x": ({}, []),
-    "e_from_x_men": ({}, E_FROM_VDD),
-    "e_from_x_nmos_mep": (NMOS_MEP, []),
+    "drawn": ({}, []),
+    "e_from_x_mep": ({"MEN": MEP}, []),
+    "e_from_x_men_clkb": ({"MEN": MEN_CLKB}, []),
 }
 
 # regulated source
@@ -179,7 +180,7 @@ def transfer(job):
     folder = WORK / f"dc_{source}_{corner}"
     start = time.time()
     probes = PROBES if SOURCES[source] is not None else ""
-    figures = ngspice(folder, deck_text("vref_stable_dc.sp", corner, probes), common_netlists(source, "e_from_x"))
+    figures = ngspice(folder, deck_text("vref_stable_dc.sp", corner, probes), common_netlists(source, "drawn"))
     if "done" not in figures:
         raise StableError(f"{folder.relative_to(ROOT)}: the DC sweeps did not finish")
     up = read_sweep(folder / "transfer_up.txt")
@@ -408,7 +409,7 @@ def write(rows, command, commit, minutes, jobs):
         "# transfer rows: the source alone against a DC load swept up and down from 0 to"
         f" {LOAD_MAX_UA:g} uA (low, high over 1 uA to the corner's worst current of e_from_x at {BAND[0]:g}% in"
         " runs/lowswing_bands.csv, the level at that current, and the largest up/down difference), and rest_nA"
-        " the source's supply current with 16 e_from_x gates at rest (inputs low, CLK held low) at rest_vref_pct;"
+        " the source's supply current with 16 drawn gates at rest (inputs low, CLK held low) at rest_vref_pct;"
         f" band passes when the level at that current is at least {BAND[0]:g}% and the rest level at most"
         f" {BAND[1]:g}%, rest passes at tt within {REST_LIMIT_NA:g} nA",
     ]

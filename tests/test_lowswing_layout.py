@@ -148,23 +148,27 @@ def test_footer_too_short_when_narrow(kit, sized):
 
 
 # the redesign's candidates, as [lowswing] overrides in um
-WEAK = {"footer_width": 0.15, "footer_length": 1.0, "pulldown_fingers": 5,
+# each from the gate drawn before the redesign: no ME2, and E precharged through MEP
+BEFORE = {"e_clear_width": 0, "e_precharge_width": 0.3, "e_precharge_n_width": 0}
+WEAK = {**BEFORE, "footer_width": 0.15, "footer_length": 1.0, "pulldown_fingers": 5,
         "output_n_width": 0.15, "output_n_length": 0.5}
-E_FROM_X = {"e_clear_width": 0.3, "e_clear_length": 0.13}
+E_FROM_X = {**BEFORE, "e_clear_width": 0.3, "e_clear_length": 0.13}
 CANDIDATES = {"weak": WEAK, "efromx": E_FROM_X, "both": {**WEAK, **E_FROM_X}}
+# the drawn cell: E from X, with MEN in place of MEP
+DRAWN = {"e_clear_width": 0.3, "e_clear_length": 0.13, "e_precharge_width": 0, "e_precharge_n_width": 0.3}
 
 
 def _drawn(kit, overrides):
     return lowswing(kit, sizing.lowswing(ROOT / "sizing" / "or16.toml", overrides=overrides), "probe")
 
 
-def test_the_drawn_cell_is_the_e_from_x_candidate(kit, cell, tmp_path):
-    write_candidate(E_FROM_X, NAME, tmp_path)
+def test_the_drawn_cell_is_e_from_x_with_men(kit, cell, tmp_path):
+    write_candidate(DRAWN, NAME, tmp_path)
     for folder, suffix in (("cells", "spice"), ("lef", "lef")):
         fresh = (tmp_path / f"{NAME}.{suffix}").read_text().splitlines()
         committed = (ROOT / folder / f"{NAME}.{suffix}").read_text().splitlines()
         assert fresh[1:] == committed[1:]
-    assert sorted(lowswing(cell.kit, sizing.lowswing(ROOT / "sizing" / "or16.toml", overrides=E_FROM_X),
+    assert sorted(lowswing(cell.kit, sizing.lowswing(ROOT / "sizing" / "or16.toml", overrides=DRAWN),
                            NAME).shapes, key=repr) == sorted(cell.shapes, key=repr)
 
 
@@ -226,3 +230,32 @@ def test_candidate_views_under_their_own_name(tmp_path):
     library = gdstk.read_gds(str(tmp_path / name / f"{name}.gds"))
     assert [top.name for top in library.top_level()] == [name]
     assert cell.width % SLICE["site"] == 0
+
+
+# E precharged from VDD through MEN, an n-device on D, in place of MEP
+
+def test_men_is_an_n_device_on_d_and_mep_is_gone(kit, sized):
+    devices = {device[0]: device for device in schematic.lowswing_devices(sized)}
+    assert "MEP" not in devices
+    assert devices["MEN"][1:7] == ("n", "VDD", "D", "E", 300, 130)
+    cell = lowswing(kit, sized, "probe")
+    assert len(_gates(cell, "D", "n_band")) == 1
+    assert not _gates(cell, "CLK", "p_band")[2:]          # MCP and MPRE only
+    # MEN's source column reaches the VDD rail from the n-band
+    vdd = [s for s in cell.on("Metal1.drawing", "VDD") if s.y0 < SLICE["n_band"][1] and s.y1 >= SLICE["vdd_rail"][0]]
+    assert vdd
+
+
+def test_men_and_mep_together_draw(kit, sized):
+    both = dataclasses.replace(sized, e_precharge_width=300)
+    cell = lowswing(kit, both, "probe")
+    assert len(_gates(cell, "CLK", "p_band")) == 3
+    assert {d[0] for d in schematic.lowswing_devices(both)} >= {"MEP", "MEN"}
+
+
+def test_no_e_precharge_device_is_refused(tmp_path):
+    table = (ROOT / "sizing" / "or16.toml").read_text().replace("e_precharge_n_width = 0.30", "e_precharge_n_width = 0")
+    path = tmp_path / "or16.toml"
+    path.write_text(table)
+    with pytest.raises(sizing.SizingError, match="no E precharge device"):
+        sizing.lowswing(path)

@@ -339,6 +339,25 @@ def test_lower_x_level_of_two_vrefs(idle, busy):
     assert ("ardom_or16_lowswing_1", "tt", "tpd_x_pct", 12.0) in rows
 
 
+@pytest.mark.parametrize("measured, bound", [("idle", "busy"), ("busy", "idle")])
+def test_una_bound_at_one_vref_leaves_the_other_as_the_worse(measured, bound):
+    rows = benches._report(LOWSWING, "ss", {"una_mV": {measured: 602.0}, "una_above_mV": {bound: 1080.0}})
+    found = {figure: value for _, _, figure, value in rows}
+    assert found["una_mV"] == 602.0 and found[f"una_{measured}_mV"] == 602.0
+    assert found[f"una_above_{bound}_mV"] == 1080.0 and "una_above_mV" not in found
+
+
+def test_una_bound_at_both_vrefs_is_the_lower_bound():
+    rows = benches._report(LOWSWING, "ss", {"una_above_mV": {"idle": 1080.0, "busy": 1079.0}})
+    found = {figure: value for _, _, figure, value in rows}
+    assert found["una_above_mV"] == 1079.0 and "una_mV" not in found
+
+
+def test_una_at_one_vref_with_no_bound_at_the_other_is_an_error():
+    with pytest.raises(MeasureError, match="una_mV was measured at the idle VREF only"):
+        benches._report(LOWSWING, "ss", {"una_mV": {"idle": 602.0}})
+
+
 def test_delay_at_one_vref_only_is_an_error():
     with pytest.raises(MeasureError, match="tpd_settled_ps was measured at the idle VREF only"):
         benches._report(LOWSWING, "tt", {"tpd_settled_ps": {"idle": 150.0}})

@@ -11,11 +11,11 @@ stable = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(stable)
 
 SOURCES = ("diode", "regulated")
-LOADS = ("e_from_x",)
+LOADS = ("drawn",)
 CORNERS = ("tt", "ss")
 
 
-def startup(source, corner, power=88.0, zero=87.5, load="e_from_x"):
+def startup(source, corner, power=88.0, zero=87.5, load="drawn"):
     row = dict.fromkeys(stable.COLUMNS, "")
     row.update(kind="startup", source=source, load=load, corner=corner, vdd_v="1.2",
                vref_power_pct=f"{power:.2f}", vref_zero_pct=f"{zero:.2f}", difference_pct=f"{power - zero:.2f}",
@@ -59,7 +59,7 @@ def test_a_full_table_reads():
 def test_a_missing_row_fails():
     rows = full()
     del rows[1]
-    with pytest.raises(stable.StableError, match="no row for startup diode e_from_x ss"):
+    with pytest.raises(stable.StableError, match="no row for startup diode drawn ss"):
         check(rows)
 
 
@@ -73,7 +73,7 @@ def test_a_repeated_row_fails():
     ("vref_zero_pct", "inf", "not finite"),
     ("corner", "typical", "unknown"),
     ("source", "bandgap", "unknown"),
-    ("load", "footed", "unknown"),
+    ("load", "e_from_x", "unknown"),
     ("starts_pass", "maybe", "not yes, no or empty"),
     ("difference_pct", "3.00", "does not match"),
 ])
@@ -107,7 +107,7 @@ def test_a_short_row_fails():
 ])
 def test_the_starts_against_one_percent(power, zero, agree):
     assert stable.starts_agree(power, zero) is agree
-    assert stable.startup_row("regulated", "e_from_x", "tt", figures(power, zero))["starts_pass"] == (
+    assert stable.startup_row("regulated", "drawn", "tt", figures(power, zero))["starts_pass"] == (
         "yes" if agree else "no")
 
 
@@ -122,7 +122,7 @@ def test_a_flag_that_contradicts_the_starts_fails():
 def test_an_unsettled_start_does_not_pass():
     values = figures(88.0, 88.0)
     values["zero_before"] -= 0.01
-    row = stable.startup_row("regulated", "e_from_x", "tt", values)
+    row = stable.startup_row("regulated", "drawn", "tt", values)
     assert (row["settled"], row["starts_pass"]) == ("no", "no")
 
 
@@ -148,13 +148,13 @@ def test_both_starts_against_the_band_bottom(low_pct, passes):
     # both starts average 70%, and the lowest VREF of the window is just inside or just past 55%
     values = figures(70.0, 70.0)
     values["zero_min"] = low_pct / 100 * values["supply"]
-    row = stable.startup_row("diode", "e_from_x", "tt", values)
+    row = stable.startup_row("diode", "drawn", "tt", values)
     assert (row["starts_pass"], row["band_pass"]) == ("yes", passes)
 
 
 @pytest.mark.parametrize("average_pct, passes", [(94.9, "yes"), (95.1, "no")])
 def test_both_starts_against_the_band_top(average_pct, passes):
-    row = stable.startup_row("diode", "e_from_x", "tt", figures(average_pct, average_pct))
+    row = stable.startup_row("diode", "drawn", "tt", figures(average_pct, average_pct))
     assert row["band_pass"] == passes
 
 
@@ -208,4 +208,4 @@ def test_a_load_the_drawn_gate_lacks_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(stable.bands, "GATE", gate)
     monkeypatch.setattr(stable, "ROOT", tmp_path)
     with pytest.raises(stable.bands.BandError, match="no device ME2"):
-        stable.gate_netlist("e_from_x")
+        stable.gate_netlist("drawn")

@@ -73,6 +73,8 @@ def lowswing(kit, sizing, name):
                              "line under the well tie (Gat_b, Gat_d)")
     for label, width in (("precharge", s.precharge_width), ("clock p-device", s.clock_p_width),
                          ("E precharge", s.e_precharge_width)):
+        if not width:
+            continue
         if p_base + width + rule("Gat_d") > clock_line[0]:
             raise FloorplanError(f"{name}: {label} width {width} nm runs into the CLK line (Gat_d)")
 
@@ -165,13 +167,16 @@ def lowswing(kit, sizing, name):
     d_x = up(pulldown[-1][2] + rule("Gat_b") + half, grid)
     d_right = d_x + size // 2 + cap
 
-    # MEH and MEP, E between them
-    hold_specs = [("VREF", "full"), Gate("MEH", "X", s.e_hold_length, s.e_hold_width), ("E", "bottom"),
-                  Gate("MEP", "CLK", length, s.e_precharge_width), ("VREF", "full")]
-    hold_items = _chain(kit, hold_specs, s.e_precharge_width)
-    dry_hold = strip(Cell(kit, name), "p", 0, s.e_precharge_width, hold_items, base=p_base)
+    # MEH and MEP, E between them, or MEH alone where E is precharged by MEN instead
+    hold_specs = [("VREF", "full"), Gate("MEH", "X", s.e_hold_length, s.e_hold_width), ("E", "bottom")]
+    hold_width = s.e_hold_width
+    if s.e_precharge_width:
+        hold_specs += [Gate("MEP", "CLK", length, s.e_precharge_width), ("VREF", "full")]
+        hold_width = s.e_precharge_width
+    hold_items = _chain(kit, hold_specs, hold_width)
+    dry_hold = strip(Cell(kit, name), "p", 0, hold_width, hold_items, base=p_base)
     hold_x = max(keeper.x1 + rule("Act_b"), d_right + spacing - _diffusion(dry_hold, "E")[0][0])
-    hold = strip(cell, "p", hold_x, s.e_precharge_width, hold_items, base=p_base)
+    hold = strip(cell, "p", hold_x, hold_width, hold_items, base=p_base)
 
     # output inverter at the right edge
     # MOP stands Gat_d above the D lane, which runs Gat_b above MON's E contact, and high enough
@@ -194,12 +199,44 @@ def lowswing(kit, sizing, name):
     for finger in range(s.output_p_fingers):
         pull_specs += [Gate(f"MOP.{finger}", "D", s.output_length, s.output_p_width),
                        ("VDD", "full") if finger % 2 == 0 else ("X", "full")]
+    # The X pin runs from the E column of the hold strip to MOP's first X column, and must span
+    # a Metal2 track with a Via1 on it, which a short hold strip (no MEP) may not leave.
+    _, pitch, _ = kit.tracks("Metal2")
+    dry_up = strip(Cell(kit, name), "p", 0, s.output_p_width, _chain(kit, pull_specs, s.output_p_width),
+                   base=pull_base)
+    first_x = _diffusion(dry_up, "X")[0][2]
+    hold_right = _diffusion(hold, "E")[0][2]
+    out_x = max(out_x, up(hold_right + spacing + pitch + rule("V1_a") + 2 * rule("V1_c1") - first_x, grid))
     pull_up = strip(cell, "p", out_x, s.output_p_width, _chain(kit, pull_specs, s.output_p_width),
                     base=pull_base)
-    pull_down = strip(cell, "n", out_x, s.output_n_width,
-                      _chain(kit, [("VSS", "full"), Gate("MON", "E", s.output_n_length, s.output_n_width),
-                                   ("X", "full")], s.output_n_width))
+    # With MEN, MON's drain comes first, so that its source side leaves room for MEN's E contact.
+    out_specs = [("VSS", "full"), Gate("MON", "E", s.output_n_length, s.output_n_width), ("X", "full")]
+    n_out_x = out_x
+    if s.e_precharge_n_width:
+        out_specs.reverse()
+        # MON's E pad then sits left of its X column, and keeps Gat_b from ME2's X pad.
+        if clear is not None:
+            clear_gate = clear.gate("ME2")
+            clear_drain = [boxes[0] for item, _, _, boxes in clear.diffusions if item.net == "E"][-1]
+            clear_pad = up(max(clear_drain[2] + cap + spacing + size // 2 + cap,
+                               (clear_gate[0] + clear_gate[1]) // 2), grid) + half
+            dry_out = strip(Cell(kit, name), "n", 0, s.output_n_width, _chain(kit, out_specs, s.output_n_width))
+            pad_offset = _diffusion(dry_out, "X")[0][0] - spacing - (size + 2 * cap) // 2 - half
+            n_out_x = up(max(out_x, clear_pad + rule("Gat_b") - pad_offset), grid)
+    pull_down = strip(cell, "n", n_out_x, s.output_n_width, _chain(kit, out_specs, s.output_n_width))
     mon = pull_down.gate("MON")
+
+    # MEN at the right edge: E precharged from VDD through an n-device on D. Its VDD column rises
+    # M1_b right of MOP's last X column, past the end of the X crossing.
+    charge = None
+    if s.e_precharge_n_width:
+        charge_items = _chain(kit, [("E", "full"), Gate("MEN", "D", s.e_precharge_n_length, s.e_precharge_n_width),
+                                    ("VDD", "full")], s.e_precharge_n_width)
+        dry_charge = strip(Cell(kit, name), "n", 0, s.e_precharge_n_width, charge_items)
+        up_right = max(box[2] for item, _, _, boxes in pull_up.diffusions if item.net == "X" for box in boxes)
+        charge_x = up(max(pull_down.x1 + rule("Act_b"),
+                          up_right + 2 * cap + spacing - _diffusion(dry_charge, "VDD")[0][0]), grid)
+        charge = strip(cell, "n", charge_x, s.e_precharge_n_width, charge_items)
 
     # straps over the network
     bottom_row = (n_low + rule("Cnt_c"), n_low + rule("Cnt_c") + size)
@@ -214,6 +251,8 @@ def lowswing(kit, sizing, name):
     n_placed = n_main.diffusions + pull_down.diffusions
     if clear is not None and not shared_clear:
         n_placed += clear.diffusions
+    if charge is not None:
+        _vdd(cell, _diffusion(charge, "VDD"))
     for item, _, _, boxes in n_placed:
         if item.net == "VSS":
             _vss(cell, boxes)
@@ -293,12 +332,12 @@ def lowswing(kit, sizing, name):
                                  "contact under the E line (Cnt_e, M1_b)")
         cell.rect("Metal1.drawing", clear_metal.x0, clear_metal.y0, x_drain[2], clear_metal.y1, net="X")
 
-    # MEH and MEP's drain, its contact capped sideways so that the VREF bar clears it
+    # the drain of MEH (and MEP), its contact capped sideways so that the VREF bar clears it
     hold_e = _diffusion(hold, "E")[0]
     cell.rect("Metal1.drawing", hold_e[0] - cap, hold_e[1], hold_e[2] + cap, hold_e[3], net="E")
     e_column = cell.rect("Metal1.drawing", hold_e[0], e_bus[0], hold_e[2], hold_e[3], net="E")
     if not (bus_left <= e_column.x0 and e_column.x1 <= e_out.x1):
-        raise FloorplanError(f"{name}: the drain of MEH and MEP is off the E line")
+        raise FloorplanError(f"{name}: the drain of MEH is off the E line")
 
     # D line over the F pad and the E line, down to MOP's contact, and the lane along MOP's gate
     # ends. A narrow footer lowers the F pad, and the E line then sets the D line's height. The E
@@ -310,7 +349,28 @@ def lowswing(kit, sizing, name):
     _, _, d_pad = poly_pad(cell, "D", d_x, d_pad_low)
     cell.rect("Metal1.drawing", riser - size // 2, d_low, d_right, d_low + size, net="D")
     cell.rect("Metal1.drawing", d_pad.x0, d_pad.y0, d_pad.x1, d_low + size, net="D")
-    cell.rect("GatPoly.drawing", d_x - half, d_lane[0], pull_up.gates[-1][2], d_lane[1], net="D")
+    lane_end = pull_up.gates[-1][2] if charge is None else charge.gate("MEN")[1]
+    cell.rect("GatPoly.drawing", d_x - half, d_lane[0], lane_end, d_lane[1], net="D")
+
+    # MEN's gate up to the D lane, and its E contact on a poly branch from MON's gate
+    # The branch passes over MON's source, and its pad stands Gat_b left of MEN's gate and M1_b
+    # above the top of MON's source column.
+    if charge is not None:
+        men = charge.gate("MEN")
+        cell.rect("GatPoly.drawing", men[0], charge.y1, men[1], d_lane[1], net="D")
+        source_top = max(box[3] for box in _diffusion(pull_down, "VSS")) + cap
+        branch_low = up(max(max(charge.y1, pull_down.y1) + rule("Gat_d"),
+                            source_top + spacing + cap - rule("Cnt_d")), grid)
+        branch_x = (men[0] - rule("Gat_b") - half) // grid * grid
+        if branch_low + pad_poly + rule("Gat_b") > d_lane[0]:
+            raise FloorplanError(f"{name}: no room for MEN's E contact under the D lane (Gat_b)")
+        _, _, branch_metal = poly_pad(cell, "E", branch_x, branch_low)
+        cell.rect("GatPoly.drawing", mon[0], branch_low, branch_x, branch_low + poly, net="E")
+        cell.rect("GatPoly.drawing", mon[0], n_low + s.output_n_width, mon[1], max(e_out_low, branch_low + poly),
+                  net="E")
+        charge_e = column(cell, "E", _diffusion(charge, "E"))
+        cell.rect("Metal1.drawing", charge_e.x0, charge_e.y0, charge_e.x1, branch_metal.y1, net="E")
+        cell.rect("Metal1.drawing", branch_metal.x0, branch_metal.y0, charge_e.x1, branch_metal.y1, net="E")
 
     # output column and crossing
     out_x_drain = column(cell, "X", _diffusion(pull_down, "X"))
@@ -344,9 +404,11 @@ def lowswing(kit, sizing, name):
         raise FloorplanError(f"{name}: CLKB contact runs into MD2's drain column")
 
     # CLK line over the p-row
-    mpre, mep = keeper.gate("MPRE"), hold.gate("MEP")
-    cell.rect("GatPoly.drawing", mcn[0], clock_line[0], mep[1], clock_line[1], net="CLK")
-    for placed, (x0, x1) in ((clock_p, clock_p.gate("MCP")), (keeper, mpre), (hold, mep)):
+    clocked = [(clock_p, clock_p.gate("MCP")), (keeper, keeper.gate("MPRE"))]
+    if s.e_precharge_width:
+        clocked.append((hold, hold.gate("MEP")))
+    cell.rect("GatPoly.drawing", mcn[0], clock_line[0], clocked[-1][1][1], clock_line[1], net="CLK")
+    for placed, (x0, x1) in clocked:
         cell.rect("GatPoly.drawing", x0, placed.y1, x1, clock_line[1], net="CLK")
 
     # CLK and KBIAS pins at the left end
@@ -372,7 +434,7 @@ def lowswing(kit, sizing, name):
     if kbias_x + half + rule("Gat_b") > network[0][1]:
         raise FloorplanError(f"{name}: no room left of the network for the KBIAS pin")
 
-    # VREF bar over MEP and MEH
+    # VREF bar over MEH (and MEP)
     # The bar runs along the VDD rail for more than M1_e_cr, so it keeps M1_e from it. Its pin
     # is a taller piece no longer than M1_e_cr, which only has to keep M1_b.
     vref = [column(cell, "VREF", boxes) for item, _, _, boxes in hold.diffusions if item.net == "VREF"]
