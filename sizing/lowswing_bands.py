@@ -50,10 +50,14 @@ IDLE_X = 10.0
 REPLICA = ("MNR", "MPR", "MCK")
 WEAK_FOOTER = {"MF": {"w": 0.15, "l": 1.0}, "ME": {"ng": 5}, "MON": {"w": 0.15, "l": 0.5}}
 E_FROM_X = ["XME2 E X VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1"]
+# The candidates are changes to the gate drawn before the redesign (no ME2, MEP from VREF), and
+# were run at e3c9049; "drawn" is the gate as drawn now, run on its own with --candidates drawn
+# --out runs/lowswing_bands_drawn.csv.
 CANDIDATES = {
     "weak_footer": (WEAK_FOOTER, []),
     "e_from_x": ({}, E_FROM_X),
     "both": (WEAK_FOOTER, E_FROM_X),
+    "drawn": ({}, []),
 }
 
 COLUMNS = ["kind", "candidate", "corner", "vdd_v", "vref_pct", "vref_v", "pass", "reads_evaluated",
@@ -385,7 +389,7 @@ def band_row(band):
 
 # output
 
-def write(rows, command, commit, minutes, jobs, grid):
+def write(rows, command, commit, minutes, jobs, grid, out=OUTPUT):
     decks = sum(row["kind"] == "point" for row in rows)
     steps = {round(right - left, 6) for left, right in zip(grid, grid[1:])}
     spacing = f"in {steps.pop():g}% steps" if len(steps) == 1 else f"at {len(grid)} points"
@@ -404,7 +408,7 @@ def write(rows, command, commit, minutes, jobs, grid):
         " lowest and highest passing VREF of a corner with the figures at both ends, and a common row the band"
         " passing at every corner with the worst corner's figures at its ends",
     ]
-    with open(OUTPUT, "w", newline="") as handle:
+    with open(out, "w", newline="") as handle:
         handle.write("\n".join(comment) + "\n")
         writer = csv.DictWriter(handle, COLUMNS, lineterminator="\n")
         writer.writeheader()
@@ -417,6 +421,7 @@ def main():
     parser.add_argument("--candidates", nargs="*", default=list(CANDIDATES), choices=list(CANDIDATES))
     parser.add_argument("--corners", nargs="*", default=list(CORNERS), choices=list(CORNERS))
     parser.add_argument("--grid", nargs="*", type=float, default=GRID, help="VREF points in percent of VDD")
+    parser.add_argument("--out", type=Path, default=OUTPUT)
     arguments = parser.parse_args()
 
     command = " ".join([".venv/bin/python", "sizing/lowswing_bands.py", *sys.argv[1:]])
@@ -441,7 +446,7 @@ def main():
     points = read_points(text.getvalue().splitlines())
     bands = summarise(points, arguments.candidates, arguments.corners, arguments.grid)
     rows += [band_row(band) for band in bands]
-    write(rows, command, commit, (time.time() - start) / 60, arguments.jobs, sorted(arguments.grid))
+    write(rows, command, commit, (time.time() - start) / 60, arguments.jobs, sorted(arguments.grid), arguments.out)
     for band in bands:
         where = "none" if band.low is None else f"{band.low:.2f} to {band.high:.2f}%"
         print(f"band {band.candidate} {band.corner}: {where}" + (f", gaps {band.gaps}" if band.gaps else ""))

@@ -72,17 +72,18 @@ REGULATED = [
     "XMP VREF N VDD VDD sg13_lv_pmos w=8u l=0.2u ng=8 m=1",
     "XMCV VREF VSS VREF VDD sg13_lv_pmos w=1u l=1.5u ng=4 m=1",
 ]
-# diode: the bias cell's source as drawn (MSRC, MCV); narrow_diode: the source drawn before the
-# redesign; wider_diode: half as many fingers again as drawn
+# diode: the bias cell's source as drawn (MSRC, MCV), two fingers of 0.75/2.0 um; wide_diode and
+# wider_diode: eight and twelve fingers of 1.0/0.13 um, which hold VREF higher when busy but let
+# it rise past 95% at rest with one gate
 VREF_CAP = "XMCV VSS VREF VSS VSS sg13_lv_nmos w=1.48u l=1u ng=2 m=1"
 SOURCES = {"diode": None,
-           "narrow_diode": ["XMSRC VREF VREF VDD VDD sg13_lv_pmos w=1.5u l=2u ng=2 m=1", VREF_CAP],
+           "wide_diode": ["XMSRC VREF VREF VDD VDD sg13_lv_pmos w=8u l=0.13u ng=8 m=1", VREF_CAP],
            "wider_diode": ["XMSRC VREF VREF VDD VDD sg13_lv_pmos w=12u l=0.13u ng=12 m=1", VREF_CAP],
            "regulated": REGULATED}
 PROBES = 'let vb_rest = v(xsrcl.vb)\necho "vb_rest = $&vb_rest"'
 
 COLUMNS = ["kind", "source", "load", "corner", "vdd_v", "vref_power_pct", "vref_zero_pct", "difference_pct",
-           "vref_low_pct", "vref_high_pct", "settled", "reads", "rest_nA", "rest_vref_pct",
+           "vref_low_pct", "vref_high_pct", "settled", "reads", "rest_nA", "rest_vref_pct", "rest_one_vref_pct",
            "transfer_low_pct", "transfer_high_pct", "transfer_at_worst_pct", "hysteresis_pct",
            "starts_pass", "band_pass", "rest_pass", "reason"]
 
@@ -183,6 +184,9 @@ def transfer(job):
     figures = ngspice(folder, deck_text("vref_stable_dc.sp", corner, probes), common_netlists(source, "drawn"))
     if "done" not in figures:
         raise StableError(f"{folder.relative_to(ROOT)}: the DC sweeps did not finish")
+    missing = [name for name in ("supply", "rest_low", "rest_vref_low", "rest_vref_one") if name not in figures]
+    if missing:
+        raise StableError(f"{folder.relative_to(ROOT)}: no {', '.join(missing)} in the log")
     up = read_sweep(folder / "transfer_up.txt")
     down = read_sweep(folder / "transfer_down.txt")
     return job, figures, up, down, time.time() - start
@@ -318,14 +322,15 @@ def transfer_row(source, corner, figures, up, down, worst_ua):
     pct = 100 / vdd
     rest = figures["rest_low"] * 1e9
     rest_vref = pct * figures["rest_vref_low"]
+    rest_one = pct * figures["rest_vref_one"]
     loaded = [vref for load, vref in up if 1.0 <= load <= worst_ua]
     hysteresis = max(abs(a[1] - b[1]) for a, b in zip(up, down)) * pct
     at_worst = min(up, key=lambda point: abs(point[0] - worst_ua))[1] * pct
     row = {"kind": "transfer", "source": source, "load": "dc", "corner": corner, "vdd_v": f"{vdd:g}",
-           "rest_nA": f"{rest:.2f}", "rest_vref_pct": f"{rest_vref:.2f}",
+           "rest_nA": f"{rest:.2f}", "rest_vref_pct": f"{rest_vref:.2f}", "rest_one_vref_pct": f"{rest_one:.2f}",
            "transfer_low_pct": f"{pct * min(loaded):.2f}", "transfer_high_pct": f"{pct * max(loaded):.2f}",
            "transfer_at_worst_pct": f"{at_worst:.2f}", "hysteresis_pct": f"{hysteresis:.3f}"}
-    band = in_band(at_worst, rest_vref)
+    band = in_band(at_worst, max(rest_vref, rest_one))
     row["band_pass"] = "yes" if band else "no"
     row["rest_pass"] = ("yes" if rest <= REST_LIMIT_NA else "no") if corner == "tt" else ""
     return row
@@ -365,7 +370,8 @@ def read_rows(lines):
             if row["settled"] == "yes" and row["starts_pass"] != expected:
                 raise StableError(f"{where}: starts_pass is '{row['starts_pass']}' where the starts give {expected}")
         else:
-            for name in ("rest_nA", "rest_vref_pct", "transfer_low_pct", "transfer_high_pct", "hysteresis_pct"):
+            for name in ("rest_nA", "rest_vref_pct", "rest_one_vref_pct", "transfer_low_pct", "transfer_high_pct",
+                         "hysteresis_pct"):
                 number(row[name], name, where)
         rows.append(row)
     return rows
@@ -409,8 +415,9 @@ def write(rows, command, commit, minutes, jobs):
         "# transfer rows: the source alone against a DC load swept up and down from 0 to"
         f" {LOAD_MAX_UA:g} uA (low, high over 1 uA to the corner's worst current of e_from_x at {BAND[0]:g}% in"
         " runs/lowswing_bands.csv, the level at that current, and the largest up/down difference), and rest_nA"
-        " the source's supply current with 16 drawn gates at rest (inputs low, CLK held low) at rest_vref_pct;"
-        f" band passes when the level at that current is at least {BAND[0]:g}% and the rest level at most"
+        " the source's supply current with 16 drawn gates at rest (inputs low, CLK held low) at rest_vref_pct, and"
+        " rest_one_vref_pct the level with one gate at rest;"
+        f" band passes when the level at that current is at least {BAND[0]:g}% and both rest levels at most"
         f" {BAND[1]:g}%, rest passes at tt within {REST_LIMIT_NA:g} nA",
     ]
     with open(OUTPUT, "w", newline="") as handle:

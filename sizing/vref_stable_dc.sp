@@ -21,6 +21,10 @@ VCLKL CLKL 0 0
 XSRCL VREFL VDDL 0 source
 XDUTL 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 CLKL XL KBIAS VREFL VDD 0 ardom_or16_lowswing_1 m=16
 
+* at rest with one gate, as the specification's idle VREF row has it
+XSRCO VREFO VDD 0 source
+XDUTO 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 CLKL XO KBIAS VREFO VDD 0 ardom_or16_lowswing_1
+
 .control
 set num_threads=1
 op
@@ -30,6 +34,8 @@ echo "supply = $&supply"
 echo "rest_low = $&rest_low"
 let vref_low = v(vrefl)
 echo "rest_vref_low = $&vref_low"
+let vref_one = v(vrefo)
+echo "rest_vref_one = $&vref_one"
 @PROBES@
 dc ILOAD 0 @IMAX@ @ISTEP@
 dc ILOAD @IMAX@ 0 -@ISTEP@

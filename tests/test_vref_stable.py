@@ -27,7 +27,7 @@ def startup(source, corner, power=88.0, zero=87.5, load="drawn"):
 def transfer(source, corner):
     row = dict.fromkeys(stable.COLUMNS, "")
     row.update(kind="transfer", source=source, load="dc", corner=corner, vdd_v="1.2", rest_nA="6.30",
-               rest_vref_pct="92.00", transfer_low_pct="89.50", transfer_high_pct="91.80",
+               rest_vref_pct="92.00", rest_one_vref_pct="93.00", transfer_low_pct="89.50", transfer_high_pct="91.80",
                transfer_at_worst_pct="89.50", hysteresis_pct="0.020", band_pass="yes",
                rest_pass="yes" if corner == "tt" else "")
     return row
