@@ -158,11 +158,12 @@ has to cross the network, the D riser or a VDD column.
        to it from the n-band
    * - E
      - a line from ``MF``'s contact over ``ME``, on to ``MON``'s gate contact. Every drain of
-       ``ME`` rises to it, and so does the drain that ``MEH`` and ``MEP`` share
+       ``ME`` rises to it, and so does the drain of ``MEH`` (shared with ``MEP`` where it is
+       drawn)
    * - p-row
-     - ``MK1``, ``MK2`` and ``MPRE`` in one strip with D on the riser, then ``MEH`` and
-       ``MEP``. The gates of ``MK2`` and ``MEH`` reach down to the X line, those of ``MPRE``,
-       ``MEP`` and ``MCP`` up to the CLK line
+     - ``MK1``, ``MK2`` and ``MPRE`` in one strip with D on the riser, then ``MEH`` (and
+       ``MEP`` where it is drawn). The gates of ``MK2`` and ``MEH`` reach down to the X line,
+       those of ``MPRE``, ``MEP`` and ``MCP`` up to the CLK line
    * - D to ``MOP``
      - a Metal1 line from the riser over the F pad to a poly contact just past ``ME``'s last
        gate, then a poly lane at the height of the F bar along the lower ends of ``MOP``'s
@@ -178,8 +179,8 @@ D line in a poly contact right of the F bar and cross under the E column in poly
 strip of ``MEH`` and ``MEP`` is pushed right until its E column keeps ``M1_b`` from that
 contact. ``MEH`` comes first in that strip, so that its length stays left of the E column.
 
-The sizing of the table draws in 34 sites, and the GDS bounding box reads 73.8 µm². The
-floorplan takes 2 to 6 fingers of ``ME``, 1 or 2 of ``MOP``, ``MEH`` lengths of 0.5 to
+Before the redesign the table drew in 34 sites, with ``MEP`` and without ``ME2`` and
+``MEN``. The floorplan takes 2 to 6 fingers of ``ME``, 1 or 2 of ``MOP``, ``MEH`` lengths of 0.5 to
 2.5 µm and ``MF`` lengths of 0.30 to 2.5 µm. ``MEH``'s length does not change the width.
 With ``MF`` at 0.74 µm wide, these are the most ``ME`` fingers that stay within 36 sites.
 
@@ -214,7 +215,17 @@ Three optional ``[lowswing]`` keys draw the redesign's candidates. ``e_clear_wid
 of its own after ``ME`` when the number is even. Its gate has a poly contact under the E line,
 and a Metal1 strap at that height runs to ``MON``'s X drain column. ``ME2`` may be 0.15 to
 0.40 µm wide and 0.13 to 1.0 µm long, and a wider one is refused (``Cnt_e``, ``M1_b``).
-``output_n_length`` gives ``MON`` a length of its own, up to 2.0 µm. The D line keeps
+``output_n_length`` gives ``MON`` a length of its own, up to 2.0 µm. ``e_precharge_n_width``
+and ``e_precharge_n_length`` add ``MEN`` (n-device, drain VDD, gate D, source E), which
+precharges E from VDD, and ``e_precharge_width`` at 0 leaves ``MEP`` out; a table must draw one
+of the two. With ``MEN``, ``MON``'s drain comes first in its strip, so that its E contact sits
+left of the X column and its source side is free, and ``MEN`` takes a strip of its own at the
+right edge. Its VDD column rises ``M1_b`` right of ``MOP``'s last X column, past the end of the
+X crossing, its gate rises to the D lane, which runs on from ``MOP``'s gates, and its E
+contact is a poly pad on a branch from ``MON``'s gate, ``Gat_b`` left of its own gate and
+``M1_b`` above ``MON``'s source column. Without ``MEP`` the hold strip ends at E, and the
+output moves right until the X pin spans a Metal2 track. The drawn table (``ME2`` and ``MEN``,
+no ``MEP``) takes 36 sites. The D line keeps
 ``M1_e`` above the E line at any footer width, and the Metal1 notches that a footer between
 about 0.3 and 0.57 µm wide leaves beside the E line are filled. Five ``ME`` fingers with two of
 ``MOP`` take 37 sites.

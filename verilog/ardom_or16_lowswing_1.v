@@ -22,23 +22,23 @@ module ardom_or16_lowswing_1 (A0, A1, A2, A3, A4, A5, A6, A7, A8, A9, A10, A11, 
 	// Timing
 
 	specify
-		(posedge A0 => (X +: A0)) = (0.1775, 0.1775);
-		(posedge A1 => (X +: A1)) = (0.1775, 0.1775);
-		(posedge A2 => (X +: A2)) = (0.1775, 0.1775);
-		(posedge A3 => (X +: A3)) = (0.1775, 0.1775);
-		(posedge A4 => (X +: A4)) = (0.1775, 0.1775);
-		(posedge A5 => (X +: A5)) = (0.1775, 0.1775);
-		(posedge A6 => (X +: A6)) = (0.1775, 0.1775);
-		(posedge A7 => (X +: A7)) = (0.1775, 0.1775);
-		(posedge A8 => (X +: A8)) = (0.1775, 0.1775);
-		(posedge A9 => (X +: A9)) = (0.1775, 0.1775);
-		(posedge A10 => (X +: A10)) = (0.1775, 0.1775);
-		(posedge A11 => (X +: A11)) = (0.1775, 0.1775);
-		(posedge A12 => (X +: A12)) = (0.1775, 0.1775);
-		(posedge A13 => (X +: A13)) = (0.1775, 0.1775);
-		(posedge A14 => (X +: A14)) = (0.1775, 0.1775);
-		(posedge A15 => (X +: A15)) = (0.1775, 0.1775);
-		(negedge CLK => (X +: CLK)) = (0.1772, 0.1772);
+		(posedge A0 => (X +: A0)) = (0.1772, 0.1772);
+		(posedge A1 => (X +: A1)) = (0.1772, 0.1772);
+		(posedge A2 => (X +: A2)) = (0.1772, 0.1772);
+		(posedge A3 => (X +: A3)) = (0.1772, 0.1772);
+		(posedge A4 => (X +: A4)) = (0.1772, 0.1772);
+		(posedge A5 => (X +: A5)) = (0.1772, 0.1772);
+		(posedge A6 => (X +: A6)) = (0.1772, 0.1772);
+		(posedge A7 => (X +: A7)) = (0.1772, 0.1772);
+		(posedge A8 => (X +: A8)) = (0.1772, 0.1772);
+		(posedge A9 => (X +: A9)) = (0.1772, 0.1772);
+		(posedge A10 => (X +: A10)) = (0.1772, 0.1772);
+		(posedge A11 => (X +: A11)) = (0.1772, 0.1772);
+		(posedge A12 => (X +: A12)) = (0.1772, 0.1772);
+		(posedge A13 => (X +: A13)) = (0.1772, 0.1772);
+		(posedge A14 => (X +: A14)) = (0.1772, 0.1772);
+		(posedge A15 => (X +: A15)) = (0.1772, 0.1772);
+		(negedge CLK => (X +: CLK)) = (0.1775, 0.1775);
 		$setup(posedge A0, negedge CLK, 0.1828);
 		$setup(posedge A1, negedge CLK, 0.1828);
 		$setup(posedge A2, negedge CLK, 0.1828);

@@ -34,8 +34,8 @@ wordline low for the whole precharge of the gates it drives.
 
 Every input pin is a Metal1 pad that a Metal2 track of its own reaches, so the router needs
 no Metal1 inside the cell. The footed gate measures 14.40 by 3.78 µm (54.4 µm², 30 sites),
-the diode-footed gate 17.28 by 3.78 µm (65.3 µm², 36 sites), the low-swing gate 16.32 by
-3.78 µm (61.7 µm², 34 sites) and the bias cell 11.52 by 3.78 µm (43.5 µm², 24 sites), all
+the diode-footed gate 17.28 by 3.78 µm (65.3 µm², 36 sites), the low-swing gate 17.28 by
+3.78 µm (65.3 µm², 36 sites) and the bias cell 11.52 by 3.78 µm (43.5 µm², 24 sites), all
 from `make views`.
 
 The bias cell `ardom_keeper_bias` serves up to 16 low-swing gates.
@@ -43,14 +43,17 @@ The bias cell `ardom_keeper_bias` serves up to 16 low-swing gates.
 | pin | direction | description |
 |---|---|---|
 | `KBIAS` | output | gate bias of the low-swing gates' keepers, from the replica's leakage mirrored by `MPR` |
-| `VREF` | output | low-swing reference, one p-diode below `VDD` |
+| `VREF` | output | level that holds the low-swing gates' E node while X is low, one p-diode below `VDD` |
 | `VDD`, `VSS` | supply | as in the gates |
 
-The low-swing gate was meant to stop D near half of VDD. On this kit its E node never
-falls during a read, so its footer stays on, D discharges fully and X rises through `MOP`
-against `MON`, whose gate is still high. X settles a ratio below VDD, and the gate draws
-current through both devices until CLK falls. The schematic feasibility study, the chosen
-sizing and the rows it misses are in `doc/lowswing.rst`.
+The low-swing gate was meant to stop D near half of VDD. On this kit the paper's sequence
+runs only with a weak footer, which reads three to four times slower than the footed gate,
+so the drawn gate is the candidate that ranked first after extraction, E from X: `ME2` pulls
+E low once X has risen, which ends the fight between `MOP` and `MON`, and `MEN`, an
+n-device from VDD on D, precharges E, so that the gate reads at any VREF from 20 to 100% of
+VDD and VREF has one settled level from every start. D still discharges fully, and the gate
+is slower than the footed one. The redesign, the VREF source and the rows it misses are in
+`doc/lowswing.rst`.
 
 The diode-footed gate is far slower than the footed one on this kit. Its D stalls near
 the level of S while the network conducts, just under the output stage's trip point, so
