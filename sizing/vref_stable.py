@@ -28,11 +28,13 @@ LOAD_MAX_UA = 150.0
 LOAD_STEP_UA = 1.0
 
 # rules in percent of VDD, and the rest current in nA
-# BAND is the chosen gate's common VREF band in runs/lowswing_bands.csv (E from X reads on
-# consecutive cycles from 55% at every corner) with its top cut to the specification's 95%.
+# BAND is the drawn gate's common VREF band in runs/lowswing_bands_drawn.csv cut to the
+# specification's rows: the gate reads on consecutive cycles at every VREF from 20 to 100% of VDD
+# at every corner, so the rows' 45% (busy) and 95% (idle) are the tighter bounds.
 STARTS_AGREE = 1.0
 SETTLED = 0.2
-BAND = (55.0, 95.0)
+BAND = (45.0, 95.0)
+BANDS = ROOT / "runs" / "lowswing_bands_drawn.csv"
 IDLE_HIGH = 95.0
 REST_LIMIT_NA = 13.0
 HAND_AGREE = 0.20
@@ -303,8 +305,9 @@ def in_band(lowest_pct, highest_pct):
     return BAND[0] <= lowest_pct and highest_pct <= BAND[1]
 
 
-def band_currents(lines, candidate="e_from_x", percent=BAND[0]):
-    """Each corner's worst VREF current of CANDIDATE at PERCENT in a bands CSV, in uA."""
+def band_currents(lines, candidate="drawn", percent=BAND[0]):
+    """Each corner's worst VREF current of CANDIDATE at PERCENT in a bands CSV, in uA. A negative
+    current is one that the gates push into VREF."""
     found = {}
     for point in bands.read_points(lines):
         if point.candidate == candidate and abs(point.vref_pct - percent) < 1e-6:
@@ -323,9 +326,10 @@ def transfer_row(source, corner, figures, up, down, worst_ua):
     rest = figures["rest_low"] * 1e9
     rest_vref = pct * figures["rest_vref_low"]
     rest_one = pct * figures["rest_vref_one"]
-    loaded = [vref for load, vref in up if 1.0 <= load <= worst_ua]
+    span = max(worst_ua, 1.0)
+    loaded = [vref for load, vref in up if 1.0 <= load <= span]
     hysteresis = max(abs(a[1] - b[1]) for a, b in zip(up, down)) * pct
-    at_worst = min(up, key=lambda point: abs(point[0] - worst_ua))[1] * pct
+    at_worst = min(up, key=lambda point: abs(point[0] - max(worst_ua, 0.0)))[1] * pct
     row = {"kind": "transfer", "source": source, "load": "dc", "corner": corner, "vdd_v": f"{vdd:g}",
            "rest_nA": f"{rest:.2f}", "rest_vref_pct": f"{rest_vref:.2f}", "rest_one_vref_pct": f"{rest_one:.2f}",
            "transfer_low_pct": f"{pct * min(loaded):.2f}", "transfer_high_pct": f"{pct * max(loaded):.2f}",
@@ -413,8 +417,9 @@ def write(rows, command, commit, minutes, jobs):
         f" window before, band passes when the lowest VREF of both is at least {BAND[0]:g}%, both averages are at"
         f" most {BAND[1]:g}% and X rises in the last read",
         "# transfer rows: the source alone against a DC load swept up and down from 0 to"
-        f" {LOAD_MAX_UA:g} uA (low, high over 1 uA to the corner's worst current of e_from_x at {BAND[0]:g}% in"
-        " runs/lowswing_bands.csv, the level at that current, and the largest up/down difference), and rest_nA"
+        f" {LOAD_MAX_UA:g} uA (low, high over 1 uA to the corner's worst current of the drawn gate at {BAND[0]:g}% in"
+        " runs/lowswing_bands_drawn.csv, the level at that current, or at no load where the gates push current"
+        " into VREF there, and the largest up/down difference), and rest_nA"
         " the source's supply current with 16 drawn gates at rest (inputs low, CLK held low) at rest_vref_pct, and"
         " rest_one_vref_pct the level with one gate at rest;"
         f" band passes when the level at that current is at least {BAND[0]:g}% and both rest levels at most"
@@ -438,7 +443,7 @@ def main():
     command = " ".join([".venv/bin/python", "sizing/vref_stable.py", *sys.argv[1:]])
     commit = bands.revision()
     WORK.mkdir(parents=True, exist_ok=True)
-    worst = band_currents(bands.OUTPUT.read_text().splitlines())
+    worst = band_currents(BANDS.read_text().splitlines())
     start = time.time()
     rows = []
     with ThreadPoolExecutor(min(arguments.jobs, 3)) as pool:

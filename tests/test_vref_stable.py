@@ -134,18 +134,18 @@ def figures(power_pct, zero_pct, vdd=1.2):
 
 
 @pytest.mark.parametrize("lowest, highest, inside", [
-    (55.0, 95.0, True),
-    (55.01, 94.99, True),
-    (54.99, 80.0, False),
+    (45.0, 95.0, True),
+    (45.01, 94.99, True),
+    (44.99, 80.0, False),
     (70.0, 95.01, False),
 ])
 def test_the_band_just_inside_and_just_past(lowest, highest, inside):
     assert stable.in_band(lowest, highest) is inside
 
 
-@pytest.mark.parametrize("low_pct, passes", [(55.05, "yes"), (54.95, "no")])
+@pytest.mark.parametrize("low_pct, passes", [(45.05, "yes"), (44.95, "no")])
 def test_both_starts_against_the_band_bottom(low_pct, passes):
-    # both starts average 70%, and the lowest VREF of the window is just inside or just past 55%
+    # both starts average 70%, and the lowest VREF of the window is just inside or just past 45%
     values = figures(70.0, 70.0)
     values["zero_min"] = low_pct / 100 * values["supply"]
     row = stable.startup_row("diode", "drawn", "tt", values)
@@ -165,7 +165,7 @@ def band_lines(points):
     writer.writeheader()
     for corner, percent, worst, passed in points:
         row = dict.fromkeys(bands.COLUMNS, "")
-        row.update(kind="point", candidate="e_from_x", corner=corner, vdd_v="1.2", vref_pct=f"{percent:.2f}",
+        row.update(kind="point", candidate="drawn", corner=corner, vdd_v="1.2", vref_pct=f"{percent:.2f}",
                    pass_="", reads_evaluated="8" if passed else "0")
         del row["pass_"]
         row["pass"] = "yes" if passed else "no"
@@ -178,25 +178,25 @@ def band_lines(points):
 
 
 def test_the_band_currents_per_corner():
-    lines = band_lines([("tt", 55.0, 23.1, True), ("ss", 55.0, 15.4, True), ("ff_hot", 55.0, 33.9, True),
-                        ("tt", 56.25, 24.4, True)])
-    assert stable.band_currents(lines) == {"tt": 23.1, "ss": 15.4, "ff_hot": 33.9}
+    lines = band_lines([("tt", 45.0, -6.1, True), ("ss", 45.0, 2.4, True), ("ff_hot", 45.0, -25.3, True),
+                        ("tt", 47.5, -4.4, True)])
+    assert stable.band_currents(lines) == {"tt": -6.1, "ss": 2.4, "ff_hot": -25.3}
 
 
 def test_a_band_current_missing_at_a_corner_fails():
-    lines = band_lines([("tt", 55.0, 23.1, True), ("ff_hot", 55.0, 33.9, True)])
-    with pytest.raises(stable.StableError, match="no e_from_x point at 55% at ss"):
+    lines = band_lines([("tt", 45.0, 23.1, True), ("ff_hot", 45.0, 33.9, True)])
+    with pytest.raises(stable.StableError, match="no drawn point at 45% at ss"):
         stable.band_currents(lines)
 
 
 def test_a_band_point_that_does_not_read_fails():
-    lines = band_lines([("tt", 55.0, 23.1, True), ("ss", 55.0, 15.4, False), ("ff_hot", 55.0, 33.9, True)])
-    with pytest.raises(stable.StableError, match="does not read at 55% at ss"):
+    lines = band_lines([("tt", 45.0, 23.1, True), ("ss", 45.0, 15.4, False), ("ff_hot", 45.0, 33.9, True)])
+    with pytest.raises(stable.StableError, match="does not read at 45% at ss"):
         stable.band_currents(lines)
 
 
 def test_a_garbled_band_point_fails():
-    lines = band_lines([("tt", 55.0, 23.1, True), ("ss", 55.0, 15.4, True), ("ff_hot", 55.0, 33.9, True)])
+    lines = band_lines([("tt", 45.0, 23.1, True), ("ss", 45.0, 15.4, True), ("ff_hot", 45.0, 33.9, True)])
     lines[2] = lines[2].replace("23.10", "2x.10")
     with pytest.raises(stable.bands.BandError, match="not a number"):
         stable.band_currents(lines)
@@ -209,3 +209,22 @@ def test_a_load_the_drawn_gate_lacks_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(stable, "ROOT", tmp_path)
     with pytest.raises(stable.bands.BandError, match="no device ME2"):
         stable.gate_netlist("drawn")
+
+
+def sweep(points):
+    return [(load, level * 1.2 / 100) for load, level in points]
+
+
+@pytest.mark.parametrize("worst, level", [(-6.1, 92.0), (0.4, 92.0), (30.0, 60.0)])
+def test_the_transfer_is_read_at_the_worst_current_or_at_no_load(worst, level):
+    up = sweep([(0.0, 92.0), (1.0, 80.0), (10.0, 70.0), (30.0, 60.0)])
+    figures = {"supply": 1.2, "rest_low": 6e-9, "rest_vref_low": 1.104, "rest_vref_one": 1.11}
+    row = stable.transfer_row("diode", "tt", figures, up, up, worst)
+    assert float(row["transfer_at_worst_pct"]) == pytest.approx(level)
+
+
+@pytest.mark.parametrize("rest_one, passes", [(1.14, "yes"), (1.1412, "no")])
+def test_the_one_gate_rest_level_against_the_band_top(rest_one, passes):
+    up = sweep([(0.0, 92.0), (1.0, 80.0), (30.0, 60.0)])
+    figures = {"supply": 1.2, "rest_low": 6e-9, "rest_vref_low": 1.10, "rest_vref_one": rest_one}
+    assert stable.transfer_row("diode", "tt", figures, up, up, 30.0)["band_pass"] == passes
