@@ -125,7 +125,9 @@ Results
 -------
 
 The figures are from ``runs/measure.csv``, written by ``make measure`` at
-commit d740e2a. Limits are the specification's.
+commit 659a1aa for the low-swing gate, whose cells changed there, and at
+d740e2a for the others, which the later run repeats. Limits are the
+specification's.
 
 .. list-table::
    :header-rows: 1
@@ -223,30 +225,30 @@ commit d740e2a. Limits are the specification's.
      -
    * - ``ardom_or16_lowswing_1``
      - tt
-     - 157.9
-     - **124.7**
-     - 9.3
-     - 0.524
-     - 549
-     - 9.8
-     - 61.7
+     - **222.5**
+     - 66.8
+     - 8.3
+     - 0.532
+     - 557
+     - 7.5
+     - 65.3
    * -
      - ss
-     - **265.0**
-     - 81.9
-     - 7.5
-     - 3.10
-     - 607
-     - 10.5
+     - **453.8**
+     - 55.0
+     - 6.7
+     - 3.13
+     - 617
+     - 5.7
      -
    * -
      - ff_hot
-     - 231.7
-     - 194.8
-     - 11.8
-     - **171.2**
-     - 380
-     - 8.9
+     - 129.3
+     - 86.5
+     - 10.6
+     - **173.6**
+     - 388
+     - 11.1
      -
 
 Figures in bold miss a limit of their corner. Area is the cell outline (the
@@ -257,9 +259,11 @@ at tt or ss, so it has no delay there. At CLK's fall its X has reached 12.3%
 of VDD at tt and has not left ground at ss, because D stalls near the level of
 S while the network conducts. At ss it is too slow to follow a 250 ps pulse of
 any amplitude up to VDD, so its UNA there is only a bound, and its energy at
-ss is that of a cycle in which X never rises. The low-swing gate meets the
-delay row at tt by 2.1 ps and misses it at ss, and it misses energy, fast-hot
-standby and swing.
+ss is that of a cycle in which X never rises. The low-swing gate, drawn since
+the redesign as E from X with ``MEN`` (*Low-swing OR16*), meets the energy row
+and misses both delay rows, fast-hot standby and swing. Its figures here are
+from ``make measure`` at 659a1aa, those of the other cells from d740e2a, and
+the two records agree on them.
 
 CLK held high is the larger standby state of every gate at every corner. In
 the footed and diode-footed gates the two states differ by a factor of three to
@@ -293,12 +297,12 @@ its ``MD1`` holds F at VSS while CLK is low, so its two states lie within 20%.
      - 123.6
    * - ``ardom_or16_lowswing_1``
      - tt
-     - 0.497
-     - 0.524
+     - 0.503
+     - 0.532
    * -
      - ff_hot
-     - 146.5
-     - 171.2
+     - 149.0
+     - 173.6
 
 The diode-footed gate's late read leaves X at 12.7 mV at tt, 15.3 mV at ss and
 12.8 mV at ff_hot, against the 250 mV that our row ``diode_late_read`` allows,
@@ -307,13 +311,15 @@ and D loses 33 mV at ff_hot.
 Delays as read
 --------------
 
-Every train of the three gates settled at its second read, and the first and
-settled reads differ by at most 1.4 ps. The footed gate reads the same in
-every cycle, as a domino gate should. The low-swing gate's figure is set by
-its busy trains, in which it reads beside 15 more gates, and at ff_hot these
-take twice as long as a read at the idle VREF (see below). The diode-footed
-gate evaluates within the cycle only at ff_hot, where its second read is
-1.4 ps faster than its first.
+Every train of the footed and diode-footed gates settled at its second read,
+and their first and settled reads differ by at most 1.4 ps. The footed gate
+reads the same in every cycle, as a domino gate should. The diode-footed gate
+evaluates within the cycle only at ff_hot, where its second read is 1.4 ps
+faster than its first. The low-swing gate's figure is set by its busy trains,
+in which it reads beside 15 more gates. Alone on its bias cell its first read
+is the fastest (164.8 ps at tt, 271.6 ps at ss), and it slows down as the one
+gate's reads pull VREF from its idle level towards the level a reading gate
+holds, to 201.1 ps at tt and 393.4 ps at ss once settled.
 
 .. list-table::
    :header-rows: 1
@@ -363,22 +369,22 @@ gate evaluates within the cycle only at ff_hot, where its second read is
      - 267.8
    * - ``ardom_or16_lowswing_1``
      - tt
-     - 157.9
-     - 157.9
-     - 157.9
-     - 157.5
+     - 222.5
+     - 222.5
+     - 222.5
+     - 164.8
    * -
      - ss
-     - 264.9
-     - 265.0
-     - 265.0
-     - 259.4
+     - 453.8
+     - 453.8
+     - 453.8
+     - 271.6
    * -
      - ff_hot
-     - 231.7
-     - 231.7
-     - 231.7
-     - 116.3
+     - 129.3
+     - 129.3
+     - 129.3
+     - 121.5
 
 The 4 ns read is a single read from a precharge at the idle VREF
 (``tpd_long_ps``). It is the only delay that the diode-footed gate has at tt
@@ -455,55 +461,51 @@ Low-swing gate at both VREFs
      - Hold (mV)
      - VREF busy (% of VDD)
    * - tt
-     - 85.7
-     - 157.5 / 157.9
-     - 0.0 / 0.0
-     - 549 / 562
-     - 4.9 / 9.8
-     - 82.1
+     - 62.5
+     - 201.1 / 222.5
+     - 0.6 / 16.6
+     - 557 / 622
+     - 2.5 / 7.5
+     - 52.5
    * - ss
-     - 93.3
-     - 259.4 / 265.0
-     - 0.0 / 0.0
-     - 607 / 629
-     - 7.2 / 10.5
-     - 84.7
+     - 61.9
+     - 393.4 / 453.8
+     - −0.7 / 22.2
+     - 617 / above 1080
+     - 3.1 / 5.7
+     - 51.3
    * - ff_hot
-     - 88.5
-     - 116.3 / 231.7
-     - 0.0 / 58.5
-     - 380 / 517
-     - 5.1 / 8.9
-     - 32.7
+     - 71.3
+     - 126.3 / 129.3
+     - 5.4 / 15.5
+     - 388 / 408
+     - 2.5 / 11.1
+     - 57.7
 
-Each pair is idle / busy. The VREF columns are the lowest VREF over the delay
-trains. At ff_hot 16 reading gates pull VREF down to a third of VDD, so E is
-precharged to only about 0.43 V and the footer ``MF`` is weak. D then stops
-at 58.5% of VDD, which is the swing the gate was meant to have, but X rises
-through ``MOP`` on a D that has fallen only halfway, and the read takes
-231.7 ps against 116.3 ps at the idle VREF. This holds from the first read of
-the busy train on, after 40 reads on every cycle. The earlier figure of
-166.1 ps at ff_hot (``make measure`` at c69cbf9) was a single read by a gate
-that had idled for two cycles beside its neighbours. At the idle VREF and at tt and ss, E
-never falls, so the footer stays on and D discharges fully (*Low-swing OR16*,
-Results).
+Each pair is idle / busy (``runs/measure.csv``, ``make measure`` at 659a1aa).
+The VREF columns are the lowest VREF over the delay trains. Beside 15 reading
+gates VREF sits lower, so ``MEH`` tops E up less and the footer ``MF`` is
+weaker: the read is slower, and D stops higher, at 15 to 22% of VDD, though
+still below the 30% that the swing row asks. At ss the busy gate is too slow to
+follow a 250 ps pulse of any amplitude up to VDD, so its busy UNA is only a
+bound and the idle figure counts.
 
-The busy VREF has a second level. When VREF starts from 0 V with the clock
-already running, the gates' E nodes stay near VSS, ``MEP`` and ``MEH`` keep
-drawing current from VREF, and VREF stays near 42% of VDD at tt and ss (41.8%
-and 41.6%) for as long as the bias bench runs, against 82.2% and 84.9% from
-power-up (``signoff sim`` of the bias bench). A read port can therefore power up
-into a state in which the gates evaluate with their footer off. The figures
-above are taken from power-up, and no figure of the gate in the second state is
-measured yet. The bias cell's busy VREF row is unmet at every corner.
+VREF has one settled level. ``MEN`` precharges E from VDD whatever VREF is, so
+the gates push current into VREF through ``MEH`` whenever VREF is below the
+level ``MEN`` leaves on E, and VREF from 0 V with the clock running reaches the
+same level as from power-up. Signoff's bias bench runs both starts at every
+corner and gives the lowest busy VREF as 52.5%, 51.3% and 57.7% at tt, ss and
+ff_hot. Before the redesign, with E precharged from VREF through ``MEP``, the
+start from 0 V settled near 42% of VDD at tt and ss, against 82 to 85% from
+power-up.
 
 Bias nets in a busy read port
 -----------------------------
 
 KBIAS and VREF are high-impedance nets, and when 16 gates read on every cycle
-both are lifted above VDD in every evaluation. The busy delay trains give
-their highest levels over the measured reads (``runs/measure.csv``, ``make
-measure`` at d740e2a).
+KBIAS is lifted above VDD in every evaluation at tt and ss. The busy delay
+trains give their highest levels over the measured reads (``runs/measure.csv``,
+``make measure`` at 659a1aa).
 
 .. list-table::
    :header-rows: 1
@@ -513,37 +515,37 @@ measure`` at d740e2a).
      - Highest VREF (% of VDD)
      - Highest KBIAS (% of VDD)
    * - tt
-     - 104.4
-     - 111.2
+     - 67.2
+     - 111.8
    * - ss
-     - 106.1
-     - 107.4
+     - 61.9
+     - 107.8
    * - ff_hot
-     - 50.3
-     - 98.7
+     - 83.4
+     - 98.5
 
-The cause is capacitive coupling from the gates' switching nets, which a
-study deck on the extracted cells at tt shows (``sizing/bias_coupling.sp``,
-run with ngspice at commit fa6e890, where its steps are taken over the CLK
-ramp and from 330 to 950 ps into the cycle for X). In the gate's layout the
-CLK wire passes 0.69 fF over KBIAS and the X wire 0.20 fF (extracted capacitors
-``Cw121`` and ``Cw131``). KBIAS carries 48.9 fF with 16 gates on it, so the
-CLK rise lifts it by 271.9 mV, against 271.1 mV from 16 × 0.69 fF × VDD over
-48.9 fF, and the X rise adds 79.4 mV, to 1.335 V. VREF is lifted 36.3 mV at
-the CLK rise and 190.2 mV as X rises, through ``MEH``, whose gate is X and
-whose source is on VREF, and through X's wire, to 1.252 V. Above VDD only the
-replica ``MNR`` discharges KBIAS and only leakage discharges VREF, so both stay
-high until CLK and X fall and take the charge back. Before each CLK rise they
-are at 0.998 V and 0.991 V again, so the levels do not build up from cycle to
-cycle.
+The cause is capacitive coupling from the gates' switching nets, which a study
+deck on the extracted cells of the gate drawn before the redesign shows at tt
+(``sizing/bias_coupling.sp``, run with ngspice at commit fa6e890, where its
+steps are taken over the CLK ramp and from 330 to 950 ps into the cycle for X).
+In that layout the CLK wire passes 0.69 fF over KBIAS and the X wire 0.20 fF
+(extracted capacitors ``Cw121`` and ``Cw131``). KBIAS carries 48.9 fF with 16
+gates on it, so the CLK rise lifts it by 271.9 mV, against 271.1 mV from 16 ×
+0.69 fF × VDD over 48.9 fF, and the X rise adds 79.4 mV, to 1.335 V. The
+redesign changed only the right end of the gate, where ``MON`` and ``MEN`` stand,
+and the KBIAS pin and the CLK line at the left end are drawn as before; the deck
+has not been run on the new extraction. Above VDD only the replica ``MNR``
+discharges KBIAS, so it stays high until CLK falls and takes the charge back.
+VREF now stays below VDD: ``MEN`` holds E near a threshold below VDD, and
+VREF is below its idle level whenever the gates read.
 
 The lifted KBIAS turns the mirrored keeper off while its neighbours read. With
 K at 0.9 V, one ``MK1`` carries 570 pA with KBIAS at its precharge level and
-0.05 pA at its highest. The keeper-ratio row holds CLK high with no neighbours
-reading, so it does not see this, and no row measures the keeper during a busy
-evaluation yet. The measured busy hold (9.8 mV at tt) and UNA include the
-effect, since their neighbours read on every cycle. The low-swing redesign
-must keep the CLK and X wires off KBIAS.
+0.05 pA at its highest (the same study). The keeper-ratio row holds CLK high
+with no neighbours reading, so it does not see this, and no row measures the
+keeper during a busy evaluation yet. The measured busy hold (7.5 mV at tt) and
+UNA include the effect, since their neighbours read on every cycle. Keeping the
+CLK and X wires off KBIAS is still open.
 
 Comparison with the kit
 -----------------------

@@ -69,10 +69,20 @@ def test_a_delay_that_never_came_is_a_miss_and_costs_more_than_a_slow_one():
     assert study.score(never) > study.score(slow)
 
 
-def test_the_committed_table_is_read_in_the_study_keys():
+def test_the_table_before_the_redesign_is_read_in_the_study_keys(tmp_path, monkeypatch):
+    # the study's gate has MEP; the table before the redesign drew it at 0.30 um
+    text = (ROOT / "sizing" / "or16.toml").read_text()
+    table = tmp_path / "or16.toml"
+    table.write_text(text.replace("e_precharge_n_width = 0.30\n", "e_precharge_width = 0.30\n"))
+    monkeypatch.setattr(study, "TABLE", table)
     size = study.committed()
     assert set(size) == set(study.START)
     assert size["nme"] == 2 and size["lmf"] == 0.30
+
+
+def test_the_drawn_table_without_mep_stops_the_drawn_run():
+    with pytest.raises(SystemExit, match=r"\[lowswing\] e_precharge_width"):
+        study.committed()
 
 
 def test_a_table_without_a_key_stops_the_drawn_run(tmp_path, monkeypatch):

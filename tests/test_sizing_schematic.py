@@ -118,14 +118,24 @@ def test_low_swing_and_bias_schematics(tmp_path):
     assert bias["MCK"][1] == "p" and bias["MCK"][2:5] == ("VDD", "KBIAS", "VDD")
 
 
-def test_optional_low_swing_keys():
-    path = ROOT / "sizing" / "or16.toml"
+def test_optional_low_swing_keys(tmp_path):
+    text = (ROOT / "sizing" / "or16.toml").read_text()
+    for line in ("e_clear_width = 0.30\n", "e_clear_length = 0.13\n", "e_precharge_n_width = 0.30\n"):
+        assert line in text
+        text = text.replace(line, "")
+    path = tmp_path / "or16.toml"
+    marker = "output_discharge_width = 0.30\n"
+    assert text.count(marker) == 1
+    path.write_text(text.replace(marker, marker + "e_precharge_width = 0.30\n"))
     gate = sizing.lowswing(path)
-    assert gate.e_clear_width == 0
-    assert (gate.e_clear_length, gate.output_n_length) == (gate.network_length, gate.output_length)
-    assert "ME2" not in {device[0] for device in schematic.lowswing_devices(gate)}
+    assert (gate.e_clear_width, gate.e_precharge_n_width) == (0, 0)
+    assert (gate.e_clear_length, gate.output_n_length, gate.e_precharge_n_length) == (
+        gate.network_length, gate.output_length, gate.network_length)
+    assert not {"ME2", "MEN"} & {device[0] for device in schematic.lowswing_devices(gate)}
     longer = sizing.lowswing(path, overrides={"output_n_length": 0.5, "e_clear_width": 0.3})
     assert (longer.output_n_length, longer.output_length, longer.e_clear_width) == (500, gate.output_length, 300)
+    drawn = sizing.lowswing(ROOT / "sizing" / "or16.toml")
+    assert (drawn.e_clear_width, drawn.e_precharge_width, drawn.e_precharge_n_width) == (300, 0, 300)
 
 
 @pytest.mark.parametrize("key, value, message", [
