@@ -84,6 +84,9 @@ within the 4.5 ns high phase. ``python -m ardom.block`` runs OpenSTA
 (``block/margins.tcl``) on the routed netlist with the flow's parasitics at tt and ss,
 with the kit's Liberty and ours of that corner, and ``python -m ardom.margins`` judges the
 report. The figures below are from ``make block`` and ``make block-check`` at cc77252, ``runs/block.csv``.
+They are of the low-swing gate drawn before its redesign (*Low-swing OR16*); CI routes and
+checks the port with the gate drawn now on every run, and that run's figures are not recorded
+here.
 
 .. list-table::
    :header-rows: 1

@@ -14,10 +14,10 @@ extraction and the drawn checks, the diode-footed OR16 with the Liberty and
 Verilog models of both domino gates, the low-swing OR16 with its keeper bias
 cell, the measurements with their independent decks, the reads on
 consecutive cycles with the resistive extraction as a recorded comparison, and
-the routed read port. DR1, DR2, DR3, DR5, DR6, DR7, DR8, DR12, DR13, DR14, DR17
-and DR18 are covered, DR4, DR15, DR16 and DR19 partly, and DR9 is accepted.
-DR10 and DR11 wait for the sizing loop, and DR15 and DR19 for the rest of the
-low-swing redesign.
+the routed read port, and the low-swing redesign on extracted candidates. DR1,
+DR2, DR3, DR5, DR6, DR7, DR8, DR12, DR13, DR14, DR15, DR17, DR18 and DR19 are
+covered, DR4 and DR16 partly, and DR9 is accepted. DR10 and DR11 wait for the
+sizing loop.
 
 .. list-table::
    :header-rows: 1
@@ -395,14 +395,22 @@ hunted faults in the changed parts with schematic decks and timed extractions.
        VREF rows are tightened to the chosen band.
      - The bias bench from both starts at every corner against the tightened
        rows, and the gate read from a 0 V start at tt.
-     - Partly covered. ``sizing/lowswing_bands.py`` finds each candidate's
-       band common to tt, ss and ff_hot in schematic (55 to 100% for E from
-       X, 60 to 100% for the weak footer) and the worst VREF current of 16
-       gates at its ends, 34 to 112 µA (``runs/lowswing_bands.csv``). A first
-       source with one state, a regulated p-source, holds 89.5 to 91.8% in
-       DC but settles at 26.9% from power-up and 70.2% from 0 V at tt in the
-       transient (``runs/vref_stable.csv``). No source holds a band yet, so
-       the rows are not tightened (*Low-swing OR16*, VREF source).
+     - Covered, with one fix changed. ``sizing/lowswing_bands.py`` finds each
+       candidate's band and worst VREF current (``runs/lowswing_bands.csv``),
+       and the gate drawn now, E from X with ``MEN`` precharging E from VDD
+       (an n-device on D, whose drive does not fall with VREF), reads at every
+       VREF from 20 to 100% at tt, ss and ff_hot
+       (``runs/lowswing_bands_drawn.csv``). Its band is therefore wider than
+       the specification's VREF rows, and neither row is tightened.
+       ``sizing/vref_stable.py`` shows in schematic that the drawn diode
+       source reaches the same VREF from power-up and from 0 V at every
+       corner with 16 gates reading, rests at 93.7% or less with one gate and
+       draws 1.16 nA at rest at tt (``runs/vref_stable.csv`` at 8ee64d0), and
+       ``tests/test_vref_stable.py`` compares both starts just inside and just
+       past the band. Signoff's bias bench runs both starts at every corner
+       on the extraction and meets both VREF rows (lowest busy VREF 51.3% at
+       ss, highest idle 93.7%). A diode still cannot hold VREF near VDD when
+       busy, so the delay rows are missed (*Low-swing OR16*, VREF source).
    * - DR16
      - At a 2 ns cycle with an input 200 ps after CLK, no read slower than
        about 775 ps crosses 50% before CLK falls, so the diode-footed gate
@@ -462,11 +470,11 @@ hunted faults in the changed parts with schematic decks and timed extractions.
        delay, or by delay where neither reaches it.
      - The ranking's tests with unequal row counts in both orders, a candidate
        failing logic, and a tie.
-     - Partly covered. ``sizing/lowswing_candidates.py`` ranks only
-       candidates that pass signoff's logic check at tt and ss, most rows
-       first, then energy or delay, and its tests
-       (``tests/test_lowswing_candidates.py``) have each of these cases. All
-       three candidates pass the check after extraction, and E from X ranks
-       first (``runs/lowswing_candidates.csv``). The wider ``MOP`` is not a
-       candidate. The chosen candidate is not drawn yet, since it waits for a
-       VREF source.
+     - Covered. ``sizing/lowswing_candidates.py`` ranks only candidates that
+       pass signoff's logic check at tt and ss, most rows first, then energy
+       or delay, and its tests (``tests/test_lowswing_candidates.py``) have
+       each of these cases. All three candidates pass the check after
+       extraction, and E from X ranks first (``runs/lowswing_candidates.csv``).
+       The wider ``MOP`` is not a candidate. E from X is drawn, with ``MEN``
+       in place of ``MEP``, and signoff's logic check passes on it at tt and
+       ss in every CI run.
