@@ -281,30 +281,37 @@ class Band:
     high_end: tuple = ()
 
 
-def number(text, what, where):
+def number(text, what, where, error=BandError):
     try:
         value = float(text)
     except (TypeError, ValueError):
-        raise BandError(f"{where}: {what} '{text}' is not a number") from None
+        raise error(f"{where}: {what} '{text}' is not a number") from None
     if not math.isfinite(value):
-        raise BandError(f"{where}: {what} '{text}' is not finite")
+        raise error(f"{where}: {what} '{text}' is not finite")
     return value
 
 
-def read_points(lines):
-    """The point rows of a bands CSV (comment lines allowed at the top), checked field by field."""
+def table_rows(lines, columns, name, error=BandError):
+    """(where, row) for each row of a CSV whose comment lines stand at the top, with its header
+    and each row's field count checked."""
     lines = list(lines)
     skipped = 0
     while skipped < len(lines) and lines[skipped].startswith("#"):
         skipped += 1
     reader = csv.DictReader(lines[skipped:])
-    if reader.fieldnames != COLUMNS:
-        raise BandError(f"line {skipped + 1}: the header is not the bands header")
-    points = []
+    if reader.fieldnames != columns:
+        raise error(f"line {skipped + 1}: the header is not the {name} header")
     for offset, row in enumerate(reader):
         where = f"line {skipped + 2 + offset}"
         if None in row or None in row.values():
-            raise BandError(f"{where}: the row does not have {len(COLUMNS)} fields")
+            raise error(f"{where}: the row does not have {len(columns)} fields")
+        yield where, row
+
+
+def read_points(lines):
+    """The point rows of a bands CSV (comment lines allowed at the top), checked field by field."""
+    points = []
+    for where, row in table_rows(lines, COLUMNS, "bands"):
         if row["kind"] != "point":
             continue
         if row["corner"] not in CORNERS or not row["candidate"]:

@@ -344,18 +344,8 @@ def transfer_row(source, corner, figures, up, down, worst_ua):
 
 def read_rows(lines):
     """The rows of a vref_stable CSV (comment lines allowed at the top), checked field by field."""
-    lines = list(lines)
-    skipped = 0
-    while skipped < len(lines) and lines[skipped].startswith("#"):
-        skipped += 1
-    reader = csv.DictReader(lines[skipped:])
-    if reader.fieldnames != COLUMNS:
-        raise StableError(f"line {skipped + 1}: the header is not the vref_stable header")
     rows = []
-    for offset, row in enumerate(reader):
-        where = f"line {skipped + 2 + offset}"
-        if None in row or None in row.values():
-            raise StableError(f"{where}: the row does not have {len(COLUMNS)} fields")
+    for where, row in bands.table_rows(lines, COLUMNS, "vref_stable", StableError):
         if row["kind"] not in ("startup", "transfer") or row["source"] not in SOURCES:
             raise StableError(f"{where}: kind '{row['kind']}' or source '{row['source']}' is unknown")
         if row["corner"] not in CORNERS:
@@ -394,13 +384,7 @@ def check_complete(rows, sources, loads, corners):
 
 
 def number(text, what, where):
-    try:
-        value = float(text)
-    except (TypeError, ValueError):
-        raise StableError(f"{where}: {what} '{text}' is not a number") from None
-    if not math.isfinite(value):
-        raise StableError(f"{where}: {what} '{text}' is not finite")
-    return value
+    return bands.number(text, what, where, StableError)
 
 
 # output
