@@ -319,7 +319,10 @@ faster than its first. The low-swing gate's figure is set by its busy trains,
 in which it reads beside 15 more gates. Alone on its bias cell its first read
 is the fastest (164.8 ps at tt, 271.6 ps at ss), and it slows down as the one
 gate's reads pull VREF from its idle level towards the level a reading gate
-holds, to 201.1 ps at tt and 393.4 ps at ss once settled.
+holds, to 201.1 ps at tt and 393.4 ps at ss once settled. Its Liberty tables are
+measured from the first read, so they are optimistic for a gate that reads on
+consecutive cycles, and signoff's arcs check finds them 5 to 16% fast
+(``signoff/pending``).
 
 .. list-table::
    :header-rows: 1

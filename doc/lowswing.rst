@@ -631,6 +631,15 @@ keeper ratio is 2.6 to 3.0. The energy row is met for the first time (66.8 fJ
 against 80 fJ, and against 124.7 fJ for the gate drawn before), and so are the
 standby row at tt, both UNA rows, the hold row and the area row.
 
+The delay depends on the reads before it, and the Liberty models do not hold
+that. ``ardom characterize`` measures each arc from a first read at the VREF of a
+rested bias cell, so its tables are the fastest of the three states above, and
+signoff's arcs check, which simulates each arc after the reads of its vector
+sequence, finds 37 of the gate's rise arcs at tt and ss 5 to 16% slower than the
+tables (CI at 3398df9). These stand in ``signoff/pending``. A table from the
+settled read of consecutive cycles, or from a port whose other gates read,
+would be the safer model for timing; it is not built.
+
 The delay rows are missed. The first read from an idle VREF takes 164.8 ps at tt,
 but after a few reads VREF sinks towards the level that 16 busy gates hold, and E
 starts each evaluation lower. With an ideal VREF at 100% the same circuit reads
