@@ -399,8 +399,10 @@ Resistive extraction
 The figures above are measured on the capacitive extraction that signoff
 checks. ``make measure-rc`` extracts the same layouts with resistance as well
 (``parasitics = "rc"``) into ``build/measure_rc`` and measures the delays
-there. The table compares ``runs/measure_rc.csv`` with ``runs/measure.csv``,
-both written at commit d740e2a.
+there. The table compares ``runs/measure_rc.csv`` (``make measure-rc`` at
+76c2a26, whose cells are those of 659a1aa) with ``runs/measure.csv`` (659a1aa
+for the low-swing gate, d740e2a for the others); the footed and diode-footed
+figures of both records are those of d740e2a.
 
 .. list-table::
    :header-rows: 1
@@ -433,21 +435,20 @@ both written at commit d740e2a.
      - +9.3 ps (+0.4%)
    * - ``ardom_or16_lowswing_1``
      - tt
-     - 157.9
-     - 159.8
-     - +1.89 ps (+1.2%)
+     - 222.5
+     - 224.0
+     - +1.54 ps (+0.7%)
    * -
      - ss
-     - 265.0
-     - 266.9
-     - +1.94 ps (+0.7%)
+     - 453.8
+     - 455.5
+     - +1.68 ps (+0.4%)
 
-Resistance adds about 2 ps to every read of the footed and low-swing gates.
+Resistance adds about 1.5 to 2.2 ps to every read of the footed and low-swing gates.
 The diode-footed gate still does not evaluate in the cycle with resistance,
 and X's level at CLK's fall moves from 12.3% to 11.8% of VDD at tt. The
 bias cell is extracted with resistance too, since it runs in every low-swing
-figure. The low-swing gate's resistive figure at tt lies 0.25 ps inside its
-160 ps row.
+figure.
 
 Low-swing gate at both VREFs
 ----------------------------

@@ -440,10 +440,10 @@ hunted faults in the changed parts with schematic decks and timed extractions.
      - The recorded comparison in ``runs/``, and the two-core CI time at every
        issue.
      - Covered. ``make measure-rc`` extracts with resistance into a run folder
-       of its own and writes ``runs/measure_rc.csv``. At commit d740e2a it
-       adds 1.9 to 2.2 ps to the footed and low-swing delays at tt and ss and
-       7 to 9 ps to the diode-footed 4 ns read (*OR16 datasheet*, Resistive
-       extraction). CI's times are in ``runs/ci_times.csv``. On a clean
+       of its own and writes ``runs/measure_rc.csv``. At commit 76c2a26 it
+       adds 2.0 and 2.2 ps to the footed delays at tt and ss, 1.5 and 1.7 ps
+       to the low-swing gate drawn since the redesign, and 7 to 9 ps to the
+       diode-footed 4 ns read (*OR16 datasheet*, Resistive extraction). CI's times are in ``runs/ci_times.csv``. On a clean
        clone at commit 95855a9 under ``taskset -c 0,1`` CI took 2034 s, of
        which ``ardom measure`` took 376 s with the read trains, against
        236 s at ed44d4e before them.
