@@ -35,7 +35,6 @@ STARTS_AGREE = 1.0
 SETTLED = 0.2
 BAND = (45.0, 95.0)
 BANDS = ROOT / "runs" / "lowswing_bands_drawn.csv"
-IDLE_HIGH = 95.0
 REST_LIMIT_NA = 13.0
 HAND_AGREE = 0.20
 

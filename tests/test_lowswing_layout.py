@@ -1,4 +1,5 @@
 import dataclasses
+import importlib.util
 import math
 
 import gdstk
@@ -147,13 +148,12 @@ def test_footer_too_short_when_narrow(kit, sized):
         lowswing(kit, dataclasses.replace(narrow, footer_length=295), "probe")
 
 
-# the redesign's candidates, as [lowswing] overrides in um
-# each from the gate drawn before the redesign: no ME2, and E precharged through MEP
-BEFORE = {"e_clear_width": 0, "e_precharge_width": 0.3, "e_precharge_n_width": 0}
-WEAK = {**BEFORE, "footer_width": 0.15, "footer_length": 1.0, "pulldown_fingers": 5,
-        "output_n_width": 0.15, "output_n_length": 0.5}
-E_FROM_X = {**BEFORE, "e_clear_width": 0.3, "e_clear_length": 0.13}
-CANDIDATES = {"weak": WEAK, "efromx": E_FROM_X, "both": {**WEAK, **E_FROM_X}}
+# the redesign's candidates, as [lowswing] overrides in um, from the candidate study itself
+_study = importlib.util.spec_from_file_location("lowswing_candidates", ROOT / "sizing" / "lowswing_candidates.py")
+study = importlib.util.module_from_spec(_study)
+_study.loader.exec_module(study)
+CANDIDATES = {name: overrides for name, overrides in study.CANDIDATES.items() if overrides is not None}
+E_FROM_X = CANDIDATES["efromx"]
 # the drawn cell: E from X, with MEN in place of MEP
 DRAWN = {"e_clear_width": 0.3, "e_clear_length": 0.13, "e_precharge_width": 0, "e_precharge_n_width": 0.3}
 
