@@ -17,3 +17,9 @@
 .param vsupply=1.32
 .temp 125
 .endl ff_hot
+
+.lib ss_cold
+.lib cornerMOSlv.lib mos_ss
+.param vsupply=1.08
+.temp 25
+.endl ss_cold

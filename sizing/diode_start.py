@@ -13,8 +13,8 @@ from pathlib import Path
 SIZING = Path(__file__).resolve().parent
 OUTPUT = SIZING.parent / "runs" / "diode_start.csv"
 WORK = SIZING.parent / "build" / "diode_study"
-CORNERS = ["tt", "ss", "ff_hot"]
-WORKERS = 4
+CORNERS = ["tt", "ss", "ff_hot", "ss_cold"]
+WORKERS = 6
 
 # widths and lengths in um, finger counts as integers
 START = dict(wnet=0.64, lnet=0.13, wdio=0.30, ndio=1, wmir=0.64, nmir=1, wfoot=0.74, nfoot=2,
@@ -26,11 +26,14 @@ FIGURES = ["tpd_ps", "tpd_held_ps", "eval_fJ", "standby_nW", "standby_high_nW", 
 COMMENT = [
     "# made by python3 sizing/diode_start.py, which runs ngspice -b sizing/diode_start.sp with its sizing .param"
     " lines and its .lib corner line set per row, schematic, no wiring",
-    "# d52 is the drawn start: d50, the fastest row that the diode-footed floorplan holds in 36 sites (d45, the"
+    "# d52 is the sizing first drawn: d50, the fastest row that the diode-footed floorplan holds in 36 sites (d45, the"
     " fastest row, takes 41), with the clock p-device at 0.40 um, the narrowest that the floorplan draws clean. d01 to d20 are the grid over the diode and mirror with the footed keeper and output"
     " stage and a 2 x 0.74 um footer, and later rows change a few parts at a time (d30 and d46 have 11 fingers in"
     " MDIODE, MMIR, MFOOT, MSD and MCN, one over the cell's budget). tpd_ps is none where X stays low through the"
-    " 1 ns phase, and tpd_held_ps holds CLK high for 10 ns. run_s is wall time with four runs in parallel.",
+    " 1 ns phase, and tpd_held_ps holds CLK high for 10 ns. run_s is wall time with four runs in parallel"
+    " (six from d52 on).",
+    "# ss_cold is ss transistors at 1.08 V and 25 C, run from d52 on; d52 never lifts X there. d53 to d65 change"
+    " the keeper, mirror, diode, output stage and network of d52; d64, with a 0.15/1.4 um keeper, is drawn now.",
 ]
 
 # diode and mirror grid, as (width per finger, fingers)
@@ -88,6 +91,27 @@ vary("d45", wmir=0.74, nmir=2, ndio=1, lkeep=0.75)
 vary("d49", lkeep=0.9)
 vary("d45", wmir=0.74, nmir=2)
 vary("d50", wcp=0.40)
+
+# the drawn start never evaluates at ss, 1.08 V, 25 C (corner ss_cold): the keeper, the mirror,
+# the diode and the output stage one at a time
+vary("d52", lkeep=1.8)
+vary("d52", lkeep=3.6)
+vary("d52", nmir=3)
+vary("d52", nmir=4)
+vary("d52", ndio=2, nmir=4)
+vary("d52", nop=2)
+vary("d52", won=0.15)
+vary("d52", wnet=0.84)
+vary("d52", wkeep=0.15)
+
+# a keeper of the same gate area at a quarter of the drawn strength, and weaker
+vary("d52", wkeep=0.15, lkeep=1.8)
+vary("d52", wkeep=0.15, lkeep=2.7)
+
+# the longest keeper of that width that the floorplan holds in 36 sites, with the precharge
+# device and the keeper around one VDD diffusion, and with a narrower diode
+vary("d52", wkeep=0.15, lkeep=1.4)
+vary("d64", wdio=0.50)
 
 
 def column(key):

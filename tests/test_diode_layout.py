@@ -64,6 +64,28 @@ def test_finger_widths_draw(kit, sized, width):
     assert width in widths
 
 
+@pytest.mark.parametrize("width", [150, 295, 300])
+def test_keeper_diffusions_hold_a_contact_at_any_width(kit, sized, width):
+    probe = diode(kit, dataclasses.replace(sized, keeper_width=width), "probe")
+    gate = next(shape for shape in probe.on("GatPoly.drawing")
+                if shape.x1 - shape.x0 == sized.keeper_length and shape.y0 < SLICE["p_band"][1])
+
+    def heights(x):
+        return {shape.y1 - shape.y0 for shape in probe.on("Activ.drawing")
+                if shape.x0 <= x < shape.x1 and SLICE["p_band"][0] <= shape.y0
+                and shape.y1 <= SLICE["p_band"][1]}
+
+    assert heights((gate.x0 + gate.x1) // 2) == {width}
+    assert max(heights(gate.x0 - 100)) >= 300
+    assert max(heights(gate.x1 + 100)) >= 300
+
+
+def test_precharge_narrower_than_the_keeper_pads_is_refused(kit, sized):
+    diode(kit, dataclasses.replace(sized, precharge_width=300), "probe")
+    with pytest.raises(FloorplanError, match="precharge width 295"):
+        diode(kit, dataclasses.replace(sized, precharge_width=295), "probe")
+
+
 def test_wide_clock_p_device_is_refused(kit, sized):
     with pytest.raises(FloorplanError, match="clock p-device width"):
         diode(kit, dataclasses.replace(sized, clock_p_width=740), "probe")

@@ -111,4 +111,4 @@ def test_fingers_and_widths(sized, tmp_path):
     assert devices["MDIODE"][6:9] == ["w=0.74u", "l=0.13u", "ng=1"]
     assert devices["MFOOT"][6:9] == ["w=2.22u", "l=0.13u", "ng=3"]
     assert devices["MSD"][6:8] == ["w=0.3u", "l=0.13u"]
-    assert devices["MKEEP"][6:8] == ["w=0.3u", "l=0.9u"]
+    assert devices["MKEEP"][6:8] == ["w=0.15u", "l=1.4u"]

@@ -178,7 +178,8 @@ def diode(kit, sizing, name):
 
     # precharge, keeper and output stage
     stage = precharge_keeper_output(cell, s, name, top_row, first_d, last_s,
-                                    max(p.x1 for p in pads.values()), n_low, d_line[1] + spacing)
+                                    max(p.x1 for p in pads.values()), n_low, d_line[1] + spacing,
+                                    shared=True)
 
     # D line to the mirror
     for box in drains:

@@ -120,12 +120,13 @@ class Stage:
 
 
 def precharge_keeper_output(cell, sizing, name, top_row, first_d, last_source, last_pad,
-                            x_pad_low, clock_floor=0):
+                            x_pad_low, clock_floor=0, shared=False):
     """D riser, precharge and keeper, and the output inverter, right of the network.
 
     first_d and last_source are the contact boxes of the network's first D and last source
     diffusions. The keeper's gate reaches X through a poly contact whose lower edge is
-    x_pad_low. The precharge clock contact is kept at or above clock_floor."""
+    x_pad_low. The precharge clock contact is kept at or above clock_floor. With shared, the
+    precharge device and the keeper are one strip around one VDD diffusion."""
     s = sizing
     kit = cell.kit
     rule = kit.rule
@@ -136,18 +137,29 @@ def precharge_keeper_output(cell, sizing, name, top_row, first_d, last_source, l
 
     # D riser, precharge and keeper
     riser = up(max(last_pad + spacing + size // 2, last_source[0][2] + cap + spacing + size // 2), grid)
-    precharge = strip(cell, "p", riser - size // 2 - rule("Cnt_c"), s.precharge_width,
-                      [Diffusion("D"), Gate("MPRE", "CLK", s.precharge_length), Diffusion("VDD")])
+    # A keeper narrower than a contact gets diffusion pads that hold one.
+    pad = rule("Cnt_a") + 2 * rule("Cnt_c")
+    pad = pad if s.keeper_width < pad else None
+    keeper_items = [Diffusion("VDD", width=pad), Gate("MKEEP", "X", s.keeper_length, s.keeper_width),
+                    Diffusion("D", width=pad)]
+    precharge_items = [Diffusion("D"), Gate("MPRE", "CLK", s.precharge_length, s.precharge_width)]
+    x0 = riser - size // 2 - rule("Cnt_c")
+    if shared:
+        if pad is not None and s.precharge_width < pad:
+            raise FloorplanError(f"{name}: precharge width {s.precharge_width} nm is narrower than "
+                                 "the keeper's pads")
+        precharge = keeper = strip(cell, "p", x0, s.precharge_width, precharge_items + keeper_items)
+    else:
+        precharge = strip(cell, "p", x0, s.precharge_width, precharge_items + [Diffusion("VDD")])
+        keeper = strip(cell, "p", precharge.x1 + rule("Act_b"), s.keeper_width, keeper_items)
     p_top = precharge.y1
     d_column = column(cell, "D", precharge.diffusions[0][3])
     cell.rect("Metal1.drawing", first_d[0][0] - cap, top_row[0], riser + size // 2, top_row[1], net="D")
     cell.rect("Metal1.drawing", riser - size // 2, top_row[0], riser + size // 2, d_column.y0, net="D")
     vdd_columns = [column(cell, "VDD", precharge.diffusions[1][3])]
-
-    keeper = strip(cell, "p", precharge.x1 + rule("Act_b"), s.keeper_width,
-                   [Diffusion("VDD"), Gate("MKEEP", "X", s.keeper_length), Diffusion("D")])
-    vdd_columns.append(column(cell, "VDD", keeper.diffusions[0][3]))
-    keeper_d = column(cell, "D", keeper.diffusions[1][3])
+    if not shared:
+        vdd_columns.append(column(cell, "VDD", keeper.diffusions[0][3]))
+    keeper_d = column(cell, "D", keeper.diffusions[-1][3])
 
     # precharge clock pad above the device
     gate_x0, gate_x1 = precharge.gate("MPRE")
