@@ -125,9 +125,7 @@ Results
 -------
 
 The figures are from ``runs/measure.csv``, written by ``make measure`` at
-commit 659a1aa for the low-swing gate, whose cells changed there, and at
-d740e2a for the others, which the later run repeats. Limits are the
-specification's.
+commit b239724. Limits are the specification's.
 
 .. list-table::
    :header-rows: 1
@@ -198,30 +196,30 @@ specification's.
      -
    * - ``ardom_or16_diode_1``
      - tt
-     - **none, X 12.3%**
-     - 47.7
-     - 16.7
-     - 0.383
-     - 1138
-     - 13.3
+     - **none, X 40.0%**
+     - 51.7
+     - 16.5
+     - 0.376
+     - 1129
+     - 12.3
      - 65.3
    * -
      - ss
-     - **none, X −1.7%**
-     - 26.1
-     - 13.3
-     - 2.29
+     - **none, X −1.4%**
+     - 26.4
+     - 13.2
+     - 2.28
      - above 1080
-     - 16.3
+     - 15.0
      -
    * -
      - ff_hot
-     - 267.8
-     - 77.7
-     - 20.8
-     - 123.6
-     - 868
-     - 15.8
+     - 256.1
+     - 75.4
+     - 20.7
+     - 125.4
+     - 851
+     - 14.6
      -
    * - ``ardom_or16_lowswing_1``
      - tt
@@ -255,15 +253,13 @@ Figures in bold miss a limit of their corner. Area is the cell outline (the
 specification's rows read the GDS bounding box, which adds the well and the
 VSS rail beyond the outline). The footed gate meets every row. The
 diode-footed gate does not evaluate within the 1 ns phase of the 2 ns cycle
-at tt or ss, so it has no delay there. At CLK's fall its X has reached 12.3%
-of VDD at tt and has not left ground at ss, because D stalls near the level of
-S while the network conducts. At ss it is too slow to follow a 250 ps pulse of
+at tt or ss, so it has no delay there. At CLK's fall its X has reached 40.0%
+of VDD at tt and has not left ground at ss, because the network and the diode
+under it stack two thresholds, and D falls through the network only as far as S. At ss it is too slow to follow a 250 ps pulse of
 any amplitude up to VDD, so its UNA there is only a bound, and its energy at
 ss is that of a cycle in which X never rises. The low-swing gate, drawn since
 the redesign as E from X with ``MEN`` (*Low-swing OR16*), meets the energy row
-and misses both delay rows, fast-hot standby and swing. Its figures here are
-from ``make measure`` at 659a1aa, those of the other cells from d740e2a, and
-the two records agree on them.
+and misses both delay rows, fast-hot standby and swing.
 
 CLK held high is the larger standby state of every gate at every corner. In
 the footed and diode-footed gates the two states differ by a factor of three to
@@ -289,12 +285,12 @@ its ``MD1`` holds F at VSS while CLK is low, so its two states lie within 20%.
      - 108.5
    * - ``ardom_or16_diode_1``
      - tt
-     - 0.126
-     - 0.383
+     - 0.119
+     - 0.376
    * -
      - ff_hot
-     - 32.1
-     - 123.6
+     - 32.0
+     - 125.4
    * - ``ardom_or16_lowswing_1``
      - tt
      - 0.503
@@ -304,17 +300,17 @@ its ``MD1`` holds F at VSS while CLK is low, so its two states lie within 20%.
      - 149.0
      - 173.6
 
-The diode-footed gate's late read leaves X at 12.7 mV at tt, 15.3 mV at ss and
-12.8 mV at ff_hot, against the 250 mV that our row ``diode_late_read`` allows,
-and D loses 33 mV at ff_hot.
+The diode-footed gate's late read leaves X at 11.6 mV at tt, 14.1 mV at ss and
+11.8 mV at ff_hot, against the 250 mV that our row ``diode_late_read`` allows,
+and D loses 26 mV at ff_hot.
 
 Delays as read
 --------------
 
 Every train of the footed and diode-footed gates settled at its second read,
-and their first and settled reads differ by at most 1.4 ps. The footed gate
+and their first and settled reads differ by at most 3.0 ps. The footed gate
 reads the same in every cycle, as a domino gate should. The diode-footed gate
-evaluates within the cycle only at ff_hot, where its second read is 1.4 ps
+evaluates within the cycle only at ff_hot, where its second read is 3.0 ps
 faster than its first. The low-swing gate's figure is set by its busy trains,
 in which it reads beside 15 more gates. Alone on its bias cell its first read
 is the fastest (164.8 ps at tt, 271.6 ps at ss), and it slows down as the one
@@ -322,7 +318,8 @@ gate's reads pull VREF from its idle level towards the level a reading gate
 holds, to 201.1 ps at tt and 393.4 ps at ss once settled. Its Liberty tables are
 measured from the first read, so they are optimistic for a gate that reads on
 consecutive cycles, and signoff's arcs check finds them 5 to 16% fast
-(``signoff/pending``).
+(``signoff/pending``). The diode-footed gate's tables at ss are 5.2 to 6.5% slow
+against the same check for 5 of its 16 inputs (``signoff/pending``).
 
 .. list-table::
    :header-rows: 1
@@ -354,22 +351,22 @@ consecutive cycles, and signoff's arcs check finds them 5 to 16% fast
      - 90.6
    * - ``ardom_or16_diode_1``
      - tt
-     - none, X 12.3%
+     - none, X 40.0%
      - none
      - none
-     - 1059
+     - 852
    * -
      - ss
-     - none, X −1.7%
+     - none, X −1.4%
      - none
      - none
-     - 2379
+     - 1700
    * -
      - ff_hot
-     - 267.8
-     - 266.4
-     - 267.8
-     - 267.8
+     - 256.1
+     - 253.1
+     - 256.1
+     - 256.1
    * - ``ardom_or16_lowswing_1``
      - tt
      - 222.5
@@ -393,16 +390,91 @@ The 4 ns read is a single read from a precharge at the idle VREF
 (``tpd_long_ps``). It is the only delay that the diode-footed gate has at tt
 and ss, and the sizing loop's fallback minimises it.
 
+Reads at every crossing
+-----------------------
+
+A read must end with X high however long CLK stays high. Signoff's row
+``diode_evaluates`` (``benches/evaluates.sp``) reads the diode-footed gate twice on
+consecutive cycles through A0 and through A15, each time from a precharge with CLK held
+high for 20 ns, and holds the lowest X at the ends of the four evaluations to at least
+50% of VDD at 25 and 125 °C and 1.08 and 1.32 V with each corner's transistors. The
+table gives the slowest of the four reads, from 50% of the input to 50% of X, as
+``signoff sim signoff/ardom.toml evaluates --corner C --at vdd=1.08,1.2,1.32 --at
+temp=25,75,125`` printed it at b239724, with C tt, ss and ff_hot for the ff transistors.
+X ended at 99.99% of VDD or more in every run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 16 16 16
+
+   * - Transistors
+     - °C
+     - 1.08 V (ns)
+     - 1.2 V (ns)
+     - 1.32 V (ns)
+   * - tt
+     - 25
+     - 1.79
+     - 0.89
+     - 0.53
+   * -
+     - 75
+     - 1.15
+     - 0.67
+     - 0.44
+   * -
+     - 125
+     - 0.82
+     - 0.53
+     - 0.38
+   * - ss
+     - 25
+     - 8.97
+     - 2.10
+     - 0.99
+   * -
+     - 75
+     - 3.05
+     - 1.34
+     - 0.75
+   * -
+     - 125
+     - 1.74
+     - 0.96
+     - 0.61
+   * - ff
+     - 25
+     - 0.78
+     - 0.48
+     - 0.33
+   * -
+     - 75
+     - 0.59
+     - 0.40
+     - 0.29
+   * -
+     - 125
+     - 0.47
+     - 0.34
+     - 0.26
+
+At ss with 1.08 V and 25 °C a read takes 9.0 ns, far beyond the 1 ns phase: the network
+conducts with S about a threshold above VSS, so it works with little overdrive, and the
+keeper (0.15/1.4 µm) is only just weak enough for the network to win. In the same deck
+the gate still stalls, with X near 0, at ss with 1.04 V and 25 °C and at ss with 1.08 V
+and 0 °C, just outside the stated ranges. At tt, 1.2 V and 25 °C the slowest read takes
+885 ps, against 852 ps for ``ardom measure``'s 4 ns read, a first read from a precharge.
+A run of the same deck that printed each read's delay, not committed, put the first reads
+at 848 and 852 ps and the second read of A0 at 881 ps.
+
 Resistive extraction
 --------------------
 
 The figures above are measured on the capacitive extraction that signoff
 checks. ``make measure-rc`` extracts the same layouts with resistance as well
 (``parasitics = "rc"``) into ``build/measure_rc`` and measures the delays
-there. The table compares ``runs/measure_rc.csv`` (``make measure-rc`` at
-76c2a26, whose cells are those of 659a1aa) with ``runs/measure.csv`` (659a1aa
-for the low-swing gate, d740e2a for the others); the footed and diode-footed
-figures of both records are those of d740e2a.
+there. The table compares ``runs/measure_rc.csv`` with ``runs/measure.csv``, both
+made at b239724 (``make measure-rc`` and ``make measure``).
 
 .. list-table::
    :header-rows: 1
@@ -425,14 +497,14 @@ figures of both records are those of d740e2a.
      - +2.19 ps (+1.1%)
    * - ``ardom_or16_diode_1``
      - tt
-     - 1059 (4 ns read)
-     - 1066 (4 ns read)
-     - +6.9 ps (+0.7%)
+     - 852 (4 ns read)
+     - 856 (4 ns read)
+     - +4.6 ps (+0.5%)
    * -
      - ss
-     - 2379 (4 ns read)
-     - 2389 (4 ns read)
-     - +9.3 ps (+0.4%)
+     - 1700 (4 ns read)
+     - 1705 (4 ns read)
+     - +5.0 ps (+0.3%)
    * - ``ardom_or16_lowswing_1``
      - tt
      - 222.5
@@ -446,7 +518,7 @@ figures of both records are those of d740e2a.
 
 Resistance adds about 1.5 to 2.2 ps to every read of the footed and low-swing gates.
 The diode-footed gate still does not evaluate in the cycle with resistance,
-and X's level at CLK's fall moves from 12.3% to 11.8% of VDD at tt. The
+and X's level at CLK's fall moves from 40.0% to 39.0% of VDD at tt. The
 bias cell is extracted with resistance too, since it runs in every low-swing
 figure.
 

@@ -15,8 +15,8 @@ Verilog models of both domino gates, the low-swing OR16 with its keeper bias
 cell, the measurements with their independent decks, the reads on
 consecutive cycles with the resistive extraction as a recorded comparison, and
 the routed read port, and the low-swing redesign on extracted candidates. DR1,
-DR2, DR3, DR5, DR6, DR7, DR8, DR12, DR13, DR14, DR15, DR17, DR18 and DR19 are
-covered, DR4 and DR16 partly, and DR9 is accepted. DR10 and DR11 wait for the
+DR2, DR3, DR5, DR6, DR7, DR8, DR12, DR13, DR14, DR15, DR17, DR18, DR19 and DR20
+are covered, DR4 and DR16 partly, and DR9 is accepted. DR10 and DR11 wait for the
 sizing loop.
 
 .. list-table::
@@ -478,3 +478,9 @@ hunted faults in the changed parts with schematic decks and timed extractions.
        The wider ``MOP`` is not a candidate. E from X is drawn, with ``MEN``
        in place of ``MEP``, and signoff's logic check passes on it at tt and
        ss in every CI run.
+   * - DR20
+     - At ss, 1.08 V, 25 °C the diode-footed keeper (0.30/0.90 µm) held D at 81.5% of VDD, X low.
+     - major
+     - Keeper 0.15/1.4 µm, in the precharge device's strip.
+     - Row ``diode_evaluates``, 25 and 125 °C, 1.08 and 1.32 V.
+     - Covered.

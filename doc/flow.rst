@@ -54,7 +54,10 @@ aligned to the top of the n-band with one contact each, so that a Metal1 strap c
 under them at the height of the network's source row. Neighbouring fingers of different
 widths share their diffusion, and the wider Activ stops ``Gat_d`` short of the narrower
 gate. For example, the placeholder sizing draws ``MSD`` at 0.30 µm against ``MDIODE``'s
-0.64 µm in one strip.
+0.64 µm in one strip. The precharge device and the keeper stand in one strip around a
+shared VDD diffusion, which leaves room for a keeper 1.4 µm long in the same 36 sites. The
+keeper is 0.15 µm wide, narrower than a contact, so its VDD and D diffusions are pads
+0.30 µm high that hold one, and they stop ``Gat_d`` short of its poly.
 
 .. list-table::
    :header-rows: 1

@@ -15,7 +15,7 @@ rails, ties, well and implant edges, so they abut each other and the kit's own c
 | cell | state | what it is |
 |---|---|---|
 | `ardom_or16_footed_1` | drawn, characterised and measured; meets every row | footed domino OR16 with a feedback keeper |
-| `ardom_or16_diode_1` | drawn, characterised and measured; does not evaluate within the 1 ns phase at tt and ss, so it misses the delay rows | diode-footed domino OR16 |
+| `ardom_or16_diode_1` | drawn, characterised and measured; does not evaluate within the 1 ns phase at tt and ss, so it misses the delay rows; reads at ss, 1.08 V, 25 °C in 9.0 ns | diode-footed domino OR16 |
 | `ardom_or16_lowswing_1` | drawn, characterised and measured; misses ss delay, energy, fast-hot standby and swing | low-swing OR16 with a mirrored keeper, which on this kit discharges D fully (`doc/lowswing.rst`) |
 | `ardom_keeper_bias` | drawn | shared leakage-replica mirror and VREF source |
 
@@ -55,14 +55,15 @@ VDD and VREF has one settled level from every start. D still discharges fully, a
 is slower than the footed one. The redesign, the VREF source and the rows it misses are in
 `doc/lowswing.rst`.
 
-The diode-footed gate is far slower than the footed one on this kit. Its D stalls near
-the level of S while the network conducts, just under the output stage's trip point, so
-its extracted rise delay is about 1.0 ns at tt against 0.14 ns for the footed gate (60 ps
-and 5 fF, `lib/ardom_tt_1p20V_25C.lib`). In reads on the 2 ns cycle it does not evaluate
-at tt or ss: when CLK falls, X has reached 12.3% of VDD at tt and has not risen at ss
-(`runs/measure.csv`, `make measure` at d740e2a). With CLK held high for 4 ns it reads in
-1059 ps at tt and 2379 ps at ss. Its sizing is the fastest of a schematic study that the floorplan holds in 36 sites
-(`runs/diode_start.csv`).
+The diode-footed gate is far slower than the footed one on this kit, since its network and
+the diode under it stack two thresholds, and D falls through the network only as far as S.
+In reads on the 2 ns cycle it does not evaluate at tt or ss: when CLK falls, X has reached
+40.0% of VDD at tt and has not risen at ss (`runs/measure.csv`, `make measure` at b239724).
+With CLK held high for 4 ns it reads in 852 ps at tt and 1700 ps at ss. Its keeper,
+0.15/1.4 µm, is weak enough that the network wins at ss with 1.08 V and 25 °C, where a read
+takes 9.0 ns (`benches/evaluates.sp`). It evaluates at every crossing of the stated ranges
+and stalls just outside them, at 1.04 V or at 0 °C on the slow corner. Its sizing is from a schematic study that the
+floorplan holds in 36 sites (`runs/diode_start.csv`).
 
 ## Commands
 
