@@ -619,9 +619,14 @@ The lifted KBIAS turns the mirrored keeper off while its neighbours read. With
 K at 0.9 V, one ``MK1`` carries 570 pA with KBIAS at its precharge level and
 0.05 pA at its highest (the same study). The keeper-ratio row holds CLK high
 with no neighbours reading, so it does not see this, and no row measures the
-keeper during a busy evaluation yet. The measured busy hold (7.5 mV at tt) and
-UNA include the effect, since their neighbours read on every cycle. Keeping the
-CLK and X wires off KBIAS is still open.
+keeper during a busy evaluation yet. In the busy runs the 15 neighbours read on
+a clock of their own. In the UNA run it runs with the gate's, so the busy UNA
+includes the effect. In the hold run it keeps running while the gate's CLK is
+held high, so KBIAS falls back at each of their precharges; in a port the 16
+gates share one CLK, and when it stays high after a cycle in which the
+neighbours read, KBIAS stays lifted and the mirrored keepers stay off for the
+whole hold. No run measures that case, so the busy hold (7.5 mV at tt) does not
+include the effect. Keeping the CLK and X wires off KBIAS is still open.
 
 Comparison with the kit
 -----------------------

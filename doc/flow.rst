@@ -287,7 +287,9 @@ A domino gate is modelled as follows.
      - ``setup_falling``. The rise constraint is how long before CLK's fall an input may
        rise and still bring X above 90% of VDD. The fall constraint is how late an input may
        fall against CLK's fall before X's precharge fall is 10% slower than with the input
-       fallen 300 ps earlier. A negative value means the input may fall that long after CLK.
+       fallen 300 ps before CLK's fall. A negative value means the input may fall that long
+       after CLK. Both are scalars, measured with a 50 ps CLK slew and a 60 ps input slew
+       (20 to 80%).
    * - energy
      - internal energy of X's rise (supply energy less the load's C·VDD²) and of X's fall at
        precharge, and the supply energy of each CLK edge with every input low, each less the

@@ -14,8 +14,10 @@ reads three to four times slower than the footed gate. The gate drawn now is
 therefore the candidate that ranked first after extraction, *E from X*: ``ME2``
 pulls E low once X has risen, which ends the fight between ``MOP`` and ``MON``.
 E is precharged from VDD through ``MEN``, an n-device on D, whose drive does not
-fall with VREF, so the gate reads at any VREF from 20 to 100% of VDD and VREF
-settles at one level from every start. D still discharges fully, so the swing
+fall with VREF, so the gate reads at any VREF from 20 to 100% of VDD at tt, ss
+(125 °C) and ff_hot, where the band study ran it, and VREF settles at one level
+from every start. At ss and 25 °C, which the band study did not run, a VREF of
+20% loses reads. D still discharges fully, so the swing
 row is missed, and after extraction the gate misses the delay rows at tt and ss
 and the leakage row at ff_hot (*The drawn gate after extraction*, below).
 
@@ -437,8 +439,9 @@ With ``MEN`` the gate reads at every VREF in the band study's grid.
 an ideal VREF from 20% to 100% of VDD in 2.5% steps (``runs/lowswing_bands_drawn.csv``,
 made on the working tree at a51774f, whose gate it ran, before the script's
 ``--out`` was committed). It reads on consecutive cycles at every point at tt,
-ss and ff_hot, so its band is 20 to 100%, and the specification's VREF rows (at
-least 45% busy, at most 95% idle) are the tighter bounds. Neither row is
+ss (125 °C) and ff_hot, so its band at those corners is 20 to 100%, and the
+specification's VREF rows (at least 45% busy, at most 95% idle) are the tighter
+bounds. Neither row is
 therefore tightened: the chosen band does not narrow them. The delay depends on
 VREF all the same.
 

@@ -28,6 +28,12 @@ rails, ties, well and implant edges, so they abut each other and the kit's own c
 | `VREF` | input | level that E is precharged to, from `ardom_keeper_bias` (low-swing gate only) |
 | `VDD`, `VSS` | supply | 1.2 V rails on Metal1 at the cell's top and bottom edges |
 
+The cells are specified with tt, ss and ff transistors from 1.08 to 1.32 V and from 25 to
+125 °C, and not below 25 °C. At -40 °C on the slow corner the low-swing gate in a busy
+port loses reads (a run at ss and 1.08 V with 16 gates on one bias cell reading every 2 ns
+cycle, not among the project's records), and the diode-footed gate does not evaluate: it
+stalls already at 0 °C with 1.08 V (`doc/datasheet.rst`, Reads at every crossing).
+
 The diode-footed gate discharges its node S while `CLK` is low, and no gate is
 specified for an input that is high during precharge. A read port must therefore keep each
 wordline low for the whole precharge of the gates it drives.
@@ -51,7 +57,8 @@ runs only with a weak footer, which reads three to four times slower than the fo
 so the drawn gate is the candidate that ranked first after extraction, E from X: `ME2` pulls
 E low once X has risen, which ends the fight between `MOP` and `MON`, and `MEN`, an
 n-device from VDD on D, precharges E, so that the gate reads at any VREF from 20 to 100% of
-VDD and VREF has one settled level from every start. D still discharges fully, and the gate
+VDD at tt, ss (125 °C) and ff_hot, the corners the band study ran, and VREF has one settled
+level from every start. At ss and 25 °C a VREF of 20% loses reads. D still discharges fully, and the gate
 is slower than the footed one. The redesign, the VREF source and the rows it misses are in
 `doc/lowswing.rst`.
 
