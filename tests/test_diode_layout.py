@@ -80,6 +80,15 @@ def test_keeper_diffusions_hold_a_contact_at_any_width(kit, sized, width):
     assert max(heights(gate.x1 + 100)) >= 300
 
 
+def test_clock_line_keeps_away_from_the_d_line(cell):
+    # CLK's rise lifts D through their coupling, and the weak keeper is slow to pull it back
+    def line(net):
+        return next(shape for shape in cell.on("Metal1.drawing")
+                    if shape.net == net and shape.x1 - shape.x0 > 5000 and shape.y0 > SLICE["n_band"][1])
+
+    assert line("CLK").y0 - line("D").y1 >= 500
+
+
 def test_precharge_narrower_than_the_keeper_pads_is_refused(kit, sized):
     diode(kit, dataclasses.replace(sized, precharge_width=300), "probe")
     with pytest.raises(FloorplanError, match="precharge width 295"):

@@ -21,39 +21,39 @@ module ardom_or16_diode_1 (A0, A1, A2, A3, A4, A5, A6, A7, A8, A9, A10, A11, A12
 	// Timing
 
 	specify
-		(posedge A0 => (X +: A0)) = (0.8520, 0.8520);
-		(posedge A1 => (X +: A1)) = (0.8520, 0.8520);
-		(posedge A2 => (X +: A2)) = (0.8562, 0.8562);
-		(posedge A3 => (X +: A3)) = (0.8520, 0.8520);
-		(posedge A4 => (X +: A4)) = (0.8562, 0.8562);
-		(posedge A5 => (X +: A5)) = (0.8520, 0.8520);
-		(posedge A6 => (X +: A6)) = (0.8562, 0.8562);
-		(posedge A7 => (X +: A7)) = (0.8520, 0.8520);
-		(posedge A8 => (X +: A8)) = (0.8562, 0.8562);
-		(posedge A9 => (X +: A9)) = (0.8520, 0.8520);
-		(posedge A10 => (X +: A10)) = (0.8562, 0.8562);
-		(posedge A11 => (X +: A11)) = (0.8520, 0.8520);
-		(posedge A12 => (X +: A12)) = (0.8562, 0.8562);
-		(posedge A13 => (X +: A13)) = (0.8520, 0.8520);
-		(posedge A14 => (X +: A14)) = (0.8562, 0.8562);
-		(posedge A15 => (X +: A15)) = (0.8562, 0.8562);
-		(negedge CLK => (X +: CLK)) = (0.3355, 0.3355);
-		$setup(posedge A0, negedge CLK, 0.8434);
-		$setup(posedge A1, negedge CLK, 0.8434);
-		$setup(posedge A2, negedge CLK, 0.8500);
-		$setup(posedge A3, negedge CLK, 0.8434);
-		$setup(posedge A4, negedge CLK, 0.8500);
-		$setup(posedge A5, negedge CLK, 0.8434);
-		$setup(posedge A6, negedge CLK, 0.8500);
-		$setup(posedge A7, negedge CLK, 0.8434);
-		$setup(posedge A8, negedge CLK, 0.8500);
-		$setup(posedge A9, negedge CLK, 0.8434);
-		$setup(posedge A10, negedge CLK, 0.8500);
-		$setup(posedge A11, negedge CLK, 0.8434);
-		$setup(posedge A12, negedge CLK, 0.8500);
-		$setup(posedge A13, negedge CLK, 0.8434);
-		$setup(posedge A14, negedge CLK, 0.8500);
-		$setup(posedge A15, negedge CLK, 0.8500);
+		(posedge A0 => (X +: A0)) = (0.7219, 0.7219);
+		(posedge A1 => (X +: A1)) = (0.7219, 0.7219);
+		(posedge A2 => (X +: A2)) = (0.7267, 0.7267);
+		(posedge A3 => (X +: A3)) = (0.7219, 0.7219);
+		(posedge A4 => (X +: A4)) = (0.7267, 0.7267);
+		(posedge A5 => (X +: A5)) = (0.7219, 0.7219);
+		(posedge A6 => (X +: A6)) = (0.7267, 0.7267);
+		(posedge A7 => (X +: A7)) = (0.7219, 0.7219);
+		(posedge A8 => (X +: A8)) = (0.7267, 0.7267);
+		(posedge A9 => (X +: A9)) = (0.7219, 0.7219);
+		(posedge A10 => (X +: A10)) = (0.7267, 0.7267);
+		(posedge A11 => (X +: A11)) = (0.7219, 0.7219);
+		(posedge A12 => (X +: A12)) = (0.7267, 0.7267);
+		(posedge A13 => (X +: A13)) = (0.7219, 0.7219);
+		(posedge A14 => (X +: A14)) = (0.7267, 0.7267);
+		(posedge A15 => (X +: A15)) = (0.7267, 0.7267);
+		(negedge CLK => (X +: CLK)) = (0.2818, 0.2818);
+		$setup(posedge A0, negedge CLK, 0.8102);
+		$setup(posedge A1, negedge CLK, 0.8102);
+		$setup(posedge A2, negedge CLK, 0.8102);
+		$setup(posedge A3, negedge CLK, 0.8102);
+		$setup(posedge A4, negedge CLK, 0.8102);
+		$setup(posedge A5, negedge CLK, 0.8102);
+		$setup(posedge A6, negedge CLK, 0.8102);
+		$setup(posedge A7, negedge CLK, 0.8102);
+		$setup(posedge A8, negedge CLK, 0.8102);
+		$setup(posedge A9, negedge CLK, 0.8102);
+		$setup(posedge A10, negedge CLK, 0.8102);
+		$setup(posedge A11, negedge CLK, 0.8102);
+		$setup(posedge A12, negedge CLK, 0.8102);
+		$setup(posedge A13, negedge CLK, 0.8102);
+		$setup(posedge A14, negedge CLK, 0.8102);
+		$setup(posedge A15, negedge CLK, 0.8102);
 		// A0, A1, A2, A3, A4, A5, A6, A7, A8, A9, A10, A11, A12, A13, A14, A15 may fall after CLK falls, as the Liberty's setup says
 	endspecify
 

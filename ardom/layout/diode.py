@@ -177,8 +177,14 @@ def diode(kit, sizing, name):
     pads = input_pads(cell, n_strip.gates, n_strip.y1, left_metal, name)
 
     # precharge, keeper and output stage
+    # The CLK line over the network runs as high as its contact's pad may stand under the VDD
+    # rail, away from the D line: CLK's rise lifts D through their coupling, and the weak keeper
+    # takes nanoseconds to pull D back to VDD, so the read would depend on how long CLK had been
+    # high before the input rose.
+    clock_floor = max(d_line[1] + spacing,
+                      (SLICE["vdd_rail"][0] - rule("M1_e") - size) // grid * grid)
     stage = precharge_keeper_output(cell, s, name, top_row, first_d, last_s,
-                                    max(p.x1 for p in pads.values()), n_low, d_line[1] + spacing,
+                                    max(p.x1 for p in pads.values()), n_low, clock_floor,
                                     shared=True)
 
     # D line to the mirror
