@@ -86,7 +86,7 @@ def _header(target, corner, job_name, active, fixture=True):
     ports = [p.lower() for p in target.pins + [target.output] + list(target.bias_pins)]
     lines += [f".param vdd={c.vdd:g}",
               ".param tcr=0.1n tck=83.33p tcf=100n tckf=83.33p tnext=200n",
-              ".param ta=100n ra=100p tfa=200n fa=100p cl=5f",
+              ".param ta=100n ra=100p tfa=200n fa=100p tb=1 tfb=2 cl=5f",
               ".option method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15",
               f"Xdut {' '.join(ports)} vdd vss {target.cell}"]
     if fixture:
@@ -97,7 +97,8 @@ def _header(target, corner, job_name, active, fixture=True):
     for pin in target.inputs:
         node = pin.lower()
         if pin == active:
-            lines.append(f"V{node} {node} 0 pwl(0 0 {{ta}} 0 {{ta+ra}} {{vdd}} {{tfa}} {{vdd}} {{tfa+fa}} 0)")
+            lines.append(f"V{node} {node} 0 pwl(0 0 {{ta}} 0 {{ta+ra}} {{vdd}} {{tfa}} {{vdd}} {{tfa+fa}} 0 "
+                         f"{{tb}} 0 {{tb+ra}} {{vdd}} {{tfb}} {{vdd}} {{tfb+fa}} 0)")
         else:
             lines.append(f"V{node} {node} 0 0")
     lines += [f"Cload {target.output.lower()} 0 {{cl}}", ".control", "set num_threads=1"]
@@ -137,36 +138,54 @@ def _check(prefix, node_d, at_ns, vdd, x_low=True):
 
 
 def rise_deck(job):
-    """Data pin rising with CLK high: delay and slew of X, supply energy, and the pin's charge."""
+    """Data pin rising with CLK high: delay and slew of X, supply energy, and the pin's charge.
+
+    Each point is the second of two reads of the pin on consecutive cycles, since a read can
+    leave charge that the precharge does not clear (the diode-footed gate's S keeps about a
+    quarter of VDD). The first read rises 0.3 ns after CLK and falls once X has settled, CLK
+    falls, and after the precharge and X's fall at this load CLK rises again; the measured read
+    rises 0.3 ns after it."""
     target, corner = job.target, job.corner
     vdd = CORNERS[corner].vdd
     node_d = f"xdut.{target.dynamic}"
     lines = _header(target, corner, f"rise {job.pin}", job.pin)
     expect = []
-    start = 0.4
+    clock_ramp = CLOCK_SLEW_PS * RAMP * 1e-3
+    first = 0.4
     for slew_index, load_index in job.points:
         slew = SLEWS_PS[slew_index] * 1e-3
         load = LOADS_FF[load_index]
         ramp = slew * RAMP
-        stop = start + ramp + _settle(target, corner, load)
+        settle = _settle(target, corner, load)
+        first_fall = first + ramp + settle
+        clock_fall = first_fall + ramp + 0.1
+        precharge = PRECHARGE_NS + (FALL_SETTLE_NS + FALL_SETTLE_NS_PER_FF * load) * _slow(target, corner)
+        clock_rise = clock_fall + clock_ramp + precharge
+        start = clock_rise + 0.3
+        stop = start + ramp + settle
         capacitance = (slew_index, load_index) == PROBES[0]
         fall = stop
         end = fall + ramp + 0.3 if capacitance else stop
         p = f"p{slew_index}{load_index}"
-        lines += _params({"ta": start * 1e-9, "ra": ramp * 1e-9, "tfa": fall * 1e-9, "fa": ramp * 1e-9,
+        lines += _params({"ta": first * 1e-9, "ra": ramp * 1e-9, "tfa": first_fall * 1e-9, "fa": ramp * 1e-9,
+                          "tcf": clock_fall * 1e-9, "tckf": clock_ramp * 1e-9, "tnext": clock_rise * 1e-9,
+                          "tb": start * 1e-9, "tfb": (fall if capacitance else end + 1) * 1e-9,
                           "cl": load * 1e-15})
         lines += ["reset", f"tran 1p {end:.6g}n 0 {_step(load)}p"]
+        lines += _check(f"{p}w", node_d, clock_fall, vdd, x_low=False)
         lines += _check(p, node_d, start, vdd)
         lines += [
-            f"meas tran {p}_delay trig v({job.pin.lower()}) val={vdd / 2:.6g} rise=1 "
-            f"targ v(x) val={vdd / 2:.6g} rise=1",
-            f"meas tran {p}_slew trig v(x) val={0.2 * vdd:.6g} rise=1 targ v(x) val={0.8 * vdd:.6g} rise=1",
+            f"meas tran {p}_delay trig v({job.pin.lower()}) val={vdd / 2:.6g} rise=1 from={start:.6g}n "
+            f"targ v(x) val={vdd / 2:.6g} rise=1 from={start:.6g}n",
+            f"meas tran {p}_slew trig v(x) val={0.2 * vdd:.6g} rise=1 from={start:.6g}n "
+            f"targ v(x) val={0.8 * vdd:.6g} rise=1 from={start:.6g}n",
             f"meas tran {p}_quiet avg i(vvdd) from={start - 0.1:.6g}n to={start:.6g}n",
             f"meas tran {p}_charge integ i(vvdd) from={start:.6g}n to={stop:.6g}n",
             f"let {p}_energy = -{vdd:.6g}*({p}_charge - {p}_quiet*{(stop - start) * 1e-9:.6g})"
             f" - {load * 1e-15:.6g}*{vdd:.6g}^2",
         ]
         names = ["state", "delay", "slew", "energy"]
+        expect.append(f"{p}w_state")
 
         # the pin's charge over its rise and, with X held, its fall, at the capacitance point only
         if capacitance:
@@ -519,8 +538,8 @@ def leakage_deck(target, corner):
               ("discharged", {"tcr": 0.1e-9, "ta": 0.3e-9}))
     expect = []
     for name, values in states:
-        lines += _params({"tcf": 3 * never, "tnext": 4 * never, "tfa": 5 * never,
-                          "ra": DATA_SLEW_PS * RAMP * 1e-12, **values})
+        lines += _params({"tcf": 3 * never, "tnext": 4 * never, "tfa": 5 * never, "tb": 6 * never,
+                          "tfb": 7 * never, "ra": DATA_SLEW_PS * RAMP * 1e-12, **values})
         lines += ["reset", f"tran 10p {target.leakage_us:g}u 0 {target.leakage_us:g}n",
                   f"let p_all = -(v(vdd)*i(vvdd) + v(clk)*i(vclk) + v({active.lower()})*i(v{active.lower()}))",
                   f"meas tran l_{name} avg p_all from={0.8 * target.leakage_us:g}u to={target.leakage_us:g}u",

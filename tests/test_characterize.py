@@ -126,6 +126,20 @@ def test_long_leakage_runs_keep_their_later_events_past_the_end(tmp_path):
     deck, _ = characterizer.leakage_deck(target, "tt")
     assert "tran 10p 3000u 0 3000n" in deck
     assert "alterparam tcf = 0.09" in deck
+    assert "alterparam tb = 0.18" in deck and "alterparam tfb = 0.21" in deck
+
+
+def test_rise_points_measure_the_second_of_two_reads(tmp_path):
+    target = _target(tmp_path / "ardom_or2.spice")
+    job = characterizer.Job(target, "tt", "rise", "A", ((1, 1),))
+    deck, expect = characterizer.rise_deck(job)
+    params = dict(re.findall(r"alterparam (\w+) = (\S+)", deck))
+    times = [float(params[name]) for name in ("ta", "tfa", "tcf", "tnext", "tb")]
+    assert times == sorted(times) and float(params["tfb"]) > float(params["tb"])
+    # the first read has evaluated when CLK falls, and the measure starts at the second rise
+    assert f"find v(x) at={float(params['tcf']) * 1e9:.6g}n" in deck
+    assert f"rise=1 from={float(params['tb']) * 1e9:.6g}n" in deck
+    assert "p11w_state" in expect and "p11_delay" in expect
 
 
 def test_bias_cell_without_a_netlist(tmp_path):

@@ -32,9 +32,14 @@ def times(cell):
     evaluate, settle, per_ff = CONDITIONS[cell]
     precharge = 0.3 + evaluate + settle + per_ff * 100
     setup_edge = 0.3 + evaluate + 0.4
+    # the second read: CLK rises after a precharge of 1 ns plus X's fall at 5 fF (0.5 ns and
+    # 0.02 ns/fF at tt), and A0 0.3 ns after it
+    second = precharge + 0.25 + 1.0 + 0.5 + 0.02 * 5 + 0.3
     return {
         "precharge": precharge,
-        "rise_end": 0.5 + settle + per_ff * 5,
+        "second_clock": second - 0.3,
+        "second": second,
+        "rise_end": second + 0.1 + settle + per_ff * 5,
         "setup_edge": setup_edge,
         "setup_stop": setup_edge + 0.0833 + settle + per_ff * 5,
         "next": setup_edge + 0.0833 + 1.0,
@@ -86,8 +91,10 @@ def arcs(request, tmp_path_factory):
     cell = request.param
     folder = tmp_path_factory.mktemp(cell)
     edge = times(cell)["precharge"]
+    when = times(cell)
     text = deck("arcs.sp", cell, EDGE=f"{edge:.4f}n", STOP=f"{edge + 1.05:.4f}n", QUIET=f"{edge - 0.1:.4f}n",
-                RISEEND=f"{times(cell)['rise_end']:.4f}n")
+                NEXT=f"{when['second_clock']:.4f}n", SECOND=f"{when['second']:.4f}n",
+                BEFORE=f"{when['second'] - 0.1:.4f}n", RISEEND=f"{when['rise_end']:.4f}n")
     figures = spice.run(text, folder, "arcs",
                         ["clock_fall_s", "clock_fall_slew_s", "clock_fall_j", "data_rise_s", "data_rise_j"])
     return cell, figures
