@@ -84,14 +84,14 @@ within the 4.5 ns high phase. ``python -m ardom.block`` runs OpenSTA
 (``block/margins.tcl``) on the routed netlist with the flow's parasitics at tt and ss,
 with the kit's Liberty and ours of that corner, and ``python -m ardom.margins`` judges the
 report. The figures below are from ``make block`` and ``make block-check`` on the working
-tree at b239724, whose cells and views were those of that commit, ``runs/block.csv``.
+tree at 3d4fa5a, whose cells and views were those of that commit, ``runs/block.csv``.
 
 Bit 1 reads wrong at ss with 1.08 V and 25 °C. In the ss timing path the diode-footed gate
-takes 1.83 ns and leaves 1.60 ns of setup slack, so the port gives it about 3.4 ns, and
-at that crossing one read of the gate alone takes 9.0 ns (*OR16 datasheet*, Reads at every
-crossing). Its read at ss with 1.08 V and 75 °C, 3.05 ns, is inside that figure by
-0.38 ns, but the port's timing is run only with the kit's Liberty at 25 and 125 °C, so
-that crossing is not checked. Every other crossing's read is 2.10 ns or less.
+takes 1.65 ns and leaves 1.78 ns of setup slack, so the port gives it about 3.4 ns, and
+at that crossing one read of the gate alone takes 8.0 ns (*OR16 datasheet*, Reads at every
+crossing). Its read at ss with 1.08 V and 75 °C, 2.64 ns, is inside that figure by
+0.79 ns, but the port's timing is run only with the kit's Liberty at 25 and 125 °C, so
+that crossing is not checked. Every other crossing's read is 1.81 ns or less.
 
 .. list-table::
    :header-rows: 1
@@ -106,42 +106,42 @@ that crossing is not checked. Every other crossing's read is 2.10 ns or less.
      - hold slack, ss
    * - 0
      - ``ardom_or16_footed_1``
-     - 0.979 ns
-     - 3.827 ns
-     - 0.484 ns
-     - 1.532 ns
-     - 3.401 ns
-     - 0.790 ns
+     - 0.975 ns
+     - 3.833 ns
+     - 0.472 ns
+     - 1.526 ns
+     - 3.411 ns
+     - 0.771 ns
    * - 1
      - ``ardom_or16_diode_1``
-     - 1.762 ns
-     - 2.963 ns
-     - 1.105 ns
-     - 3.142 ns
-     - 1.599 ns
-     - 1.822 ns
+     - 1.677 ns
+     - 3.051 ns
+     - 1.051 ns
+     - 2.964 ns
+     - 1.782 ns
+     - 1.730 ns
    * - 2
      - ``ardom_or16_lowswing_1``
-     - 1.026 ns
-     - 3.774 ns
-     - 0.509 ns
-     - 1.612 ns
-     - 3.309 ns
-     - 0.845 ns
+     - 1.028 ns
+     - 3.777 ns
+     - 0.512 ns
+     - 1.619 ns
+     - 3.310 ns
+     - 0.848 ns
    * - 3
      - kit nor4 and nand4 tree
-     - 0.953 ns
-     - 3.856 ns
-     - 0.439 ns
-     - 1.485 ns
-     - 3.451 ns
-     - 0.709 ns
+     - 0.950 ns
+     - 3.861 ns
+     - 0.421 ns
+     - 1.482 ns
+     - 3.461 ns
+     - 0.678 ns
 
 The read arrival is the time from the rising edge of ``clk`` to the bit's output at its
 capture flip-flop, through the wordline clock and the two ANDs. In this port the kit tree
 reads as fast as the footed gate, because only its rising edge is on the read path. Its
 falling edge comes when the wordline falls, in the low phase, where a domino gate
-precharges. The other three bits have at least 3.30 ns of setup slack at ss, so the
+precharges. The other three bits have at least 3.31 ns of setup slack at ss, so the
 diode-footed gate alone sets the period.
 
 The read arrival is the time from the rising edge of ``clk`` to the gate's output at the
@@ -158,19 +158,19 @@ capture flip-flop. Hold is checked at the capture flip-flops with ``clkg`` falli
      - diode-footed, ss
      - low-swing, ss
    * - rise: ``clkg`` rises before the input
-     - 0.472 (0.102) ns
-     - 0.462 (0.092) ns
-     - 0.466 (0.096) ns
-     - 0.747 (0.155) ns
-     - 0.732 (0.140) ns
-     - 0.738 (0.146) ns
+     - 0.470 (0.117) ns
+     - 0.477 (0.124) ns
+     - 0.457 (0.103) ns
+     - 0.744 (0.179) ns
+     - 0.755 (0.191) ns
+     - 0.723 (0.158) ns
    * - fall: the input falls before ``clkg``
-     - 0.450 (0.094) ns
-     - 0.430 (0.090) ns
-     - 0.432 (0.095) ns
-     - 0.712 (0.149) ns
-     - 0.680 (0.142) ns
-     - 0.683 (0.150) ns
+     - 0.441 (0.089) ns
+     - 0.431 (0.091) ns
+     - 0.434 (0.095) ns
+     - 0.697 (0.141) ns
+     - 0.687 (0.150) ns
+     - 0.686 (0.150) ns
 
 Each margin is given with what it must cover in parentheses.
 
@@ -198,8 +198,8 @@ The clock-gating rows hold the select and the stored bit to the clock at their A
 select must change after ``wck`` falls at its wordline AND (hold) and settle before
 ``wck`` rises in the next cycle (setup), and a stored bit likewise against its wordline
 at the gate-input AND. The tightest is the stored bit's hold at the gate-input ANDs,
-0.054 ns at tt and 0.073 ns at ss. At the wordline ANDs the hold is 0.354 and 0.550 ns, and
-every setup is 3.81 ns or more.
+0.056 ns at tt and 0.075 ns at ss. At the wordline ANDs the hold is 0.365 and 0.573 ns, and
+every setup is 3.80 ns or more.
 
 The read-back simulation probes both margins at the diode-footed gate's ``A5``
 (word 5 holds a 1 in bit 1), and the two must agree with OpenSTA's within 25 ps or 10%.
@@ -213,21 +213,21 @@ The read-back simulation probes both margins at the diode-footed gate's ``A5``
      - simulated, ss
      - OpenSTA, ss
    * - rise
-     - 0.528 ns
-     - 0.525 ns
-     - 0.818 ns
-     - 0.826 ns
+     - 0.518 ns
+     - 0.520 ns
+     - 0.829 ns
+     - 0.821 ns
    * - fall
-     - 0.442 ns
-     - 0.430 ns
-     - 0.662 ns
-     - 0.680 ns
+     - 0.421 ns
+     - 0.431 ns
+     - 0.681 ns
+     - 0.682 ns
 
 Layout
 ------
 
 This section and *Bias nets* give the port routed at cc77252 (``runs/block.csv`` at that
-commit); the route of b239724 differs from it by a few instances.
+commit); the route of 3d4fa5a differs from it (7,796 µm² of cells against 7,793 µm²).
 
 .. list-table::
    :header-rows: 1
@@ -345,6 +345,6 @@ and the cells' pictures with KLayout and the kit's layer properties
 (``scripts/render.py``). ``block/ardom_rf16x4.v`` is written by ``block/rtl.py``.
 
 The timing figures here are from ``make block`` and ``make block-check`` on the working tree at
-b239724, ``runs/block.csv``. The layout, bias-net and sign-off figures are from the port
+3d4fa5a, ``runs/block.csv``. The layout, bias-net and sign-off figures are from the port
 routed at cc77252, with the low-swing gate drawn before its redesign (*Low-swing OR16*), and
 were not renewed; CI routes and checks the port on every run.

@@ -125,7 +125,7 @@ Results
 -------
 
 The figures are from ``runs/measure.csv``, written by ``make measure`` at
-commit b239724. Limits are the specification's.
+commit fc509ce. Limits are the specification's.
 
 .. list-table::
    :header-rows: 1
@@ -196,30 +196,30 @@ commit b239724. Limits are the specification's.
      -
    * - ``ardom_or16_diode_1``
      - tt
-     - **none, X 40.0%**
-     - 51.7
-     - 16.5
+     - **759.1**
+     - 48.6
+     - 16.4
      - 0.376
-     - 1129
-     - 12.3
+     - 1084
+     - 2.9
      - 65.3
    * -
      - ss
-     - **none, X −1.4%**
-     - 26.4
+     - **none, X 1.4%**
+     - 25.3
      - 13.2
      - 2.28
      - above 1080
-     - 15.0
+     - 3.9
      -
    * -
      - ff_hot
-     - 256.1
-     - 75.4
-     - 20.7
+     - 220.2
+     - 67.2
+     - 20.5
      - 125.4
-     - 851
-     - 14.6
+     - 800
+     - 3.2
      -
    * - ``ardom_or16_lowswing_1``
      - tt
@@ -252,9 +252,9 @@ commit b239724. Limits are the specification's.
 Figures in bold miss a limit of their corner. Area is the cell outline (the
 specification's rows read the GDS bounding box, which adds the well and the
 VSS rail beyond the outline). The footed gate meets every row. The
-diode-footed gate does not evaluate within the 1 ns phase of the 2 ns cycle
-at tt or ss, so it has no delay there. At CLK's fall its X has reached 40.0%
-of VDD at tt and has not left ground at ss, because the network and the diode
+diode-footed gate reads within the 1 ns phase of the 2 ns cycle at tt in
+759.1 ps, nearly five times its row, and does not evaluate there at ss, where
+its X has reached 1.4% of VDD at CLK's fall, because the network and the diode
 under it stack two thresholds, and D falls through the network only as far as S. At ss it is too slow to follow a 250 ps pulse of
 any amplitude up to VDD, so its UNA there is only a bound, and its energy at
 ss is that of a cycle in which X never rises. The low-swing gate, drawn since
@@ -300,26 +300,27 @@ its ``MD1`` holds F at VSS while CLK is low, so its two states lie within 20%.
      - 149.0
      - 173.6
 
-The diode-footed gate's late read leaves X at 11.6 mV at tt, 14.1 mV at ss and
-11.8 mV at ff_hot, against the 250 mV that our row ``diode_late_read`` allows,
-and D loses 26 mV at ff_hot.
+The diode-footed gate's late read leaves X at 3.9 mV at tt, 4.5 mV at ss and
+3.7 mV at ff_hot, against the 250 mV that our row ``diode_late_read`` allows,
+and D loses 89 mV at ff_hot.
 
 Delays as read
 --------------
 
-Every train of the footed and diode-footed gates settled at its second read,
-and their first and settled reads differ by at most 3.0 ps. The footed gate
-reads the same in every cycle, as a domino gate should. The diode-footed gate
-evaluates within the cycle only at ff_hot, where its second read is 3.0 ps
-faster than its first. The low-swing gate's figure is set by its busy trains,
+Every train of the footed gate settled at its second read, and its first and
+settled reads differ by at most 0.2 ps: it reads the same in every cycle, as a
+domino gate should. The diode-footed gate's trains settled at their third read
+at tt and at their second at ff_hot. At tt its reads after the first take
+759.1 ps against 715.8 ps for the first, because a read leaves S near a
+quarter of VDD, which the precharge does not clear (``MSD`` ties S to F, which
+floats while CLK is low); at ff_hot they differ by 0.4 ps. The low-swing gate's figure is set by its busy trains,
 in which it reads beside 15 more gates. Alone on its bias cell its first read
 is the fastest (164.8 ps at tt, 271.6 ps at ss), and it slows down as the one
 gate's reads pull VREF from its idle level towards the level a reading gate
-holds, to 201.1 ps at tt and 393.4 ps at ss once settled. Its Liberty tables are
-measured from the first read, so they are optimistic for a gate that reads on
-consecutive cycles, and signoff's arcs check finds them 5 to 16% fast
-(``signoff/pending``). The diode-footed gate's tables at ss are 5.2 to 6.5% slow
-against the same check for 5 of its 16 inputs (``signoff/pending``).
+holds, to 201.1 ps at tt and 393.4 ps at ss once settled. Every gate's Liberty
+tables are measured on the second of two reads on consecutive cycles (*Flow*,
+Models). The low-swing gate's still miss its slower states, and signoff's arcs
+check finds 22 of its items off by -11.9 to +5.9% (``signoff/pending``).
 
 .. list-table::
    :header-rows: 1
@@ -351,22 +352,22 @@ against the same check for 5 of its 16 inputs (``signoff/pending``).
      - 90.6
    * - ``ardom_or16_diode_1``
      - tt
-     - none, X 40.0%
-     - none
-     - none
-     - 852
+     - 715.8
+     - 759.1
+     - 759.1
+     - 716
    * -
      - ss
-     - none, X −1.4%
+     - none, X 1.4%
      - none
      - none
-     - 1700
+     - 1422
    * -
      - ff_hot
-     - 256.1
-     - 253.1
-     - 256.1
-     - 256.1
+     - 219.8
+     - 220.2
+     - 220.2
+     - 219.8
    * - ``ardom_or16_lowswing_1``
      - tt
      - 222.5
@@ -387,8 +388,8 @@ against the same check for 5 of its 16 inputs (``signoff/pending``).
      - 121.5
 
 The 4 ns read is a single read from a precharge at the idle VREF
-(``tpd_long_ps``). It is the only delay that the diode-footed gate has at tt
-and ss, and the sizing loop's fallback minimises it.
+(``tpd_long_ps``). It is the only delay that the diode-footed gate has at ss,
+and the sizing loop's fallback minimises it.
 
 Reads at every crossing
 -----------------------
@@ -400,7 +401,7 @@ high for 20 ns, and holds the lowest X at the ends of the four evaluations to at
 50% of VDD at 25 and 125 °C and 1.08 and 1.32 V with each corner's transistors. The
 table gives the slowest of the four reads, from 50% of the input to 50% of X, as
 ``signoff sim signoff/ardom.toml evaluates --corner C --at vdd=1.08,1.2,1.32 --at
-temp=25,75,125`` printed it at b239724, with C tt, ss and ff_hot for the ff transistors.
+temp=25,75,125`` printed it at 3d4fa5a, with C tt, ss and ff_hot for the ff transistors.
 X ended at 99.99% of VDD or more in every run.
 
 .. list-table::
@@ -414,58 +415,57 @@ X ended at 99.99% of VDD or more in every run.
      - 1.32 V (ns)
    * - tt
      - 25
-     - 1.79
-     - 0.89
-     - 0.53
+     - 1.54
+     - 0.76
+     - 0.46
    * -
      - 75
-     - 1.15
-     - 0.67
-     - 0.44
+     - 0.98
+     - 0.57
+     - 0.38
    * -
      - 125
-     - 0.82
-     - 0.53
-     - 0.38
+     - 0.70
+     - 0.46
+     - 0.33
    * - ss
      - 25
-     - 8.97
-     - 2.10
-     - 0.99
+     - 7.98
+     - 1.81
+     - 0.85
    * -
      - 75
-     - 3.05
-     - 1.34
-     - 0.75
+     - 2.64
+     - 1.15
+     - 0.65
    * -
      - 125
-     - 1.74
-     - 0.96
-     - 0.61
+     - 1.50
+     - 0.82
+     - 0.52
    * - ff
      - 25
-     - 0.78
-     - 0.48
-     - 0.33
+     - 0.67
+     - 0.41
+     - 0.28
    * -
      - 75
-     - 0.59
-     - 0.40
-     - 0.29
+     - 0.51
+     - 0.34
+     - 0.25
    * -
      - 125
-     - 0.47
-     - 0.34
-     - 0.26
+     - 0.40
+     - 0.29
+     - 0.22
 
-At ss with 1.08 V and 25 °C a read takes 9.0 ns, far beyond the 1 ns phase: the network
+At ss with 1.08 V and 25 °C a read takes 8.0 ns, far beyond the 1 ns phase: the network
 conducts with S about a threshold above VSS, so it works with little overdrive, and the
 keeper (0.15/1.4 µm) is only just weak enough for the network to win. In the same deck
 the gate still stalls, with X near 0, at ss with 1.04 V and 25 °C and at ss with 1.08 V
 and 0 °C, just outside the stated ranges. At tt, 1.2 V and 25 °C the slowest read takes
-885 ps, against 852 ps for ``ardom measure``'s 4 ns read, a first read from a precharge.
-A run of the same deck that printed each read's delay, not committed, put the first reads
-at 848 and 852 ps and the second read of A0 at 881 ps.
+757 ps, against 759.1 ps for the settled read of ``ardom measure``'s trains and 716 ps for
+its 4 ns read, which is a first read.
 
 Resistive extraction
 --------------------
@@ -474,7 +474,7 @@ The figures above are measured on the capacitive extraction that signoff
 checks. ``make measure-rc`` extracts the same layouts with resistance as well
 (``parasitics = "rc"``) into ``build/measure_rc`` and measures the delays
 there. The table compares ``runs/measure_rc.csv`` with ``runs/measure.csv``, both
-made at b239724 (``make measure-rc`` and ``make measure``).
+made at fc509ce (``make measure-rc`` and ``make measure``).
 
 .. list-table::
    :header-rows: 1
@@ -497,14 +497,14 @@ made at b239724 (``make measure-rc`` and ``make measure``).
      - +2.19 ps (+1.1%)
    * - ``ardom_or16_diode_1``
      - tt
-     - 852 (4 ns read)
-     - 856 (4 ns read)
-     - +4.6 ps (+0.5%)
+     - 759.1
+     - 762.6
+     - +3.56 ps (+0.5%)
    * -
      - ss
-     - 1700 (4 ns read)
-     - 1705 (4 ns read)
-     - +5.0 ps (+0.3%)
+     - 1422 (4 ns read)
+     - 1427 (4 ns read)
+     - +4.4 ps (+0.3%)
    * - ``ardom_or16_lowswing_1``
      - tt
      - 222.5
@@ -517,8 +517,8 @@ made at b239724 (``make measure-rc`` and ``make measure``).
      - +1.68 ps (+0.4%)
 
 Resistance adds about 1.5 to 2.2 ps to every read of the footed and low-swing gates.
-The diode-footed gate still does not evaluate in the cycle with resistance,
-and X's level at CLK's fall moves from 40.0% to 39.0% of VDD at tt. The
+At ss the diode-footed gate still does not evaluate in the cycle with resistance,
+and X's level at CLK's fall moves from 1.39% to 1.33% of VDD. The
 bias cell is extracted with resistance too, since it runs in every low-swing
 figure.
 

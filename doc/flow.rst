@@ -277,8 +277,8 @@ A domino gate is modelled as follows.
      - function ``CLK&(A0|...|A15)``
    * - ``Ai`` to ``X``
      - ``combinational_rise``, positive unate, delay and slew tables of 5 slews (20 to
-       1000 ps) by 5 loads (1 to 100 fF), measured from a precharge with CLK high and the
-       other inputs low
+       1000 ps) by 5 loads (1 to 100 fF), measured on the second of two reads on
+       consecutive cycles, with the other inputs low
    * - ``CLK`` to ``X``
      - ``combinational_fall`` at precharge, measured after a read whose input has fallen
        again, so X is held high by the gate until CLK falls. There is no CLK-to-X rise arc,
@@ -347,10 +347,15 @@ the charge drawn as each is ramped from 0 to VDD in precharge, with the bias cel
 out. The bias cell itself is written into the Liberty with its area, its two outputs and
 its standby power with the outputs unloaded, and marked ``dont_touch`` and ``dont_use``.
 
-CLK rises at 0.1 ns. In the rise runs the input rises at 0.4 ns and the energy is taken
-until X's rise has settled. In the precharge runs the input rises at 0.3 ns, falls 0.2 ns
-before CLK, and CLK falls after the evaluation and X's settling time at 100 fF, at every
-point. The diode-footed gate's D keeps creeping down while CLK is high, which slows its
+CLK rises at 0.1 ns. In the rise runs the input rises at 0.4 ns and falls once X's rise has
+settled, CLK falls, and after a precharge of 1 ns plus X's fall at that load (0.5 ns and
+0.02 ns/fF at tt) CLK rises again; the measured read rises 0.3 ns after it, and its energy is
+taken until X's rise has settled. A run fails unless X is above 90% of VDD when CLK falls
+after the first read. The first read is there because a read can leave charge that the
+precharge does not clear: the diode-footed gate's S keeps about a quarter of VDD, and its
+next read is 6% slower at tt (*OR16 datasheet*, Delays as read). In the precharge runs the
+input rises at 0.3 ns, falls 0.2 ns before CLK, and CLK falls after the evaluation and X's
+settling time at 100 fF, at every point. The diode-footed gate's D keeps creeping down while CLK is high, which slows its
 precharge, so this time is held fixed. In the setup runs CLK falls 0.4 ns after the
 evaluation time, counted from 0.3 ns, and for the fall setup it rises again 1 ns after its
 fall for an evaluation with every input low, in which D must stay above 90% of VDD. An

@@ -635,11 +635,11 @@ against 80 fJ, and against 124.7 fJ for the gate drawn before), and so are the
 standby row at tt, both UNA rows, the hold row and the area row.
 
 The delay depends on the reads before it, and the Liberty models do not hold
-that. ``ardom characterize`` measures each arc from a first read at the VREF of a
-rested bias cell, so its tables are the fastest of the three states above, and
-signoff's arcs check, which simulates each arc after the reads of its vector
-sequence, finds 37 of the gate's rise arcs at tt and ss 5 to 16% slower than the
-tables (CI at 3398df9). These stand in ``signoff/pending``. A table from the
+that. ``ardom characterize`` measures each arc on the second of two reads from
+the VREF of a rested bias cell, so its tables lie between the first and the
+settled read, and signoff's arcs check, which simulates each arc after the reads
+of its vector sequence, finds 22 of the gate's items at tt and ss off by -11.9 to
++5.9% (``signoff run --only arcs`` at 3d4fa5a). These stand in ``signoff/pending``. A table from the
 settled read of consecutive cycles, or from a port whose other gates read,
 would be the safer model for timing; it is not built.
 

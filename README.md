@@ -15,7 +15,7 @@ rails, ties, well and implant edges, so they abut each other and the kit's own c
 | cell | state | what it is |
 |---|---|---|
 | `ardom_or16_footed_1` | drawn, characterised and measured; meets every row | footed domino OR16 with a feedback keeper |
-| `ardom_or16_diode_1` | drawn, characterised and measured; does not evaluate within the 1 ns phase at tt and ss, so it misses the delay rows; reads at ss, 1.08 V, 25 °C in 9.0 ns | diode-footed domino OR16 |
+| `ardom_or16_diode_1` | drawn, characterised and measured; misses both delay rows (759 ps at tt, no evaluation within the 1 ns phase at ss); reads at ss, 1.08 V, 25 °C in 8.0 ns | diode-footed domino OR16 |
 | `ardom_or16_lowswing_1` | drawn, characterised and measured; misses ss delay, energy, fast-hot standby and swing | low-swing OR16 with a mirrored keeper, which on this kit discharges D fully (`doc/lowswing.rst`) |
 | `ardom_keeper_bias` | drawn | shared leakage-replica mirror and VREF source |
 
@@ -64,11 +64,11 @@ is slower than the footed one. The redesign, the VREF source and the rows it mis
 
 The diode-footed gate is far slower than the footed one on this kit, since its network and
 the diode under it stack two thresholds, and D falls through the network only as far as S.
-In reads on the 2 ns cycle it does not evaluate at tt or ss: when CLK falls, X has reached
-40.0% of VDD at tt and has not risen at ss (`runs/measure.csv`, `make measure` at b239724).
-With CLK held high for 4 ns it reads in 852 ps at tt and 1700 ps at ss. Its keeper,
-0.15/1.4 µm, is weak enough that the network wins at ss with 1.08 V and 25 °C, where a read
-takes 9.0 ns (`benches/evaluates.sp`). It evaluates at every crossing of the stated ranges
+In reads on the 2 ns cycle it takes 759.1 ps at tt, and at ss it does not evaluate: when
+CLK falls, X has reached 1.4% of VDD (`runs/measure.csv`, `make measure` at fc509ce). With
+CLK held high for 4 ns it reads in 1422 ps at ss. Its keeper, 0.15/1.4 µm, is weak enough
+that the network wins at ss with 1.08 V and 25 °C, where a read takes 8.0 ns
+(`benches/evaluates.sp`). It evaluates at every crossing of the stated ranges
 and stalls just outside them, at 1.04 V or at 0 °C on the slow corner. Its sizing is from a schematic study that the
 floorplan holds in 36 sites (`runs/diode_start.csv`).
 
