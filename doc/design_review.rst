@@ -424,9 +424,8 @@ hunted faults in the changed parts with schematic decks and timed extractions.
        and the fallback's test on a stand-in too slow for the cycle.
      - Partly covered. ``ardom measure`` and ``benches/delay.sp`` read every
        gate in trains and give ``tpd_long_ps`` apart. On the diode-footed gate
-       both give X's level at CLK's fall, 12.3% of VDD at tt and −1.7% at ss,
-       and the delay rows fail as unmeasured (*OR16 datasheet*, Delays as
-       read). ``tests/test_measure.py`` reads a stand-in whose X stops at 30%
+       both give X's level at CLK's fall at ss, 1.4% of VDD, and that row
+       fails as unmeasured (*OR16 datasheet*, Delays as read). ``tests/test_measure.py`` reads a stand-in whose X stops at 30%
        of VDD and must report X's level and no delay. The fallback's test
        waits for the sizing loop.
    * - DR17

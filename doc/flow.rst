@@ -57,7 +57,11 @@ gate. For example, the placeholder sizing draws ``MSD`` at 0.30 µm against ``MD
 0.64 µm in one strip. The precharge device and the keeper stand in one strip around a
 shared VDD diffusion, which leaves room for a keeper 1.4 µm long in the same 36 sites. The
 keeper is 0.15 µm wide, narrower than a contact, so its VDD and D diffusions are pads
-0.30 µm high that hold one, and they stop ``Gat_d`` short of its poly.
+0.30 µm high that hold one, and they stop ``Gat_d`` short of its poly. The CLK line over the
+network runs as high as the precharge device's clock contact may stand under the VDD rail,
+0.58 µm above the D line, which in this gate runs over the input pads to the mirror: CLK's
+rise couples into D, and so weak a keeper takes nanoseconds to pull D back to VDD (0.47 fF
+between the two lines in the extraction, against 2.42 fF one spacing apart).
 
 .. list-table::
    :header-rows: 1
