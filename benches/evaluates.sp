@@ -30,43 +30,30 @@ let precharged = 0
 let evaluated = 0
 let tpd = 0
 foreach pin a0 a15
-  * end of each precharge, and end of each evaluation just before the input falls
-  meas tran d1_$pin find v(xdiode_$pin[0].d) at=1n
-  meas tran xs1_$pin find v(out_$pin) at=1n
-  meas tran d2_$pin find v(xdiode_$pin[0].d) at=22.1n
-  meas tran xs2_$pin find v(out_$pin) at=22.1n
-  meas tran x1_$pin find v(out_$pin) at=21n
-  meas tran x2_$pin find v(out_$pin) at=42.1n
-  if d1_$pin gt high and xs1_$pin lt low
-    let precharged = precharged + 1
-  end
-  if d2_$pin gt high and xs2_$pin lt low
-    let precharged = precharged + 1
-  end
-  if 100 * x1_$pin / supply lt level
-    let level = 100 * x1_$pin / supply
-  end
-  if 100 * x2_$pin / supply lt level
-    let level = 100 * x2_$pin / supply
-  end
-  * each read's delay, where X has passed half of VDD by the end of its evaluation
-  if x1_$pin gt half
-    meas tran tin1_$pin when v(in_$pin)=$&half rise=1 from=1n to=21n
-    meas tran tx1_$pin when v(out_$pin)=$&half rise=1 from=1n to=21n
-    let delay = 1e12 * (tx1_$pin - tin1_$pin)
-    if delay gt tpd
-      let tpd = delay
+  foreach cycle 1 2
+    * D and X at the end of the precharge, X at the end of the evaluation just before the input
+    * falls, and the read's delay where X has passed half of VDD by then; cycles are 21.1 ns
+    set read = $pin[0]_$cycle[0]
+    let t_begin = (1 + 21.1 * ($cycle[0] - 1)) * 1e-9
+    let t_end = t_begin + 20e-9
+    meas tran dstart_$read find v(xdiode_$pin[0].d) at=$&t_begin
+    meas tran xstart_$read find v(out_$pin[0]) at=$&t_begin
+    meas tran xend_$read find v(out_$pin[0]) at=$&t_end
+    if dstart_$read gt high and xstart_$read lt low
+      let precharged = precharged + 1
     end
-    let evaluated = evaluated + 1
-  end
-  if x2_$pin gt half
-    meas tran tin2_$pin when v(in_$pin)=$&half rise=1 from=22.1n to=42.1n
-    meas tran tx2_$pin when v(out_$pin)=$&half rise=1 from=22.1n to=42.1n
-    let delay = 1e12 * (tx2_$pin - tin2_$pin)
-    if delay gt tpd
-      let tpd = delay
+    if 100 * xend_$read / supply lt level
+      let level = 100 * xend_$read / supply
     end
-    let evaluated = evaluated + 1
+    if xend_$read gt half
+      meas tran tin_$read when v(in_$pin[0])=$&half rise=1 from=$&t_begin to=$&t_end
+      meas tran tx_$read when v(out_$pin[0])=$&half rise=1 from=$&t_begin to=$&t_end
+      let delay = 1e12 * (tx_$read - tin_$read)
+      if delay gt tpd
+        let tpd = delay
+      end
+      let evaluated = evaluated + 1
+    end
   end
 end
 if precharged eq 4

@@ -90,8 +90,8 @@ def close(table, simulated, percent, absolute):
 def arcs(request, tmp_path_factory):
     cell = request.param
     folder = tmp_path_factory.mktemp(cell)
-    edge = times(cell)["precharge"]
     when = times(cell)
+    edge = when["precharge"]
     text = deck("arcs.sp", cell, EDGE=f"{edge:.4f}n", STOP=f"{edge + 1.05:.4f}n", QUIET=f"{edge - 0.1:.4f}n",
                 NEXT=f"{when['second_clock']:.4f}n", SECOND=f"{when['second']:.4f}n",
                 BEFORE=f"{when['second'] - 0.1:.4f}n", RISEEND=f"{when['rise_end']:.4f}n")
