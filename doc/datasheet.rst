@@ -459,6 +459,10 @@ X ended at 99.99% of VDD or more in every run.
      - 0.29
      - 0.22
 
+These runs use nominal devices. Under local mismatch at ss with 1.08 V and 25 °C some
+instances of the gate never evaluate, and mismatch sweeps are not run (``signoff/pending``,
+``plan:corners``).
+
 At ss with 1.08 V and 25 °C a read takes 8.0 ns, far beyond the 1 ns phase: the network
 conducts with S about a threshold above VSS, so it works with little overdrive, and the
 keeper (0.15/1.4 µm) is only just weak enough for the network to win. In the same deck

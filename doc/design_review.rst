@@ -17,7 +17,7 @@ consecutive cycles with the resistive extraction as a recorded comparison, and
 the routed read port, and the low-swing redesign on extracted candidates. DR1,
 DR2, DR3, DR5, DR6, DR7, DR8, DR12, DR13, DR14, DR15, DR17, DR18, DR19 and DR20
 are covered, DR4 and DR16 partly, and DR9 is accepted. DR10 and DR11 wait for the
-sizing loop.
+sizing loop, and DR21 for the corner sweeps.
 
 .. list-table::
    :header-rows: 1
@@ -483,3 +483,9 @@ hunted faults in the changed parts with schematic decks and timed extractions.
      - Keeper 0.15/1.4 µm, in the precharge device's strip.
      - Row ``diode_evaluates``, 25 and 125 °C, 1.08 and 1.32 V.
      - Covered.
+   * - DR21
+     - Under local mismatch at ss, 1.08 V, 25 °C some diode-footed instances never evaluate; the documents claimed every crossing.
+     - major
+     - Documents narrowed to nominal devices; circuit unchanged.
+     - Mismatch sweeps (``plan:corners``).
+     - Open, in ``signoff/pending``.

@@ -68,8 +68,9 @@ In reads on the 2 ns cycle it takes 759.1 ps at tt, and at ss it does not evalua
 CLK falls, X has reached 1.4% of VDD (`runs/measure.csv`, `make measure` at fc509ce). With
 CLK held high for 4 ns it reads in 1422 ps at ss. Its keeper, 0.15/1.4 µm, is weak enough
 that the network wins at ss with 1.08 V and 25 °C, where a read takes 8.0 ns
-(`benches/evaluates.sp`). It evaluates at every crossing of the stated ranges
-and stalls just outside them, at 1.04 V or at 0 °C on the slow corner. Its sizing is from a schematic study that the
+(`benches/evaluates.sp`). With nominal devices it evaluates at every crossing of the stated
+ranges and stalls just outside them, at 1.04 V or at 0 °C on the slow corner. Under local
+mismatch at ss with 1.08 V and 25 °C some instances never evaluate. Its sizing is from a schematic study that the
 floorplan holds in 36 sites (`runs/diode_start.csv`).
 
 ## Commands
